@@ -1,0 +1,25 @@
+"""pt_ck12__clkinv_1 layout: Y = !A. nfet W 0.42, pfet W 0.84, L 0.15; 3 sites.
+
+Columns (half sites): S/D 2 (source), gate 3, S/D 4 (drain).
+The gate's pad sits in the lower row, moved left over the source column, where no
+li1 crosses the band; A comes out on track 0. The drain li1 widens to track 2 for Y.
+"""
+SITES = 3
+
+
+def draw(c):
+    hw = c.hw
+    n = c.mos("n", at=2, widths_um=[0.42])
+    p = c.mos("p", at=2, widths_um=[0.84])
+    g = c.gate(at=3, pads=[("lower", -0.23)])
+    c.to_rail(n, "sd0")
+    c.to_rail(p, "sd0")
+    # A: pad cover run left to track 0
+    px0, py0, px1, py1 = c.span(g, "pad_lower")
+    c.li(c.x(0) - hw, c.y(4) - hw, px1, py1)
+    # Y: n and p drains joined, widened to track 2
+    nx0, ny0, _, _ = c.span(n, "sd1")
+    _, _, _, qy1 = c.span(p, "sd1")
+    c.li(nx0, ny0, c.x(2) + hw, qy1)
+    c.pin("A", 0, 4, "INPUT")
+    c.pin("Y", 2, 5, "OUTPUT")

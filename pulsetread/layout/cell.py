@@ -1,0 +1,135 @@
+"""The cell builder that cells/NAME/NAME.py draws with.
+
+A Cell holds a laygo2 Design. Templates go on the placement grid (x in half sites:
+S/D columns at even indices, gate columns at odd ones); li1 routes are laygo2 Rects;
+pins sit on track crossings of the li1/met1 routing grid, each with an mcon and a met1
+landing that belong to the pin.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+import numpy as np
+from laygo2.object.database import Design
+from laygo2.object.physical import Text
+
+from ..rules import Rules, RuleError
+from . import grids, templates as T
+
+
+@dataclass
+class PinSpec:
+    name: str
+    direction: str            # INPUT | OUTPUT
+    xy: tuple[int, int]       # the track crossing, nm
+
+
+@dataclass
+class Cell:
+    name: str
+    sites: int
+    rules: Rules
+    kind: str = "logic"       # frame implants: logic | tap
+    ports: list[str] = field(default_factory=list)
+    pins: list[PinSpec] = field(default_factory=list)
+
+    def __post_init__(self):
+        r = self.rules
+        self.width = self.sites * r.nm["site"]["width_um"]
+        if self.width > r.nm["site"]["max_cell_width_um"]:
+            raise RuleError(f"{self.name}: {self.width} nm is wider than site.max_cell_width_um")
+        self.design = Design(name=self.name, libname=T.LIB)
+        self.pgrid = grids.placement(r)
+        self.tgrid = grids.tracks(r)
+        self.t = {"frame": T.frame_template(r), "mos": T.mos_template(r),
+                  "gate": T.gate_template(r), "welltap": T.welltap_template(r)}
+        self._n = 0
+        self._place("frame", 0, {"sites": self.sites, "kind": self.kind})
+        self.has_gates = False
+        H = r.nm["site"]["height_um"]
+        x0 = r.track_x(0)
+        self.labels = [("met1_label", "VGND", (x0, 0)), ("met1_label", "VPWR", (x0, H))]
+        if self.kind == "logic":
+            self.labels += [("nwell_label", "VPB", (x0, H - r.nm["grid"]["track_y0_um"])),
+                            ("pwell_label", "VNB", (x0, r.nm["grid"]["track_y0_um"]))]
+
+    # placement ---------------------------------------------------------------------------
+    def _place(self, tname, at, params):
+        self._n += 1
+        inst = self.t[tname].generate(name=f"I{tname}{self._n}", params=params)
+        self.design.place(inst=inst, grid=self.pgrid, mn=[at, 0])
+        return inst
+
+    def mos(self, kind: str, at: int, widths_um: list[float]):
+        """A finger row whose first S/D column is at half-site index `at` (even)."""
+        if at % 2:
+            raise RuleError(f"{self.name}: a finger row starts on an S/D column (even index), got {at}")
+        ws = [round(w * 1000) for w in widths_um]
+        return self._place("mos", at, {"kind": kind, "widths": ws})
+
+    def gate(self, at: int, pads: list[tuple[str, float]]):
+        """A gate column at half-site index `at` (odd); pads [(position, dx um)]."""
+        if at % 2 == 0:
+            raise RuleError(f"{self.name}: a gate sits on a gate column (odd index), got {at}")
+        self.has_gates = True
+        return self._place("gate", at, {"pads": [(p, round(dx * 1000)) for p, dx in pads]})
+
+    def welltap(self, at: int):
+        return self._place("welltap", at, {})
+
+    # routing -------------------------------------------------------------------------------
+    @staticmethod
+    def span(inst, pin: str) -> tuple[int, int, int, int]:
+        """(x0, y0, x1, y1) of an instance pin, in cell coordinates."""
+        xy = np.asarray(inst.pins[pin].xy)
+        return int(xy[0][0]), int(xy[0][1]), int(xy[1][0]), int(xy[1][1])
+
+    def li(self, x0: int, y0: int, x1: int, y1: int):
+        self.design.append(T.box("li1", x0, y0, x1, y1))
+
+    def to_rail(self, inst, pin: str):
+        """Run an S/D column's li1 into the rail it lies nearest to."""
+        x0, y0, x1, y1 = self.span(inst, pin)
+        H = self.rules.nm["site"]["height_um"]
+        lw = self.rules.nm["rails"]["li1_width_um"] // 2
+        if y1 < H // 2:
+            self.li(x0, -lw, x1, y1)
+        else:
+            self.li(x0, y0, x1, H + lw)
+
+    @property
+    def hw(self) -> int:
+        """Half the li1 width, nm."""
+        return self.rules.nm["kit"]["li1_width_um"] // 2
+
+    def x(self, i: int) -> int:
+        return self.track(i, 0)[0]
+
+    def y(self, j: int) -> int:
+        return self.track(0, j)[1]
+
+    def track(self, i: int, j: int) -> tuple[int, int]:
+        x, y = self.tgrid[i, j]
+        return int(x), int(y)
+
+    def pin(self, name: str, i: int, j: int, direction: str, join: list[tuple[int, int]] = ()):
+        """A signal pin at track crossing (i, j): mcon, met1 landing, li1 label.
+        `join`: more crossings of the same pin, each with an mcon; one met1 landing spans all."""
+        m = self.rules.nm["kit"]["mcon_um"] // 2
+        land = self.rules.nm["pins"]["landing_um"] // 2
+        pts = [self.track(i, j)] + [self.track(a, b) for a, b in join]
+        for x, y in pts:
+            self.design.append(T.box("mcon", x - m, y - m, x + m, y + m))
+        xs, ys = [p[0] for p in pts], [p[1] for p in pts]
+        self.design.append(T.box("met1", min(xs) - land, min(ys) - land, max(xs) + land, max(ys) + land))
+        x, y = pts[0]
+        self.labels.append(("li1_label", name, (x, y)))
+        self.pins.append(PinSpec(name, direction, (x, y)))
+
+    # output ----------------------------------------------------------------------------------
+    def finish(self):
+        if self.has_gates:
+            self.design.append(T.npc_strip(self.rules, self.width))
+        for layer, text, (x, y) in self.labels:
+            self.design.append(Text(xy=[x, y], layer=[layer, "drawing"], text=text))
+        return self

@@ -1,0 +1,233 @@
+"""Primitive templates of the pt_ck12 template, as laygo2 UserDefinedTemplates.
+
+Each template turns its parameters into native laygo2 Rects (nm, kit layer names of
+rules/template.toml [layers]) and is placed on the placement grid as a VirtualInstance.
+
+- frame:  boundary, areaid.standardc, n-well, nsdm/psdm, met1 and li1 half-rails, rail mcons,
+          supply labels. kind "logic" (implants meet at well_y) or "tap" (implants clear
+          well_y by tap_implant_clear_um).
+- mos:    one n or p finger row: diffusion per finger, S/D licons, li1 over each S/D column.
+- gate:   one gate column: poly from the n end-cap to the p end-cap, poly pads with licon
+          and li1 cover in the lower, middle or upper pad position (x offset allowed).
+- welltap: p-tap and n-tap strips with licons and li1 to the rails.
+All dimensions come from the rule table.
+"""
+from __future__ import annotations
+
+import numpy as np
+from laygo2.object.physical import Pin, Rect, VirtualInstance
+from laygo2.object.template import UserDefinedTemplate
+
+from ..rules import Rules, RuleError
+
+LIB = "pt_ck12"
+
+
+def box(layer: str, x0: int, y0: int, x1: int, y1: int, net: str | None = None) -> Rect:
+    if x0 >= x1 or y0 >= y1:
+        raise RuleError(f"empty {layer} box ({x0}, {y0}, {x1}, {y1}) nm")
+    return Rect(xy=[[x0, y0], [x1, y1]], layer=[layer, "drawing"], netname=net)
+
+
+def _vinst(name, cellname, elements, size, pins=None, params=None):
+    return VirtualInstance(name=name, libname=LIB, cellname=cellname, xy=np.array([0, 0]),
+                           native_elements={f"e{i}": e for i, e in enumerate(elements)},
+                           shape=None, pitch=None, unit_size=np.array(size), pins=pins or {},
+                           transform="R0", params=params)
+
+
+def _template(name, bbox_fn, build_fn):
+    def generate(name=None, shape=None, pitch=None, transform="R0", params=None, netmap=None):
+        elements, pins = build_fn(params)
+        bb = bbox_fn(params)
+        v = _vinst(name, name or "prim", elements, bb[1] - bb[0], pins, params)
+        v.transform = transform
+        return v
+    return UserDefinedTemplate(bbox_func=bbox_fn, pins_func=lambda p: build_fn(p)[1],
+                               generate_func=generate, name=name)
+
+
+def licon_column(r: Rules, y0: int, y1: int, enc: int) -> list[tuple[int, int]]:
+    """y spans of licons centred in [y0, y1], spacing licon_space, end enclosure `enc`."""
+    k = r.nm["kit"]
+    c, s = k["licon_um"], k["licon_space_um"]
+    n = (y1 - y0 - 2 * enc + s) // (c + s)
+    if n < 1:
+        raise RuleError(f"no room for a licon in {y1 - y0} nm")
+    span = n * c + (n - 1) * s
+    lo = (y0 + y1 - span) // 2
+    lo -= lo % r.grid
+    return [(lo + i * (c + s), lo + i * (c + s) + c) for i in range(n)]
+
+
+def diff_span(r: Rules, kind: str, w: int) -> tuple[int, int]:
+    """y span of a finger of width w: n anchored at the bottom of its floorplan row, p at the top."""
+    lo, hi = r.nm["floorplan"]["ndiff_y_um" if kind == "n" else "pdiff_y_um"]
+    if w > hi - lo:
+        raise RuleError(f"{kind} finger W {w} nm is wider than the floorplan row ({hi - lo} nm): use fingers")
+    if w < r.nm["devices"]["min_w_um"]:
+        raise RuleError(f"{kind} finger W {w} nm is under devices.min_w_um (DR-7)")
+    return (lo, lo + w) if kind == "n" else (hi - w, hi)
+
+
+def sd_pitch(r: Rules) -> int:
+    """Gate centre to S/D contact centre: L/2 + gap + licon/2; equals half a site."""
+    p = r.nm["poly"]["gate_l_um"] // 2 + r.nm["poly"]["sd_licon_gap_um"] + r.nm["kit"]["licon_um"] // 2
+    if 2 * p != r.nm["site"]["width_um"]:
+        raise RuleError("gate-to-contact pitch is not half a site")
+    return p
+
+
+# --- frame -------------------------------------------------------------------------------
+def frame_template(r: Rules) -> UserDefinedTemplate:
+    def bbox(p):
+        return np.array([[0, 0], [p["sites"] * r.nm["site"]["width_um"], r.nm["site"]["height_um"]]])
+
+    def build(p):
+        W = p["sites"] * r.nm["site"]["width_um"]
+        H = r.nm["site"]["height_um"]
+        wy = r.nm["well"]["well_y_um"]
+        ov = r.nm["well"]["nwell_overhang_um"]
+        rw = r.nm["rails"]["met1_width_um"] // 2
+        lw = r.nm["rails"]["li1_width_um"] // 2
+        m = r.nm["kit"]["mcon_um"] // 2
+        e = [box("boundary", 0, 0, W, H), box("areaid_sc", 0, 0, W, H),
+             box("nwell", -ov, wy, W + ov, H, "VPWR" if p["kind"] == "tap" else "VPB")]
+        if p["kind"] == "logic":
+            e += [box("nsdm", 0, 0, W, wy), box("psdm", 0, wy, W, H)]
+        elif p["kind"] == "tap":
+            c = r.nm["well"]["tap_implant_clear_um"]
+            e += [box("psdm", 0, 0, W, wy - c), box("nsdm", 0, wy + c, W, H)]
+        else:
+            raise RuleError(f"frame kind {p['kind']!r}")
+        for y, net in ((0, "VGND"), (H, "VPWR")):
+            e += [box("met1", 0, y - rw, W, y + rw, net), box("li1", 0, y - lw, W, y + lw, net)]
+            for i in range(p["sites"]):
+                x = r.track_x(i)
+                e.append(box("mcon", x - m, y - m, x + m, y + m, net))
+        return e, {}
+    return _template("frame", bbox, build)
+
+
+# --- mos finger row ----------------------------------------------------------------------
+def mos_template(r: Rules) -> UserDefinedTemplate:
+    """params: kind "n"|"p", widths [w nm per finger]. Origin at the first S/D column's x.
+    Pins sd0..sdN: the li1 over each S/D column (for routing)."""
+    pitch = sd_pitch(r)
+    k = r.nm["kit"]
+    half_c = k["licon_um"] // 2
+    dext = half_c + k["diff_licon_enc_um"]           # diffusion past the outer contact centre
+    L2 = r.nm["poly"]["gate_l_um"] // 2
+    cap = r.nm["flare"]["endcap_um"]
+
+    def bbox(p):
+        n = len(p["widths"])
+        return np.array([[-dext, 0], [2 * n * pitch + dext, r.nm["site"]["height_um"]]])
+
+    def build(p):
+        kind, ws = p["kind"], p["widths"]
+        e, pins = [], {}
+        # Where a finger is wider than its neighbour, its diffusion stops poly.4 short of the
+        # neighbour's gate; the narrower finger's diffusion covers the shared contacts.
+        jog = pitch - L2 - k["poly_diff_space_um"]
+        for f, w in enumerate(ws):
+            y0, y1 = diff_span(r, kind, w)
+            xs = 2 * f * pitch
+            left = -jog if f > 0 and ws[f - 1] < w else dext
+            right = -jog if f + 1 < len(ws) and ws[f + 1] < w else dext
+            e.append(box("diff", xs - left, y0, xs + 2 * pitch + right, y1))
+            xg = xs + pitch
+            # gate poly over the diffusion and its end-cap on the rail side
+            if kind == "n":
+                e.append(box("poly", xg - L2, y0 - cap, xg + L2, y1))
+            else:
+                e.append(box("poly", xg - L2, y0, xg + L2, y1 + cap))
+        for s in range(len(ws) + 1):
+            nb = [ws[f] for f in (s - 1, s) if 0 <= f < len(ws)]
+            y0, y1 = diff_span(r, kind, min(nb))
+            x = 2 * s * pitch
+            spans = licon_column(r, y0, y1, k["diff_licon_enc_end_um"])
+            for c0, c1 in spans:
+                e.append(box("licon", x - half_c, c0, x + half_c, c1))
+            li = box("li1", x - half_c, spans[0][0] - k["li1_licon_enc_um"],
+                     x + half_c, spans[-1][1] + k["li1_licon_enc_um"])
+            e.append(li)
+            pins[f"sd{s}"] = Pin(xy=li.xy, layer=["li1", "pin"], netname=f"sd{s}")
+        return e, pins
+    return _template("mos", bbox, build)
+
+
+# --- gate column ---------------------------------------------------------------------------
+def gate_template(r: Rules) -> UserDefinedTemplate:
+    """params: pads [(position, dx nm)], position lower|middle|upper. Origin at the gate centre x.
+    Poly runs from the n end-cap to the p end-cap. Pins pad_<position>: the li1 cover."""
+    k, po = r.nm["kit"], r.nm["poly"]
+    L2 = po["gate_l_um"] // 2
+    cap = r.nm["flare"]["endcap_um"]
+    y_lo = r.nm["floorplan"]["ndiff_y_um"][0] - cap
+    y_hi = r.nm["floorplan"]["pdiff_y_um"][1] + cap
+    rows = r.pad_rows()
+    hc = k["licon_um"] // 2
+
+    def bbox(p):
+        return np.array([[-po["pad_x_um"], y_lo], [po["pad_x_um"], y_hi]])
+
+    def build(p):
+        e = [box("poly", -L2, y_lo, L2, y_hi)]
+        pins = {}
+        for pos, dx in p["pads"]:
+            if pos not in rows:
+                raise RuleError(f"pad position {pos!r}: want one of {sorted(rows)}")
+            y0, y1 = rows[pos]
+            half_w = (po["pad_y_um"] if pos == "middle" else po["pad_x_um"]) // 2
+            if abs(dx) - half_w >= L2:
+                raise RuleError(f"pad offset {dx} nm leaves the pad apart from its gate")
+            yc = (y0 + y1) // 2
+            e.append(box("poly", dx - half_w, y0, dx + half_w, y1))
+            e.append(box("licon", dx - hc, yc - hc, dx + hc, yc + hc))
+            cov = box("li1", dx - hc - k["li1_licon_enc_um"], yc - hc, dx + hc + k["li1_licon_enc_um"], yc + hc)
+            e.append(cov)
+            pins[f"pad_{pos}"] = Pin(xy=cov.xy, layer=["li1", "pin"], netname=f"pad_{pos}")
+        return e, pins
+    return _template("gate", bbox, build)
+
+
+def npc_strip(r: Rules, width: int) -> Rect:
+    """One npc strip across the cell over every pad position (npc.2 forbids separate pieces)."""
+    rows = r.pad_rows()
+    hc = r.nm["kit"]["licon_um"] // 2
+    enc = r.nm["kit"]["npc_licon_enc_um"]
+    centres = [(a + b) // 2 for a, b in rows.values()]
+    return box("npc", 0, min(centres) - hc - enc, width, max(centres) + hc + enc)
+
+
+# --- well and substrate taps ---------------------------------------------------------------
+def welltap_template(r: Rules) -> UserDefinedTemplate:
+    """A p-tap under VGND and an n-tap under VPWR in one tap column at x = origin."""
+    k = r.nm["kit"]
+    H = r.nm["site"]["height_um"]
+    wy, c = r.nm["well"]["well_y_um"], r.nm["well"]["tap_implant_clear_um"]
+    enc = k["implant_diff_enc_um"]
+    hc, ht = k["licon_um"] // 2, k["tap_width_um"] // 2
+    lw = r.nm["rails"]["li1_width_um"] // 2
+
+    def bbox(p):
+        return np.array([[-ht, 0], [ht, H]])
+
+    def build(p):
+        e = []
+        # p-tap between the bottom of the n-diffusion row and the psdm top less enclosure,
+        # n-tap between the nsdm bottom plus enclosure and the top of the p-diffusion row
+        ranges = [((r.nm["floorplan"]["ndiff_y_um"][0], wy - c - enc), "VGND", 0),
+                  ((wy + c + enc, r.nm["floorplan"]["pdiff_y_um"][1]), "VPWR", H)]
+        for (y0, y1), net, rail in ranges:
+            spans = licon_column(r, y0, y1, k["tap_licon_enc_um"])
+            t0, t1 = spans[0][0] - k["tap_licon_enc_um"], spans[-1][1] + k["tap_licon_enc_um"]
+            e.append(box("tap", -ht, t0, ht, t1, net))
+            for a, b in spans:
+                e.append(box("licon", -hc, a, hc, b, net))
+            lo = spans[0][0] - k["li1_licon_enc_um"]
+            hi = spans[-1][1] + k["li1_licon_enc_um"]
+            e.append(box("li1", -hc, min(lo, rail - lw), hc, max(hi, rail + lw), net))
+        return e, {}
+    return _template("welltap", bbox, build)
