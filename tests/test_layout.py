@@ -1,0 +1,124 @@
+"""Layout build from source: a missing source fails naming the cell; every cell keeps the
+template (site multiple, grid, pins on track crossings with mcon and met1, one well_y,
+tap implants clear of well_y: DR-6); the LEF writer's pins and its errors."""
+import shutil
+
+import klayout.db as db
+import pytest
+
+from pulsetread import rules
+from pulsetread.layout import build, gds, lef
+
+R = rules.load()
+CELLS = build.cell_names()
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    out = tmp_path_factory.mktemp("gds")
+    res = {}
+    for name in CELLS:
+        c = build.build_cell(name, R)
+        path = gds.write(name, c.design, R, out / f"{name}.gds")
+        ly = db.Layout()
+        ly.read(str(path))
+        res[name] = (c, ly, ly.cell(name), path)
+    return res
+
+
+def region(ly, cell, lname):
+    l, d = R.raw["layers"][lname]
+    i = ly.find_layer(l, d)
+    return db.Region() if i is None else db.Region(cell.begin_shapes_rec(i)).merged()
+
+
+def test_cells_of_the_issue_are_there():
+    assert {"pt_ck12__tap_1", "pt_ck12__fill_1", "pt_ck12__clkinv_1", "pt_ck12__clkbuf_2"} <= set(CELLS)
+
+
+def test_missing_source_fails_naming_it(tmp_path, capsys):
+    (tmp_path / "cells" / "pt_ck12__nokit_1").mkdir(parents=True)
+    shutil.copytree(rules.ROOT / "rules", tmp_path / "rules")
+    with pytest.raises(build.BuildError, match=r"pt_ck12__nokit_1: no layout source cells/pt_ck12__nokit_1/pt_ck12__nokit_1\.py"):
+        build.build_cell("pt_ck12__nokit_1", R, tmp_path)
+    assert build.main(["pt_ck12__nokit_2"]) == 2
+    assert "pt_ck12__nokit_2" in capsys.readouterr().err
+
+
+def test_source_without_draw_fails(tmp_path):
+    d = tmp_path / "cells" / "pt_ck12__nokit_3"
+    d.mkdir(parents=True)
+    (d / "pt_ck12__nokit_3.py").write_text("SITES = 1\n")
+    with pytest.raises(build.BuildError, match="defines no draw"):
+        build.build_cell("pt_ck12__nokit_3", R, tmp_path)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_template(built, name):
+    c, ly, cell, _ = built[name]
+    bnd = region(ly, cell, "boundary").bbox()
+    assert (bnd.left, bnd.bottom, bnd.top) == (0, 0, R.nm["site"]["height_um"])
+    assert bnd.right % R.nm["site"]["width_um"] == 0
+    assert bnd.right <= R.nm["site"]["max_cell_width_um"]
+    assert region(ly, cell, "areaid_sc").bbox() == bnd
+    g = R.grid
+    for li in ly.layer_indexes():
+        for s in cell.shapes(li).each():
+            pts = [s.text_trans.disp] if s.is_text() else list(s.polygon.each_point_hull())
+            assert all(p.x % g == 0 and p.y % g == 0 for p in pts), (name, s)
+    nw = region(ly, cell, "nwell")
+    assert nw.bbox().bottom == R.nm["well"]["well_y_um"]
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_implants(built, name):
+    c, ly, cell, _ = built[name]
+    wy, clear = R.nm["well"]["well_y_um"], R.nm["well"]["tap_implant_clear_um"]
+    n, p = region(ly, cell, "nsdm").bbox(), region(ly, cell, "psdm").bbox()
+    if c.kind == "tap":           # DR-6: the tap's implants clear well_y by 0.38 um
+        assert (p.top, n.bottom) == (wy - clear, wy + clear)
+    else:
+        assert (n.top, p.bottom) == (wy, wy)
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_pins_on_track_crossings(built, name):
+    c, ly, cell, _ = built[name]
+    li, mc, m1 = (region(ly, cell, x) for x in ("li1", "mcon", "met1"))
+    gx, gy = R.nm["grid"]["track_pitch_x_um"], R.nm["grid"]["track_pitch_y_um"]
+    for p in c.pins:
+        x, y = p.xy
+        assert (x - R.nm["grid"]["track_x0_um"]) % gx == 0 and (y - R.nm["grid"]["track_y0_um"]) % gy == 0
+        pt = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+        assert not (li & pt).is_empty() and not (mc & pt).is_empty() and not (m1 & pt).is_empty(), p
+
+
+def test_lef_pins_hold_li1_and_met1(built, tmp_path):
+    _, _, _, path = built["pt_ck12__clkinv_1"]
+    text = lef.macro(path, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT"}, "CORE")
+    pin_a = text[text.index("  PIN A"):text.index("  END A")]
+    assert "LAYER li1" in pin_a and "LAYER met1" in pin_a
+    vgnd = text[text.index("  PIN VGND"):text.index("  END VGND")]
+    assert "USE GROUND" in vgnd and "SHAPE ABUTMENT" in vgnd and "RECT 0.000 -0.240 1.380 0.240" in vgnd
+
+
+def test_lef_errors(built, tmp_path):
+    _, _, _, path = built["pt_ck12__clkinv_1"]
+    with pytest.raises(lef.LefError, match="no GDS"):
+        lef.macro(tmp_path / "nokit.gds", "pt_ck12__clkinv_1", R, {}, "CORE")
+    with pytest.raises(lef.LefError, match="not a pin of the cell source"):
+        lef.macro(path, "pt_ck12__clkinv_1", R, {"A": "INPUT"}, "CORE")
+    with pytest.raises(lef.LefError, match="has no label"):
+        lef.macro(path, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT", "Z": "INPUT"}, "CORE")
+    # a label moved off its li1
+    ly = db.Layout()
+    ly.read(str(path))
+    cell = ly.cell("pt_ck12__clkinv_1")
+    i = ly.find_layer(67, 5)
+    for s in list(cell.shapes(i).each()):
+        if s.text_string == "A":
+            s.text = db.Text("A", db.Trans(700, 2400))
+    bad = tmp_path / "bad.gds"
+    ly.write(str(bad))
+    with pytest.raises(lef.LefError, match="label A .* has no li1 under it"):
+        lef.macro(bad, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT"}, "CORE")

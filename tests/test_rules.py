@@ -1,0 +1,116 @@
+"""The rule table: loads; a missing key, a wrong value or a garbled file fails naming file and key;
+DR-7 (minimum W) and DR-1 (band height) hold, and a table one grid step past either fails."""
+import re
+from pathlib import Path
+
+import pytest
+
+from pulsetread import rules
+from pulsetread.rules import RuleError
+
+TEXT = rules.DEFAULT.read_text()
+
+
+def write(tmp_path: Path, text: str) -> Path:
+    p = tmp_path / "template.toml"
+    p.write_text(text)
+    return p
+
+
+def test_loads():
+    r = rules.load()
+    assert r.nm["site"]["height_um"] == 4080 and r.nm["site"]["width_um"] == 460
+    assert r.raw["site"]["name"] == "pt_ck12_site"
+
+
+def test_missing_key_names_file_and_key(tmp_path):
+    p = write(tmp_path, re.sub(r"(?m)^flare_d_um = .*\n", "", TEXT))
+    with pytest.raises(RuleError, match=r"template\.toml: flare\.flare_d_um is missing"):
+        rules.load(p)
+
+
+def test_missing_section(tmp_path):
+    p = write(tmp_path, TEXT.replace("[layers]", "[layerz]"))
+    with pytest.raises(RuleError, match=r"template\.toml: missing section \[layers\]"):
+        rules.load(p)
+
+
+def test_garbled_file(tmp_path):
+    p = write(tmp_path, TEXT.replace("[site]", "[site"))
+    with pytest.raises(RuleError, match=r"template\.toml: not TOML"):
+        rules.load(p)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(RuleError, match="cannot read"):
+        rules.load(tmp_path / "nokit.toml")
+
+
+def test_wrong_type_names_key(tmp_path):
+    p = write(tmp_path, TEXT.replace("gate_l_um = 0.15", 'gate_l_um = "0.15"'))
+    with pytest.raises(RuleError, match=r"poly\.gate_l_um: want a length"):
+        rules.load(p)
+
+
+def test_off_grid_length(tmp_path):
+    p = write(tmp_path, TEXT.replace("pad_x_um = 0.33", "pad_x_um = 0.332"))
+    with pytest.raises(RuleError, match=r"poly\.pad_x_um: .* off the 5 nm"):
+        rules.load(p)
+
+
+@pytest.mark.parametrize("w_nm", range(360, 420, 5))
+def test_w_036_to_0415_refused(w_nm):
+    r = rules.load()
+    for model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
+        with pytest.raises(RuleError, match="DR-7"):
+            rules.check_device(r, model, w_nm / 1000, 0.15)
+
+
+def test_w_042_accepted_and_l_limit():
+    r = rules.load()
+    rules.check_device(r, "sky130_fd_pr__nfet_01v8", 0.42, 0.15)
+    with pytest.raises(RuleError, match="min_l_um"):
+        rules.check_device(r, "sky130_fd_pr__nfet_01v8", 0.42, 0.145)
+    with pytest.raises(RuleError, match="allowed"):
+        rules.check_device(r, "sky130_fd_pr__special_nfet_01v8", 0.42, 0.15)
+
+
+def test_table_min_w_under_042_refused(tmp_path):
+    p = write(tmp_path, TEXT.replace("min_w_um = 0.42", "min_w_um = 0.415"))
+    with pytest.raises(RuleError, match="DR-7"):
+        rules.load(p)
+
+
+def test_band_is_2d_plus_two_pads_plus_poly_space():
+    r = rules.load()
+    b0, b1 = r.nm["floorplan"]["band_y_um"]
+    assert b1 - b0 == 2 * 300 + 2 * 270 + 210 == 1350          # DR-1: 1.35 um
+    assert r.nm["flare"]["flare_d_um"] == 300 and r.nm["poly"]["pad_y_um"] == 270
+    assert r.nm["kit"]["poly_space_um"] == 210
+
+
+@pytest.mark.parametrize("band", ["[1.14, 2.485]", "[1.14, 2.495]"])
+def test_band_one_step_off_refused(tmp_path, band):
+    t = TEXT.replace("band_y_um = [1.14, 2.49]", f"band_y_um = {band}")
+    p = write(tmp_path, t)
+    with pytest.raises(RuleError, match="DR-1"):
+        rules.load(p)
+
+
+@pytest.mark.parametrize("wy, ok", [(1.475, False), (1.48, True), (2.31, True), (2.315, False)])
+def test_well_y_limits(tmp_path, wy, ok):
+    p = write(tmp_path, TEXT.replace("well_y_um = 2.28", f"well_y_um = {wy}"))
+    if ok:
+        assert rules.load(p).nm["well"]["well_y_um"] == round(wy * 1000)
+    else:
+        with pytest.raises(RuleError, match="well_y_um"):
+            rules.load(p)
+
+
+def test_pad_rows_keep_d_from_diffusion():
+    r = rules.load()
+    rows = r.pad_rows()
+    d = r.nm["flare"]["flare_d_um"]
+    assert rows["lower"][0] - r.nm["floorplan"]["ndiff_y_um"][1] == d
+    assert r.nm["floorplan"]["pdiff_y_um"][0] - rows["upper"][1] == d
+    assert rows["upper"][0] - rows["lower"][1] == r.nm["kit"]["poly_space_um"]
