@@ -122,3 +122,12 @@ def test_lef_errors(built, tmp_path):
     ly.write(str(bad))
     with pytest.raises(lef.LefError, match="label A .* has no li1 under it"):
         lef.macro(bad, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT"}, "CORE")
+
+
+def test_wider_than_max_refused():
+    from pulsetread.layout.cell import Cell
+    from pulsetread.rules import RuleError
+    sites = R.nm["site"]["max_cell_width_um"] // R.nm["site"]["width_um"]
+    Cell(name="pt_ck12__nokit_w", sites=sites, rules=R)           # 59 sites = 27.14 um
+    with pytest.raises(RuleError, match="max_cell_width_um"):
+        Cell(name="pt_ck12__nokit_w", sites=sites + 1, rules=R)   # 60 sites = 27.60 um

@@ -1,0 +1,125 @@
+"""Every (device, W, L) that a CDL uses simulates at all seven corners (architecture section 1, DR-11).
+
+ngspice processes per test run: 14, all started by the `runs` fixture.
+- 7: the CDLs' bins, one process per corner, when every bin passes.
+- 3 + 3: nfet_01v8 W 0.42 L 0.15 with pfet_01v8_hvt W 0.42 L 0.5 at ss 125 C and ss -40 C:
+  the pair fails, then each half runs alone.
+- 1: the same pair at tt 27 C, which passes in one run.
+About 8 s a process here; up to one process per CPU at once.
+"""
+from __future__ import annotations
+
+import os
+from concurrent.futures import ThreadPoolExecutor
+
+import pytest
+
+from pulsetread import models
+
+NFET = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
+HVT = ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.5)
+CORNER = {c.name: c for c in models.CORNERS}
+HVT_CORNERS = ("ss_125C_1v60", "ss_n40C_1v60", "tt_027C_1v80")
+NGSPICE_RUNS = 7 + 3 + 3 + 1
+
+
+@pytest.fixture(scope="module")
+def runs():
+    """All simulations of this file, corners in parallel; counts ngspice processes."""
+    started = []
+    real = models._ngspice
+
+    def counted(deck):
+        started.append(1)
+        return real(deck)
+
+    cdl = models.devices(models.cdl_paths())
+    assert cdl, "no sky130_fd_pr device in cells/*/*.cdl"
+    with pytest.MonkeyPatch.context() as mp, ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+        mp.setattr(models, "_ngspice", counted)
+        jobs = {("cdl", c.name): pool.submit(models.simulate, cdl, c) for c in models.CORNERS}
+        jobs |= {("hvt", n): pool.submit(models.simulate, [NFET, HVT], CORNER[n]) for n in HVT_CORNERS}
+        results = {k: f.result() for k, f in jobs.items()}
+    return cdl, results, len(started)
+
+
+def test_cdl_bins_simulate_at_all_seven_corners(runs):
+    cdl, results, _ = runs
+    bad = [f"{d} at {c.name}: {results['cdl', c.name][d]}"
+           for c in models.CORNERS for d in cdl if results["cdl", c.name][d] is not True]
+    assert not bad, "\n".join(bad)
+
+
+@pytest.mark.parametrize("corner", ["ss_125C_1v60", "ss_n40C_1v60"])
+def test_hvt_w042_l05_refused_at_ss(runs, corner):
+    _, results, _ = runs
+    got = results["hvt", corner]
+    assert isinstance(got[HVT], str) and "Pclm" in got[HVT] and "is not positive" in got[HVT], got[HVT]
+    assert got[NFET] is True, got[NFET]  # the failure is attributed to the hvt device alone
+
+
+def test_hvt_w042_l05_simulates_at_tt(runs):
+    _, results, _ = runs
+    assert results["hvt", "tt_027C_1v80"] == {NFET: True, HVT: True}
+
+
+def test_ngspice_process_count(runs):
+    assert runs[2] == NGSPICE_RUNS
+
+
+def test_corners():
+    assert [(c.process, c.temp_c, c.vdd_v) for c in models.CORNERS] == [
+        ("tt", 27, 1.80), ("ss", 125, 1.60), ("ss", -40, 1.60), ("tt", -40, 1.80),
+        ("tt", 125, 1.80), ("ff", -40, 1.95), ("ff", 125, 1.95)]
+
+
+def test_deck_is_one_op_with_one_thread():
+    deck = models._deck([NFET, HVT], CORNER["ss_125C_1v60"], models.kit_lib())
+    assert "sky130.lib.spice ss\n" in deck and ".temp 125\n" in deck and "vdd vdd 0 1.6\n" in deck
+    assert "set num_threads=1" in deck and deck.count("\nop\n") == 1
+    assert "x1 0 0 n1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5" in deck
+
+
+def test_parser_comments_and_continuations(tmp_path):
+    cdl = tmp_path / "a.cdl"
+    cdl.write_text(
+        "* XMC Y A VGND VNB sky130_fd_pr__nfet_01v8 w=9 l=9\n"
+        ".SUBCKT a A Y VGND VNB VPB VPWR\n"
+        "XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n"
+        "xmp0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt\n"
+        "+ mult=1 w = 0.42\n"
+        "+ l=0.5\n"
+        "XU1 Y A VGND VPWR pt_ck12__clkinv_1\n"
+        ".ENDS a\n")
+    assert models.devices([cdl]) == [NFET, HVT]
+
+
+def test_parser_garbled_line_raises(tmp_path):
+    cdl = tmp_path / "b.cdl"
+    cdl.write_text("XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 W0.42 l=0.15\n")
+    with pytest.raises(models.CdlError, match="no w="):
+        models.devices([cdl])
+    cdl.write_text("XMN0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42u l=0.15\n")
+    with pytest.raises(models.CdlError, match="not a number"):
+        models.devices([cdl])
+
+
+def test_parser_missing_file_raises(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        models.devices([tmp_path / "missing.cdl"])
+
+
+@pytest.mark.parametrize("rc, out", [
+    (0, "i(vm0) = 0.000000e+00\n"),           # off: no current
+    (0, "i(vm0) = -2.0e-04\n"),               # wrong sign
+    (0, "i(vm0) = nan\n"),
+    (0, ""),                                  # nothing printed
+    (1, "i(vm0) = 2.0e-04\n"),                # non-zero exit
+    (0, "Fatal: Pclm = -0.19 is not positive.\ni(vm0) = 2.0e-04\n"),
+    (None, ""),                               # timeout
+])
+def test_bad_output_is_a_failure(monkeypatch, rc, out):
+    """No ngspice run: _ngspice is replaced by a fixed answer."""
+    monkeypatch.setattr(models, "_ngspice", lambda deck: (rc, out))
+    got = models.simulate([NFET], CORNER["tt_027C_1v80"])
+    assert isinstance(got[NFET], str), got
