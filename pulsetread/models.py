@@ -100,6 +100,9 @@ def devices(paths) -> list[Device]:
                 if "=" in t:
                     k, v = t.split("=", 1)
                     params[k.lower()] = v
+            for k in ("nf", "m", "mult"):
+                if k in params and params[k] not in ("1", "1.0"):
+                    raise CdlError(f"{where}: {k}={params[k]}: write each finger as its own device")
             found.add((models[0].lower(), _um(params, "w", where), _um(params, "l", where)))
     return sorted(found)
 

@@ -59,12 +59,6 @@ class Rules:
     raw: dict
     nm: dict
 
-    def __getitem__(self, dotted: str):
-        sec, key = dotted.split(".")
-        if key in self.nm.get(sec, {}):
-            return self.nm[sec][key]
-        return self.raw[sec][key]
-
     # derived geometry, all in nm -------------------------------------------------
     @property
     def grid(self) -> int:

@@ -123,3 +123,11 @@ def test_bad_output_is_a_failure(monkeypatch, rc, out):
     monkeypatch.setattr(models, "_ngspice", lambda deck: (rc, out))
     got = models.simulate([NFET], CORNER["tt_027C_1v80"])
     assert isinstance(got[NFET], str), got
+
+
+def test_parser_refuses_nf_and_mult(tmp_path):
+    for extra in ("nf=2", "m=2", "mult=3"):
+        p = tmp_path / "nokit.cdl"
+        p.write_text(f"XM0 d g s b sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 {extra}\n")
+        with pytest.raises(models.CdlError, match="each finger"):
+            models.devices([p])

@@ -23,39 +23,27 @@ def test_loads():
     assert r.raw["site"]["name"] == "pt_ck12_site"
 
 
-def test_missing_key_names_file_and_key(tmp_path):
-    p = write(tmp_path, re.sub(r"(?m)^flare_d_um = .*\n", "", TEXT))
-    with pytest.raises(RuleError, match=r"template\.toml: flare\.flare_d_um is missing"):
-        rules.load(p)
+BAD_TABLES = [
+    # (what the table gets wrong, the edited text, the message that must name file and key)
+    ("missing key", re.sub(r"(?m)^flare_d_um = .*\n", "", TEXT), r"template\.toml: flare\.flare_d_um is missing"),
+    ("missing section", TEXT.replace("[layers]", "[layerz]"), r"template\.toml: missing section \[layers\]"),
+    ("garbled", TEXT.replace("[site]", "[site"), r"template\.toml: not TOML"),
+    ("wrong type", TEXT.replace("gate_l_um = 0.15", 'gate_l_um = "0.15"'), r"poly\.gate_l_um: want a length"),
+    ("off grid", TEXT.replace("pad_x_um = 0.33", "pad_x_um = 0.332"), r"poly\.pad_x_um: .* off the 5 nm"),
+    ("bad layer", TEXT.replace("poly = [66, 20]", "poly = [66]"), r"layers\.poly: want \[layer, datatype\]"),
+]
 
 
-def test_missing_section(tmp_path):
-    p = write(tmp_path, TEXT.replace("[layers]", "[layerz]"))
-    with pytest.raises(RuleError, match=r"template\.toml: missing section \[layers\]"):
-        rules.load(p)
-
-
-def test_garbled_file(tmp_path):
-    p = write(tmp_path, TEXT.replace("[site]", "[site"))
-    with pytest.raises(RuleError, match=r"template\.toml: not TOML"):
-        rules.load(p)
+@pytest.mark.parametrize("what, text, message", BAD_TABLES, ids=[b[0] for b in BAD_TABLES])
+def test_bad_table_names_file_and_key(tmp_path, what, text, message):
+    assert text != TEXT
+    with pytest.raises(RuleError, match=message):
+        rules.load(write(tmp_path, text))
 
 
 def test_missing_file(tmp_path):
     with pytest.raises(RuleError, match="cannot read"):
         rules.load(tmp_path / "nokit.toml")
-
-
-def test_wrong_type_names_key(tmp_path):
-    p = write(tmp_path, TEXT.replace("gate_l_um = 0.15", 'gate_l_um = "0.15"'))
-    with pytest.raises(RuleError, match=r"poly\.gate_l_um: want a length"):
-        rules.load(p)
-
-
-def test_off_grid_length(tmp_path):
-    p = write(tmp_path, TEXT.replace("pad_x_um = 0.33", "pad_x_um = 0.332"))
-    with pytest.raises(RuleError, match=r"poly\.pad_x_um: .* off the 5 nm"):
-        rules.load(p)
 
 
 @pytest.mark.parametrize("w_nm", range(360, 420, 5))
@@ -114,3 +102,12 @@ def test_pad_rows_keep_d_from_diffusion():
     assert rows["lower"][0] - r.nm["floorplan"]["ndiff_y_um"][1] == d
     assert r.nm["floorplan"]["pdiff_y_um"][0] - rows["upper"][1] == d
     assert rows["upper"][0] - rows["lower"][1] == r.nm["kit"]["poly_space_um"]
+
+
+def test_every_cdl_device_is_allowed():
+    from pulsetread import models
+    r = rules.load()
+    devs = models.devices(models.cdl_paths())
+    assert devs
+    for model, w, l in devs:
+        rules.check_device(r, model, w, l)

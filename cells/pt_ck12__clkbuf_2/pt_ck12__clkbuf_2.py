@@ -19,21 +19,22 @@ def draw(c):
     n = c.mos("n", at=2, widths_um=[0.42, 0.42, 0.42])
     p = c.mos("p", at=2, widths_um=[0.84, 0.84, 0.84])
     ga = c.gate(at=3, pads=[("lower", 0.0)])
-    g2a = c.gate(at=5, pads=[("upper", -0.01)])
+    c.gate(at=5, pads=[("upper", -0.01)])
     g2b = c.gate(at=7, pads=[("upper", 0.07)])
     for sd in ("sd1", "sd3"):
         c.to_rail(n, sd)
         c.to_rail(p, sd)
     # A: pad cover down to the pin's track
-    ax0, ay0, ax1, ay1 = c.span(ga, "pad_lower")
+    ax0, _, ax1, ay1 = c.span(ga, "pad_lower")
     c.li(ax0, c.y(4) - hw, ax1, ay1)
     # n1: drains widened to track 0, a band run on track 0, track 6 across to both pads
-    nx0, ny0, nx1, ny1 = c.span(n, "sd0")
-    px0, py0, px1, py1 = c.span(p, "sd0")
+    _, ny0, nx1, ny1 = c.span(n, "sd0")
+    _, py0, px1, py1 = c.span(p, "sd0")
     c.li(c.x(0) - hw, ny0, nx1, ny1)
     c.li(c.x(0) - hw, py0, px1, py1)
     c.li(c.x(0) - hw, ny0, c.x(0) + hw, py1)
-    bx0, by0, bx1, by1 = c.span(g2b, "pad_upper")
+    # the track-6 run ends at the right edge of g2b's pad cover; it passes over g2a's pad cover
+    _, _, bx1, _ = c.span(g2b, "pad_upper")
     c.li(c.x(0) - hw, c.y(6) - hw, bx1, c.y(6) + hw)
     # X: n drain out to track (3, 4), p drain out to track (3, 7)
     x0, y0, x1, _ = c.span(n, "sd2")

@@ -30,7 +30,6 @@ class Cell:
     sites: int
     rules: Rules
     kind: str = "logic"       # frame implants: logic | tap
-    ports: list[str] = field(default_factory=list)
     pins: list[PinSpec] = field(default_factory=list)
 
     def __post_init__(self):
