@@ -131,3 +131,22 @@ def test_wider_than_max_refused():
     Cell(name="pt_ck12__nokit_w", sites=sites, rules=R)           # 59 sites = 27.14 um
     with pytest.raises(RuleError, match="max_cell_width_um"):
         Cell(name="pt_ck12__nokit_w", sites=sites + 1, rules=R)   # 60 sites = 27.60 um
+
+
+def test_split_gate_has_stacked_pads_poly2_apart(tmp_path):
+    """A transmission-gate column: n and p gates on different nets, stacked pads (DR-1)."""
+    from pulsetread.layout.cell import Cell
+    from pulsetread.rules import RuleError
+    c = Cell(name="pt_ck12__nokit_tg", sites=3, rules=R)
+    c.mos("n", at=2, widths_um=[0.42])
+    c.mos("p", at=2, widths_um=[0.84])
+    c.gate(at=3, pads=[("lower", 0.0), ("upper", 0.0)], split=True)
+    path = gds.write(c.name, c.finish().design, R, tmp_path / "tg.gds")
+    ly = db.Layout()
+    ly.read(str(path))
+    poly = region(ly, ly.cell(c.name), "poly")
+    assert poly.count() == 2
+    lower, upper = sorted((p.bbox() for p in poly.each()), key=lambda b: b.bottom)
+    assert upper.bottom - lower.top == R.nm["kit"]["poly_space_um"]
+    with pytest.raises(RuleError, match="one lower and one upper pad"):
+        Cell(name="pt_ck12__nokit_tg2", sites=3, rules=R).gate(at=3, pads=[("middle", 0.0)], split=True)

@@ -66,12 +66,13 @@ class Cell:
         ws = [round(w * 1000) for w in widths_um]
         return self._place("mos", at, {"kind": kind, "widths": ws})
 
-    def gate(self, at: int, pads: list[tuple[str, float]]):
-        """A gate column at half-site index `at` (odd); pads [(position, dx um)]."""
+    def gate(self, at: int, pads: list[tuple[str, float]], split: bool = False):
+        """A gate column at half-site index `at` (odd); pads [(position, dx um)].
+        split: the n and p gates carry different nets, each with its own pad."""
         if at % 2 == 0:
             raise RuleError(f"{self.name}: a gate sits on a gate column (odd index), got {at}")
         self.has_gates = True
-        return self._place("gate", at, {"pads": [(p, round(dx * 1000)) for p, dx in pads]})
+        return self._place("gate", at, {"pads": [(p, round(dx * 1000)) for p, dx in pads], "split": split})
 
     def welltap(self, at: int):
         return self._place("welltap", at, {})

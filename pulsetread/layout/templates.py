@@ -159,8 +159,10 @@ def mos_template(r: Rules) -> UserDefinedTemplate:
 
 # --- gate column ---------------------------------------------------------------------------
 def gate_template(r: Rules) -> UserDefinedTemplate:
-    """params: pads [(position, dx nm)], position lower|middle|upper. Origin at the gate centre x.
-    Poly runs from the n end-cap to the p end-cap. Pins pad_<position>: the li1 cover."""
+    """params: pads [(position, dx nm)], position lower|middle|upper; split (optional).
+    Origin at the gate centre x. Poly runs from the n end-cap to the p end-cap, or, split,
+    from the n end-cap to the lower pad and from the upper pad to the p end-cap.
+    Pins pad_<position>: the li1 cover."""
     k, po = r.nm["kit"], r.nm["poly"]
     L2 = po["gate_l_um"] // 2
     cap = r.nm["flare"]["endcap_um"]
@@ -173,7 +175,14 @@ def gate_template(r: Rules) -> UserDefinedTemplate:
         return np.array([[-po["pad_x_um"], y_lo], [po["pad_x_um"], y_hi]])
 
     def build(p):
-        e = [box("poly", -L2, y_lo, L2, y_hi)]
+        if p.get("split"):
+            # n and p gates on different nets (a transmission gate): the n gate ends in its
+            # lower-row pad, the p gate in its upper-row pad, poly.2 apart (DR-1, stacked pads)
+            if sorted(pos for pos, _ in p["pads"]) != ["lower", "upper"]:
+                raise RuleError("a split gate takes one lower and one upper pad")
+            e = [box("poly", -L2, y_lo, L2, rows["lower"][1]), box("poly", -L2, rows["upper"][0], L2, y_hi)]
+        else:
+            e = [box("poly", -L2, y_lo, L2, y_hi)]
         pins = {}
         for pos, dx in p["pads"]:
             if pos not in rows:
