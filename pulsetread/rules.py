@@ -30,13 +30,12 @@ SCHEMA: dict[str, dict[str, str]] = {
             "diff_licon_enc_end_um": "um", "tap_licon_enc_um": "um", "poly_licon_enc_um": "um",
             "npc_licon_enc_um": "um", "li1_width_um": "um", "li1_space_um": "um",
             "li1_licon_enc_um": "um", "mcon_um": "um", "met1_mcon_enc_um": "um",
-            "poly_space_um": "um", "poly_diff_space_um": "um", "diff_space_um": "um", "diff_past_poly_um": "um",
+            "poly_space_um": "um", "diff_space_um": "um", "diff_past_poly_um": "um",
             "implant_diff_enc_um": "um", "tap_width_um": "um", "nwell_ndiff_space_um": "um",
             "nwell_pdiff_enc_um": "um", "special_nfet_below_um": "um"},
     "layers": {k: "layer" for k in (
-        "nwell", "nwell_label", "nwell_pin", "pwell_label", "pwell_pin", "diff", "tap", "poly",
-        "licon", "npc", "nsdm", "psdm", "li1", "li1_label", "li1_pin", "mcon", "met1",
-        "met1_label", "met1_pin", "areaid_sc", "boundary")},
+        "nwell", "nwell_label", "pwell_label", "diff", "tap", "poly", "licon", "npc", "nsdm",
+        "psdm", "li1", "li1_label", "mcon", "met1", "met1_label", "areaid_sc", "boundary")},
 }
 
 class RuleError(ValueError):
@@ -167,6 +166,10 @@ def _consistent(r: Rules) -> None:
                         f"= {want} nm (DR-1)")
     if f["ndiff_y_um"][1] != b0 or f["pdiff_y_um"][0] != b1:
         raise RuleError(f"{p}: floorplan.band_y_um must run from the n-diffusion top to the p-diffusion bottom")
+    if r.nm["poly"]["pad_y_um"] != k["licon_um"] + 2 * k["poly_licon_enc_um"]:
+        raise RuleError(f"{p}: poly.pad_y_um is not licon + 2 x poly_licon_enc (licon.8)")
+    if r.nm["pins"]["landing_um"] != k["mcon_um"] + 2 * k["met1_mcon_enc_um"]:
+        raise RuleError(f"{p}: pins.landing_um is not mcon + 2 x met1_mcon_enc (m1.5)")
     wy = r.nm["well"]["well_y_um"]
     if not (f["ndiff_y_um"][1] + k["nwell_ndiff_space_um"] <= wy <= f["pdiff_y_um"][0] - k["nwell_pdiff_enc_um"]):
         raise RuleError(f"{p}: well.well_y_um must lie >= 0.34 um above n-diffusion and "

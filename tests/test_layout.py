@@ -111,15 +111,7 @@ def test_lef_errors(built, tmp_path):
     with pytest.raises(lef.LefError, match="has no label"):
         lef.macro(path, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT", "Z": "INPUT"}, "CORE")
     # a label moved off its li1
-    ly = db.Layout()
-    ly.read(str(path))
-    cell = ly.cell("pt_ck12__clkinv_1")
-    i = ly.find_layer(67, 5)
-    for s in list(cell.shapes(i).each()):
-        if s.text_string == "A":
-            s.text = db.Text("A", db.Trans(700, 2400))
-    bad = tmp_path / "bad.gds"
-    ly.write(str(bad))
+    bad = _relabel(path, tmp_path, (67, 5), "A", "A", (700, 2400))
     with pytest.raises(lef.LefError, match="label A .* has no li1 under it"):
         lef.macro(bad, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT"}, "CORE")
 
@@ -150,3 +142,63 @@ def test_split_gate_has_stacked_pads_poly2_apart(tmp_path):
     assert upper.bottom - lower.top == R.nm["kit"]["poly_space_um"]
     with pytest.raises(RuleError, match="one lower and one upper pad"):
         Cell(name="pt_ck12__nokit_tg2", sites=3, rules=R).gate(at=3, pads=[("middle", 0.0)], split=True)
+
+
+def _relabel(path, tmp_path, layer, old, new_text, new_xy=None):
+    """A copy of a GDS with one label renamed or moved, or (new_text None) removed."""
+    ly = db.Layout()
+    ly.read(str(path))
+    cell = ly.top_cell()
+    i = ly.find_layer(*layer)
+    for s in list(cell.shapes(i).each()):
+        if s.text_string == old:
+            if new_text is None:
+                s.delete()
+            else:
+                xy = new_xy or (s.text_trans.disp.x, s.text_trans.disp.y)
+                s.text = db.Text(new_text, db.Trans(*xy))
+    out = tmp_path / f"relabel_{old}_{new_text}.gds"
+    ly.write(str(out))
+    return out
+
+
+@pytest.mark.parametrize("layer, old, new, message", [
+    ((67, 5), "Y", "A", "a signal label stands twice"),
+    ((68, 5), "VPWR", "VDD", "VDD is not one supply pin"),
+    ((68, 5), "VGND", None, "no VGND label"),
+])
+def test_lef_label_errors(built, tmp_path, layer, old, new, message):
+    _, _, _, path = built["pt_ck12__clkinv_1"]
+    bad = _relabel(path, tmp_path, layer, old, new)
+    with pytest.raises(lef.LefError, match=message):
+        lef.macro(bad, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT"}, "CORE")
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_edge_margins_let_cells_abut(built, name):
+    """Half of each kit spacing stays inside the cell's left and right edges, so any two
+    cells abut in any order and flip (signoff's abutment check runs the pairs)."""
+    c, ly, cell, _ = built[name]
+    W = c.width
+    k = R.nm["kit"]
+    lw = R.nm["rails"]["li1_width_um"] // 2
+    H = R.nm["site"]["height_um"]
+    for lname, half in (("diff", k["diff_space_um"] // 2), ("tap", k["diff_space_um"] // 2),
+                        ("poly", k["poly_space_um"] // 2), ("li1", k["li1_space_um"] // 2)):
+        reg = region(ly, cell, lname)
+        if lname == "li1":                            # the li1 rails run across the edges
+            reg -= db.Region(db.Box(-W, -lw, 2 * W, lw)) + db.Region(db.Box(-W, H - lw, 2 * W, H + lw))
+        for poly in reg.each():
+            b = poly.bbox()
+            assert b.left >= half and b.right <= W - half, (name, lname, b)
+    for poly in region(ly, cell, "poly").each():
+        b = poly.bbox()
+        assert b.bottom >= k["poly_space_um"] // 2 and b.top <= H - k["poly_space_um"] // 2
+
+
+def test_row_of_unequal_fingers_refused():
+    from pulsetread.layout.cell import Cell
+    from pulsetread.rules import RuleError
+    c = Cell(name="pt_ck12__nokit_jog", sites=4, rules=R)
+    with pytest.raises(RuleError, match="one width"):
+        c.mos("n", at=2, widths_um=[0.42, 0.64])

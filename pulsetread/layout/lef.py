@@ -60,6 +60,11 @@ def _labels(ly, cell, r, name):
             for s in cell.shapes(idx).each() if s.is_text()]
 
 
+def _at(x: int, y: int) -> db.Region:
+    """A 2 nm box around a label's point."""
+    return db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+
+
 def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) -> str:
     if not gds.is_file():
         raise LefError(f"{name}: no GDS at {gds}")
@@ -78,12 +83,22 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
     used_li, used_m1 = db.Region(), db.Region()
     pins: list[tuple[str, list[str]]] = []
 
-    supply_m1 = db.Region()
-    for t, x, y in _labels(ly, cell, r, "met1_label"):
-        supply_m1 += m1.interacting(db.Region(db.Box(x - 1, y - 1, x + 1, y + 1)))
-    for text, x, y in sorted(_labels(ly, cell, r, "li1_label")):
-        pt = db.Box(x - 1, y - 1, x + 1, y + 1)
-        pin_li = li.interacting(db.Region(pt))
+    supply_labels = {}
+    for lname in ("met1_label", "nwell_label", "pwell_label"):
+        for t, x, y in _labels(ly, cell, r, lname):
+            if t not in SUPPLY or t in supply_labels:
+                raise LefError(f"{name}: {lname} {t} is not one supply pin of VPWR, VGND, VPB, VNB")
+            supply_labels[t] = (x, y)
+    for net in ("VPWR", "VGND"):
+        if net not in supply_labels:
+            raise LefError(f"{name}: no {net} label")
+    supply_m1 = m1.interacting(_at(*supply_labels["VPWR"])) + m1.interacting(_at(*supply_labels["VGND"]))
+    signal = sorted(_labels(ly, cell, r, "li1_label"))
+    names = [t for t, _, _ in signal]
+    if len(set(names)) != len(names):
+        raise LefError(f"{name}: a signal label stands twice in {names}")
+    for text, x, y in signal:
+        pin_li = li.interacting(_at(x, y))
         if pin_li.is_empty():
             raise LefError(f"{name}: label {text} at ({x}, {y}) nm has no li1 under it")
         # the pin is everything joined to it through mcon: li1 -> mcon -> met1 -> mcon -> li1 ...
@@ -109,15 +124,11 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
         body.append("    END")
         pins.append((text, body))
 
-    supply_labels = {t: (x, y) for t, x, y in
-                     _labels(ly, cell, r, "met1_label") + _labels(ly, cell, r, "nwell_label")
-                     + _labels(ly, cell, r, "pwell_label")}
     for net in ("VGND", "VNB", "VPB", "VPWR"):
         if net not in supply_labels:
-            continue
+            continue                      # the tap cell has no VPB and VNB, as the kit's
         use, abut = SUPPLY[net]
-        x, y = supply_labels[net]
-        pt = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
+        pt = _at(*supply_labels[net])
         if net in ("VPWR", "VGND"):
             lname, reg = "met1", m1.interacting(pt)
             used_m1 += reg

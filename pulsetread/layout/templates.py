@@ -6,7 +6,8 @@ rules/template.toml [layers]) and is placed on the placement grid as a VirtualIn
 - frame:  boundary, areaid.standardc, n-well, nsdm/psdm, met1 and li1 half-rails, rail mcons,
           supply labels. kind "logic" (implants meet at well_y) or "tap" (implants clear
           well_y by tap_implant_clear_um).
-- mos:    one n or p finger row: diffusion per finger, S/D licons, li1 over each S/D column.
+- mos:    one n or p finger row of one width: diffusion, S/D licons, li1 over each S/D column
+          (the gate columns draw all poly).
 - gate:   one gate column: poly from the n end-cap to the p end-cap, poly pads with licon
           and li1 cover in the lower, middle or upper pad position (x offset allowed).
 - welltap: p-tap and n-tap strips with licons and li1 to the rails.
@@ -111,14 +112,14 @@ def frame_template(r: Rules) -> UserDefinedTemplate:
 
 # --- mos finger row ----------------------------------------------------------------------
 def mos_template(r: Rules) -> UserDefinedTemplate:
-    """params: kind "n"|"p", widths [w nm per finger]. Origin at the first S/D column's x.
+    """params: kind "n"|"p", widths [w nm per finger, all equal]. Origin at the first S/D column's x.
     Pins sd0..sdN: the li1 over each S/D column (for routing)."""
     pitch = sd_pitch(r)
     k = r.nm["kit"]
     half_c = k["licon_um"] // 2
     dext = half_c + k["diff_licon_enc_um"]           # diffusion past the outer contact centre
-    L2 = r.nm["poly"]["gate_l_um"] // 2
-    cap = r.nm["flare"]["endcap_um"]
+    if pitch - r.nm["poly"]["gate_l_um"] // 2 + dext < k["diff_past_poly_um"]:
+        raise RuleError("an outer finger's diffusion ends short of diff_past_poly_um (poly.7)")
 
     def bbox(p):
         n = len(p["widths"])
@@ -126,25 +127,15 @@ def mos_template(r: Rules) -> UserDefinedTemplate:
 
     def build(p):
         kind, ws = p["kind"], p["widths"]
-        e, pins = [], {}
-        # Where a finger is wider than its neighbour, its diffusion stops poly.4 short of the
-        # neighbour's gate; the narrower finger's diffusion covers the shared contacts.
-        jog = pitch - L2 - k["poly_diff_space_um"]
-        for f, w in enumerate(ws):
-            y0, y1 = diff_span(r, kind, w)
-            xs = 2 * f * pitch
-            left = -jog if f > 0 and ws[f - 1] < w else dext
-            right = -jog if f + 1 < len(ws) and ws[f + 1] < w else dext
-            e.append(box("diff", xs - left, y0, xs + 2 * pitch + right, y1))
-            xg = xs + pitch
-            # gate poly over the diffusion and its end-cap on the rail side
-            if kind == "n":
-                e.append(box("poly", xg - L2, y0 - cap, xg + L2, y1))
-            else:
-                e.append(box("poly", xg - L2, y0, xg + L2, y1 + cap))
+        if len(set(ws)) != 1:
+            # a width change at a shared contact, at the 0.46 um contacted pitch, leaves either
+            # poly.7 (diffusion past the wider gate) or poly.4 (the narrower gate's poly to the
+            # wider diffusion) short; seen in signoff drc on a first pt_ck12__clkbuf_2
+            raise RuleError(f"{kind} row {ws} nm: all fingers of a row take one width")
+        y0, y1 = diff_span(r, kind, ws[0])
+        e = [box("diff", -dext, y0, 2 * len(ws) * pitch + dext, y1)]
+        pins = {}
         for s in range(len(ws) + 1):
-            nb = [ws[f] for f in (s - 1, s) if 0 <= f < len(ws)]
-            y0, y1 = diff_span(r, kind, min(nb))
             x = 2 * s * pitch
             spans = licon_column(r, y0, y1, k["diff_licon_enc_end_um"])
             for c0, c1 in spans:
