@@ -26,6 +26,8 @@ their timing from -40 to 125 C. The plan is architecture.md; its review is desig
   (whole), prints `signoff/pending`, runs pytest. It fails on SIGNOFF FAIL or a failed test.
 - `make views` copies the built LEF over the committed `lef/pt_ck12.lef`.
 - `make venv` makes `.venv` from `requirements.txt` (Python 3.11).
+- `.venv/bin/python -m pulsetread.models` simulates every (device, W, L) of the CDLs at the seven
+  corners of the plan, one ngspice process a corner (DR-11), and prints the table.
 - `.ci/run` installs what the project uses (make from Debian if missing; the Python packages
   into `.venv`) and runs `make test`.
 
@@ -70,7 +72,8 @@ their timing from -40 to 125 C. The plan is architecture.md; its review is desig
 
 ## Area beside the kit
 
-From `signoff run` (figure `CELL.area_um2`), commit adea8ef; hand check: width x 4.08 um.
+From `signoff run signoff/pt_ck12.toml --only lvs` (figure `CELL.area_um2`) at commit 385bbf4;
+hand check: width x 4.08 um (1.38 x 4.08 = 5.6304, 2.30 x 4.08 = 9.384).
 
 | cell | area | kit cell | kit area | ratio |
 |---|---|---|---|---|

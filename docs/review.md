@@ -7,7 +7,7 @@ signoff/pt_ck12.toml`, whole). Cases of the second review: doc/design_review.rst
 
 | id | covered by | status |
 |---|---|---|
-| DR-1 | rules/template.toml band 1.14 to 2.49 um; tests/test_rules.py `test_band_is_2d_plus_two_pads_plus_poly_space` (1.35 um = 2 x 0.30 + 2 x 0.27 + 0.21) and `test_band_one_step_off_refused`; pt_ck12__clkbuf_2's two stage-2 fingers at 0.46 um pitch with their own pads 0.21 um apart: signoff drc and abutment pass | covered |
+| DR-1 | rules/template.toml band 1.14 to 2.49 um; tests/test_rules.py `test_band_is_2d_plus_two_pads_plus_poly_space` (1.35 um = 2 x 0.30 + 2 x 0.27 + 0.21) and `test_band_one_step_off_refused`; pt_ck12__clkbuf_2's two stage-2 fingers at 0.46 um pitch with their own pads 0.21 um apart: signoff drc and abutment pass; stacked pads of a split (transmission-gate) column 0.21 um apart: tests/test_layout.py `test_split_gate_has_stacked_pads_poly2_apart` (geometry only; no cell uses one yet, so no signoff drc has run on it) | covered |
 | DR-2 | pulsetread/layout/lef.py: signal PORT = li1 + mcon-joined met1 landing; VPWR/VGND met1 rails USE POWER/GROUND SHAPE ABUTMENT; VPB nwell; VNB pwell. signoff lef (12 of 12) and tests/test_layout.py `test_lef_pins_hold_li1_and_met1`. Router access in a real block waits for the block | covered for the LEF; routing: `pt_ck12:routed` |
 | DR-3 | the block and its master count are not built | `pt_ck12:routed`, `plan:block:dont_touch_count` |
 | DR-4 | the characteriser and its process/transient count test are not built | `plan:char:characteriser` |
