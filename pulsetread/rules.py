@@ -172,5 +172,5 @@ def _consistent(r: Rules) -> None:
         raise RuleError(f"{p}: pins.landing_um is not mcon + 2 x met1_mcon_enc (m1.5)")
     wy = r.nm["well"]["well_y_um"]
     if not (f["ndiff_y_um"][1] + k["nwell_ndiff_space_um"] <= wy <= f["pdiff_y_um"][0] - k["nwell_pdiff_enc_um"]):
-        raise RuleError(f"{p}: well.well_y_um must lie >= 0.34 um above n-diffusion and "
-                        ">= 0.18 um below p-diffusion")
+        raise RuleError(f"{p}: well.well_y_um must lie >= kit.nwell_ndiff_space_um above n-diffusion "
+                        "and >= kit.nwell_pdiff_enc_um below p-diffusion")

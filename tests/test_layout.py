@@ -130,8 +130,8 @@ def test_split_gate_has_stacked_pads_poly2_apart(tmp_path):
     from pulsetread.layout.cell import Cell
     from pulsetread.rules import RuleError
     c = Cell(name="pt_ck12__nokit_tg", sites=3, rules=R)
-    c.mos("n", at=2, widths_um=[0.42])
-    c.mos("p", at=2, widths_um=[0.84])
+    c.mos("n", at=2, w_um=0.42)
+    c.mos("p", at=2, w_um=0.84)
     c.gate(at=3, pads=[("lower", 0.0), ("upper", 0.0)], split=True)
     path = gds.write(c.name, c.finish().design, R, tmp_path / "tg.gds")
     ly = db.Layout()
@@ -196,9 +196,14 @@ def test_edge_margins_let_cells_abut(built, name):
         assert b.bottom >= k["poly_space_um"] // 2 and b.top <= H - k["poly_space_um"] // 2
 
 
-def test_row_of_unequal_fingers_refused():
+def test_finger_row_limits():
     from pulsetread.layout.cell import Cell
     from pulsetread.rules import RuleError
-    c = Cell(name="pt_ck12__nokit_jog", sites=4, rules=R)
-    with pytest.raises(RuleError, match="one width"):
-        c.mos("n", at=2, widths_um=[0.42, 0.64])
+    c = Cell(name="pt_ck12__nokit_rows", sites=4, rules=R)
+    c.mos("n", at=2, w_um=0.84)                      # the whole n row
+    with pytest.raises(RuleError, match="wider than the floorplan row"):
+        c.mos("n", at=2, w_um=0.845)
+    with pytest.raises(RuleError, match="DR-7"):
+        c.mos("n", at=2, w_um=0.415)
+    with pytest.raises(RuleError, match="0 fingers"):
+        c.mos("p", at=2, w_um=0.84, fingers=0)

@@ -16,8 +16,8 @@ SITES = 5
 
 def draw(c):
     hw = c.hw
-    n = c.mos("n", at=2, widths_um=[0.42, 0.42, 0.42])
-    p = c.mos("p", at=2, widths_um=[0.84, 0.84, 0.84])
+    n = c.mos("n", at=2, w_um=0.42, fingers=3)
+    p = c.mos("p", at=2, w_um=0.84, fingers=3)
     ga = c.gate(at=3, pads=[("lower", 0.0)])
     c.gate(at=5, pads=[("upper", -0.01)])
     g2b = c.gate(at=7, pads=[("upper", 0.07)])

@@ -9,8 +9,8 @@ SITES = 3
 
 def draw(c):
     hw = c.hw
-    n = c.mos("n", at=2, widths_um=[0.42])
-    p = c.mos("p", at=2, widths_um=[0.84])
+    n = c.mos("n", at=2, w_um=0.42)
+    p = c.mos("p", at=2, w_um=0.84)
     g = c.gate(at=3, pads=[("lower", -0.23)])
     c.to_rail(n, "sd0")
     c.to_rail(p, "sd0")

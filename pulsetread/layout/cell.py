@@ -59,12 +59,12 @@ class Cell:
         self.design.place(inst=inst, grid=self.pgrid, mn=[at, 0])
         return inst
 
-    def mos(self, kind: str, at: int, widths_um: list[float]):
-        """A finger row whose first S/D column is at half-site index `at` (even)."""
+    def mos(self, kind: str, at: int, w_um: float, fingers: int = 1):
+        """A row of `fingers` fingers of width w_um whose first S/D column is at half-site
+        index `at` (even)."""
         if at % 2:
             raise RuleError(f"{self.name}: a finger row starts on an S/D column (even index), got {at}")
-        ws = [round(w * 1000) for w in widths_um]
-        return self._place("mos", at, {"kind": kind, "widths": ws})
+        return self._place("mos", at, {"kind": kind, "w": round(w_um * 1000), "fingers": fingers})
 
     def gate(self, at: int, pads: list[tuple[str, float]], split: bool = False):
         """A gate column at half-site index `at` (odd); pads [(position, dx um)].

@@ -60,6 +60,10 @@ def _labels(ly, cell, r, name):
             for s in cell.shapes(idx).each() if s.is_text()]
 
 
+def _rect_lines(reg: db.Region) -> list[str]:
+    return [f"        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in _rects(reg)]
+
+
 def _at(x: int, y: int) -> db.Region:
     """A 2 nm box around a label's point."""
     return db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
@@ -92,7 +96,8 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
     for net in ("VPWR", "VGND"):
         if net not in supply_labels:
             raise LefError(f"{name}: no {net} label")
-    supply_m1 = m1.interacting(_at(*supply_labels["VPWR"])) + m1.interacting(_at(*supply_labels["VGND"]))
+    rail = {net: m1.interacting(_at(*supply_labels[net])) for net in ("VPWR", "VGND")}
+    supply_m1 = rail["VPWR"] + rail["VGND"]
     signal = sorted(_labels(ly, cell, r, "li1_label"))
     names = [t for t, _, _ in signal]
     if len(set(names)) != len(names):
@@ -119,8 +124,7 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
         used_m1 += pin_m1
         body = [f"    DIRECTION {directions[text]} ;", "    USE SIGNAL ;", "    PORT"]
         for lname, reg in (("li1", pin_li), ("met1", pin_m1)):
-            body.append(f"      LAYER {lname} ;")
-            body += [f"        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in _rects(reg)]
+            body += [f"      LAYER {lname} ;"] + _rect_lines(reg)
         body.append("    END")
         pins.append((text, body))
 
@@ -130,7 +134,7 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
         use, abut = SUPPLY[net]
         pt = _at(*supply_labels[net])
         if net in ("VPWR", "VGND"):
-            lname, reg = "met1", m1.interacting(pt)
+            lname, reg = "met1", rail[net]
             used_m1 += reg
         elif net == "VPB":
             lname, reg = "nwell", nwell.interacting(pt)
@@ -142,8 +146,7 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
         body = ["    DIRECTION INOUT ;", f"    USE {use} ;"]
         if abut:
             body.append("    SHAPE ABUTMENT ;")
-        body += ["    PORT", f"      LAYER {lname} ;"]
-        body += [f"        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in _rects(reg)]
+        body += ["    PORT", f"      LAYER {lname} ;"] + _rect_lines(reg)
         body.append("    END")
         pins.append((net, body))
 
@@ -155,8 +158,7 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
     for lname, reg, used in (("li1", li, used_li), ("met1", m1, used_m1)):
         rest = reg - used
         if not rest.is_empty():
-            obs.append(f"      LAYER {lname} ;")
-            obs += [f"        RECT {_f(a)} {_f(b)} {_f(c)} {_f(d)} ;" for a, b, c, d in _rects(rest)]
+            obs += [f"      LAYER {lname} ;"] + _rect_lines(rest)
 
     out = [f"MACRO {name}", f"  CLASS {cls} ;", f"  FOREIGN {name} ;",
            f"  ORIGIN {_f(-bnd.left)} {_f(-bnd.bottom)} ;",

@@ -112,7 +112,9 @@ def frame_template(r: Rules) -> UserDefinedTemplate:
 
 # --- mos finger row ----------------------------------------------------------------------
 def mos_template(r: Rules) -> UserDefinedTemplate:
-    """params: kind "n"|"p", widths [w nm per finger, all equal]. Origin at the first S/D column's x.
+    """params: kind "n"|"p", w (nm, every finger), fingers. Origin at the first S/D column's x.
+    One width a row: a width change at a shared contact, at the 0.46 um contacted pitch, leaves
+    poly.7 or poly.4 short (seen in signoff drc on a first pt_ck12__clkbuf_2).
     Pins sd0..sdN: the li1 over each S/D column (for routing)."""
     pitch = sd_pitch(r)
     k = r.nm["kit"]
@@ -122,20 +124,17 @@ def mos_template(r: Rules) -> UserDefinedTemplate:
         raise RuleError("an outer finger's diffusion ends short of diff_past_poly_um (poly.7)")
 
     def bbox(p):
-        n = len(p["widths"])
+        n = p["fingers"]
         return np.array([[-dext, 0], [2 * n * pitch + dext, r.nm["site"]["height_um"]]])
 
     def build(p):
-        kind, ws = p["kind"], p["widths"]
-        if len(set(ws)) != 1:
-            # a width change at a shared contact, at the 0.46 um contacted pitch, leaves either
-            # poly.7 (diffusion past the wider gate) or poly.4 (the narrower gate's poly to the
-            # wider diffusion) short; seen in signoff drc on a first pt_ck12__clkbuf_2
-            raise RuleError(f"{kind} row {ws} nm: all fingers of a row take one width")
-        y0, y1 = diff_span(r, kind, ws[0])
-        e = [box("diff", -dext, y0, 2 * len(ws) * pitch + dext, y1)]
+        kind, n = p["kind"], p["fingers"]
+        if n < 1:
+            raise RuleError(f"{kind} row of {n} fingers")
+        y0, y1 = diff_span(r, kind, p["w"])
+        e = [box("diff", -dext, y0, 2 * n * pitch + dext, y1)]
         pins = {}
-        for s in range(len(ws) + 1):
+        for s in range(n + 1):
             x = 2 * s * pitch
             spans = licon_column(r, y0, y1, k["diff_licon_enc_end_um"])
             for c0, c1 in spans:
