@@ -1,7 +1,9 @@
 # pt_ck12 build.
 #   make            build the library: every cell's GDS from source, the LEF
-#   make test       what CI runs: build, extract, signoff run (whole), pytest, the pending list
-#   make views      copy the built LEF over the committed one (signoff's rebuilt check compares them)
+#   make lib        extract and characterise: build/lib/*.lib, then build/verilog/pt_ck12.v
+#   make test       what CI runs: build, extract, characterise, signoff run (whole), pytest, the pending list
+#   make views      copy the built LEF, Liberty and Verilog over the committed ones (signoff's rebuilt check)
+#   make compare    our clock cells beside the kit's (doc/reports/compare.md)
 #   make corners    (not built yet: see signoff/pending)
 #   make flare-study (not built yet: see signoff/pending)
 
@@ -11,9 +13,10 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/pt_ck12.toml
 CELLS   := $(sort $(notdir $(wildcard cells/*)))
 GDS     := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard rules/*.toml pulsetread/*.py pulsetread/layout/*.py)
+SOURCES := rules/template.toml $(wildcard pulsetread/*.py pulsetread/layout/*.py)
+LIBS    := build/lib/pt_ck12__tt_027C_1v80.lib build/lib/pt_ck12__ss_125C_1v60.lib
 
-.PHONY: all gds lef views extract signoff pytest test corners flare-study clean venv
+.PHONY: all gds lef lib verilog views extract signoff pytest test corners flare-study clean venv compare
 
 all: lef
 
@@ -35,25 +38,40 @@ build/lef/pt_ck12.lef: $(GDS) $(SOURCES)
 
 lef: build/lef/pt_ck12.lef
 
-views: build/lef/pt_ck12.lef
+views: build/lef/pt_ck12.lef lib
 	cp build/lef/pt_ck12.lef lef/pt_ck12.lef
+	cp $(LIBS) lib/
+	cp build/verilog/pt_ck12.v verilog/pt_ck12.v
 
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
 
+# one ngspice process per cell and corner, counted in build/lib/characterise.log
+lib: extract
+	$(PYTHON) -m pulsetread.char --out build/lib
+	$(PYTHON) -m pulsetread.views.verilog build/verilog/pt_ck12.v
+
+verilog: lib
+
 # signoff's verdict is its last line; it exits 1 on SIGNOFF FAIL and 2 on ERROR.
-signoff: lef extract
+signoff: lef lib
 	$(SIGNOFF) run $(CONFIG)
 
-pytest: gds
+pytest: lib
 	$(PYTHON) -m pytest -q tests
 
-test: lef extract
+test: lef lib
 	@rc=0; \
 	$(SIGNOFF) run $(CONFIG) || rc=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; \
 	$(PYTHON) -m pytest -q tests || rc=1; \
 	exit $$rc
+
+# our clock cells beside the kit's; fails while one of the six has no netlist
+compare: gds
+	$(SIGNOFF) extract $(CONFIG) pt_ck12__clkinv_1 pt_ck12__clkbuf_2 pt_ck12__clkbuf_4 \
+	  sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+	$(PYTHON) benches/compare.py --report doc/reports/compare.md
 
 corners flare-study:
 	@echo "make $@: not built yet (signoff/pending lists it)"; exit 1

@@ -1,41 +1,218 @@
-Second review of the plan: cases that hold
-==========================================
+Design review of the plan
+=========================
 
-Cases of the second review of the plan, architecture.md (issue 4), entered here where they
-hold for the plan. Each is a part that is not built yet (pt_ck12__clkmux2_1, pt_ck12__clkdiv2_1,
-benches ``clkmux_switch`` and ``div2_duty``): no simulation was run for any of them, since there
-is no circuit or bench to run. Each was read against architecture sections 2 and 5 and the
-locked rows of ``signoff/pt_ck12.limits.toml``. Its rule is in ``docs/parts.md``; its case is a
-row of ``signoff/pending``.
+This table is the project's record of the design review of the plan. A first round found the
+cases DR-1 to DR-14 in the plan, and a second round found SR-1 to SR-9 in the revised plan and
+in the runs of the first cells. Each row gives the failing case, its severity, the fix taken
+into the plan and what covers the case in this repository.
 
-1. Both mux enables set when SEL changes just after a sample
-------------------------------------------------------------
+Severity is one of three levels.
 
-- Holds for the plan (by reading; not simulated).
-- Section 2 gives flop 0 the input !SEL AND !EN1 and flop 1 the input SEL AND !EN0, each on its
-  own clock's falling edge. With both enables 0, flop 0 samples 1 at a CLK0 fall; EN0 reaches
-  flop 1's D only after clk-to-Q plus one gate. A SEL rise inside that window, followed by a CLK1
-  fall inside it, sets EN1 too. Both gated clocks then run; at CLK0 200 MHz and CLK1 100 MHz the
-  example gives a 0.35 ns low gap where about 2.5 ns is due.
-- No metastability is needed; the window is a plain race of the feedback path.
-- Section 5's bench moves SEL alone, at one clock ratio, so it would not meet this sequence.
-- Pending row: ``plan:case:mux_sel_after_enable``.
+high
+   A wrong cell or a wrong verdict would ship.
 
-2. The mux rows pass when GCLK never starts on the new clock
-------------------------------------------------------------
+medium
+   A flow step would fail, overrun its budget or judge falsely until the fix is made.
 
-- Holds for the plan (by reading; not simulated).
-- ``runt_margin_ps`` and ``distortion_pct`` are taken over the GCLK pulses that exist. A mux that
-  never enables the new side, or ignores RESET_B, gives only full pulses of the old clock: both
-  figures pass (about +1970 ps margin in the example at ss -40 C).
-- These two rows are the plan's only CI check of the mux at -40 C.
-- Pending row: ``plan:case:mux_dead_clock``.
+low
+   A document is wrong.
 
-3. The duty and distortion benches state no output load
---------------------------------------------------------
+The last column names a test, a run or a row of ``signoff/pending``. The signoff run is
+``make test``, which runs ``signoff run signoff/pt_ck12.toml`` whole, and a check such as drc
+or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a row of
+``signoff/pending``, which stands for the case until its part is built and the case runs.
 
-- Holds for the plan (by reading; not simulated).
-- Section 5 gives clock frequencies and ramps but no load on GCLK or Q, and no input slew.
-- An unequal pull-up and pull-down adds 0.69 x dR x C of pulse change: 1 kohm and 100 fF give
-  69 ps, over the mux row's 62 ps (2% of 3.09 ns). An unloaded bench would not show it.
-- Pending row: ``plan:case:bench_loads``.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 7 26 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - DR-1
+     - A gate-contact band of 0.87 um holds one row of poly pads. Two output fingers at 0.46 um
+       pitch then put their pads 0.13 um apart (poly.2 needs 0.21 um), and a transmission gate
+       has no room for its two stacked pads.
+     - high
+     - Band of 1.35 um (1.14 to 2.49 um) with two pad rows, staggered or stacked.
+     - ``test_band_is_2d_plus_two_pads_plus_poly_space`` and ``test_band_one_step_off_refused``
+       in tests/test_rules.py. The drc and abutment checks of the signoff run on the stage-2
+       fingers of pt_ck12__clkbuf_2 and pt_ck12__clkbuf_4, each with its own pads.
+       ``test_split_gate_has_stacked_pads_poly2_apart`` in tests/test_layout.py checks the
+       stacked pads of a split gate as geometry only. Their drc stands with
+       ``plan:cell:pt_ck12__clkdiv2_1``, since no cell uses a split gate yet.
+   * - DR-2
+     - A LEF with labelled li1 shapes and all other metal as OBS has no supply pins and hides
+       each pin's met1 landing. The lef and liberty checks fail and the router cannot reach the
+       pins.
+     - high
+     - Signal pins hold li1 and the met1 landing. VPWR and VGND are the met1 rails (USE POWER and
+       USE GROUND, SHAPE ABUTMENT), VPB is on nwell and VNB on pwell, as in the kit's LEF.
+     - The lef check of the signoff run and ``test_lef_pins_hold_li1_and_met1`` in
+       tests/test_layout.py. Routing access stands with ``pt_ck12:routed``.
+   * - DR-3
+     - ORFS removes buffers during timing-driven placement and timing repair, so dly2, dly4,
+       clkbuf_2 and clkbuf_4 (function X = A) vanish from the final database. The delay taps
+       merge and the routed check fails.
+     - high
+     - A PRE_FLOORPLAN_TCL hook sets dont_touch on every pt_ck12 instance. A test counts each
+       master in the final database against the RTL.
+     - ``pt_ck12:routed`` and ``plan:block:dont_touch_count``.
+   * - DR-4
+     - Constraint tables of 7 x 7 with a 10-step bisection need about 7,500 transients a corner,
+       28 to 82 min, where CI allows 60 min.
+     - high
+     - Constraint tables of 3 x 3 and a budget that a test counts. The limits on processes and
+       transients are superseded by SR-4 and SR-6.
+     - ``test_budget_of_this_run`` in tests/test_char.py counts model loads and transients of
+       the combinational cells from the log of the characterisation that CI has just run. The
+       sequential tables stand with ``plan:char:sequential``.
+   * - DR-5
+     - A typical clk-to-Q from the middle of its table (about 0.3 ns) lies below the whole ss
+       table. The liberty check wants each specify value inside its tables' range.
+     - medium
+     - pulsetread/views/verilog.py takes each specify delay from the typical Liberty and fails
+       when it lies outside any corner's table.
+     - ``test_specify_below_slow_range_refused``, ``test_specify_above_slow_range_refused`` and
+       ``test_specify_inside_both_ranges`` in tests/test_verilog.py. The liberty check of the
+       signoff run holds each specify value inside its tables.
+   * - DR-6
+     - Beside a logic cell the tap's nsdm meets the logic cell's nsdm corner to corner at
+       well_y. The kit's deck then reports nsdm and psdm spacing errors in every drc, abutment and
+       routed run.
+     - high
+     - Tap implants clear well_y by 0.38 um (``tap_implant_clear_um``), as in the kit's tap cell.
+     - ``test_implants`` in tests/test_layout.py. The abutment check of the signoff run places
+       the tap beside every row cell in every flip.
+   * - DR-7
+     - An nfet of W 0.36 um inside areaid.standardc extracts as special_nfet_01v8, which LVS
+       does not match, and the nfet model has no bin under 0.42 um.
+     - high
+     - Minimum W of 0.42 um for nfet and pfet (``devices.min_w_um``).
+     - ``test_w_036_to_0415_refused`` in tests/test_rules.py refuses W 0.36 to 0.415 um in
+       5 nm steps. The lvs check of the signoff run extracts sky130_fd_pr__nfet_01v8.
+   * - DR-8
+     - Duty cycle and mux distortion were held only at tt 27 C and ss 125 C. The kit's clkbuf_2
+       fall-minus-rise grows from 8 ps at ss 100 C to 38 ps at ss -40 C, so a cell that fails
+       cold would pass CI.
+     - high
+     - Locked rows mux_no_runt and mux_distortion at -40 and 125 C and div2_duty at -40, 27
+       and 125 C, at each corner.
+     - The locked rows, which stand as ``pt_ck12:spec:mux_no_runt``,
+       ``pt_ck12:spec:mux_distortion`` and ``pt_ck12:spec:div2_duty``.
+   * - DR-9
+     - RESET_B clearing the mux's enables directly, 1 ns after a CLK0 rise, cuts GCLK to a
+       1.2 ns pulse. A bench that moves only SEL passes this.
+     - high
+     - RESET_B acts through D at each side's falling edge. clkmux_switch also asserts and
+       releases RESET_B at swept phases.
+     - ``plan:cell:pt_ck12__clkmux2_1`` and ``plan:bench:clkmux_switch``.
+   * - DR-10
+     - A four-flop mux is about 38 um wide, so its middle diffusion lies about 19 um from a tap,
+       beyond the 15 um latch-up limit. No tap spacing can fix this in a tapless cell.
+     - high
+     - Two-flop form of about 60 devices. ``site.max_cell_width_um`` = 27.5 in
+       rules/template.toml.
+     - ``test_wider_than_max_refused`` in tests/test_layout.py. The mux itself stands with
+       ``plan:cell:pt_ck12__clkmux2_1``.
+   * - DR-11
+     - pfet_01v8_hvt at W 0.42 L 0.5 stops ngspice at ss 125 C and ss -40 C. A long-L delay
+       stage of that size would void every ss run.
+     - medium
+     - Every (device, W, L) that a CDL uses is simulated at all seven corners. The comparison
+       states the model failure in the kit's dlygate4sd3_1 ss column.
+     - tests/test_model_bins.py runs every (device, W, L) of the CDLs at seven corners and
+       expects pfet_01v8_hvt W 0.42 L 0.5 to be refused at ss.
+   * - DR-12
+     - Loading the sky130 models into ngspice is slow, so a characteriser that starts a process
+       for each point spends its budget on model loads.
+     - medium
+     - One ngspice process per cell and corner, its points in one ``.control`` loop
+       (pulsetread/char/sim.py).
+     - ``test_budget_of_this_run`` in tests/test_char.py.
+   * - DR-13
+     - Read literally, "never shorter than the shorter half-period" fails any real mux. Unequal
+       tpLH and tpHL shorten every high or every low pulse a little in steady state.
+     - medium
+     - runt_margin_ps counts against 98% of the half-period, and mux_distortion bounds the
+       steady-state change at 2%.
+     - The locked rows, which stand as ``pt_ck12:spec:mux_no_runt`` and
+       ``pt_ck12:spec:mux_distortion``.
+   * - DR-14
+     - The plan cited poly.7 for the 0.13 um end-cap. In the kit's decks that rule is poly.8,
+       and poly.7 is diffusion past poly (0.25 um).
+     - low
+     - The plan cites poly.8.
+     - rules/template.toml cites poly.8 for ``flare.endcap_um`` and poly.7 for
+       ``kit.diff_past_poly_um``.
+   * - SR-1
+     - With both enables 0, flop 0 samples 1 at a CLK0 fall. A SEL rise and a CLK1 fall before
+       EN0 reaches flop 1's D set EN1 too, which leaves a 0.35 ns low gap where about 2.5 ns is
+       due (CLK0 200 MHz, CLK1 100 MHz).
+     - high
+     - Each flop's D also takes the other flop's master-latch output, which holds the sampled
+       value from the edge. clkmux_switch runs this sequence and SEL returning during a
+       handover.
+     - ``plan:case:mux_sel_after_enable``.
+   * - SR-2
+     - A mux that never enables the new side, or ignores RESET_B, gives only whole pulses of the
+       old clock, so both mux rows pass. These rows are the only CI check of the mux at -40 C.
+     - high
+     - A missing clock counts as a pulse of zero length. GCLK must run at the selected period
+       after a SEL change or a reset release and stay low in reset.
+     - ``plan:case:mux_dead_clock``.
+   * - SR-3
+     - The benches named no load or input slew. At ss a 1 kohm mismatch of pull-up and pull-down
+       adds 69 ps to a pulse at 100 fF, more than the mux row's 62 ps, and an unloaded bench
+       hides it.
+     - medium
+     - Input ramps of 50 ps. Each output drives 2 fF and its Liberty max_capacitance as two
+       instances in one session, and the worse figure counts.
+     - ``plan:case:bench_loads``.
+   * - SR-4
+     - One load of the combined sky130 models takes 7.5 to 11.5 s here. The 150 processes a
+       corner of the first plan would spend 19 to 29 min of one core on model loads alone.
+     - medium
+     - At most 24 model loads and 4,000 transients a corner, both counted by a test.
+     - ``test_budget_of_this_run`` in tests/test_char.py, from the run's own log.
+   * - SR-5
+     - A rule that GCLK must run within 3 periods fails a correct mux. With SEL returning during
+       a handover at ss, the first CLK0 pulse arrives 2 ns after that deadline.
+     - medium
+     - The first selected edge is due within T_old + 2 T_new after a SEL change and within
+       2 T_sel after a RESET_B rise. Every later period equals the selected one.
+     - ``plan:bench:clkmux_switch``.
+   * - SR-6
+     - An 8-step bisection to 0.2 ps spans 51.2 ps, but the kit's dfrtp_1 ss setup moves 0.37
+       to 0.58 ns between slew points. A point then needs about 16 steps, and in one process
+       the mux alone would run 12 to 35 min a corner.
+     - medium
+     - A window that follows the neighbour's slope and widens until it brackets, bisection to
+       1 ps, up to 4 processes for a cell and ``.ic`` starts. One mux transient is timed first.
+     - ``plan:char:sequential``.
+   * - SR-7
+     - RESET_B falling 0.1 ns before a CLK0 fall lets one whole pulse pass, which is correct,
+       but GCLK then falls after the one-period mark. About 5% of reset phases fail a correct
+       mux, so the verdict depends on the phase list.
+     - medium
+     - GCLK must be low from 1.25 periods of the slower clock after RESET_B falls. One reset
+       fall is placed 0.1 ns before a fall of the selected slower clock.
+     - ``plan:bench:clkmux_switch``.
+   * - SR-8
+     - With the feedback cut, each enable still changes only while its clock is low, so every
+       high interval is a whole input pulse. The fault shows only as a 0.35 ns low gap, which a
+       count of high pulses misses.
+     - high
+     - Every interval between 50% crossings counts, high and low. The bench prints the shortest
+       high and the shortest low apart.
+     - ``plan:bench:clkmux_switch`` and ``plan:fault:mux_cut_feedback``.
+   * - SR-9
+     - The mux bench simulates about 2 us of about 120 transistors at a 5 ps step, 5 to 16 min
+       a run by estimate. The runs for the locked rows and the fault would take 20 to 128
+       core-minutes against 50 for the whole signoff run.
+     - medium
+     - One ss run is timed first and the phases are split over parallel processes. A 20 ps
+       maximum step is used only where it agrees with 5 ps within 2 ps.
+     - ``plan:bench:clkmux_switch``.

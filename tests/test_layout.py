@@ -74,11 +74,17 @@ def test_template(built, name):
 def test_implants(built, name):
     c, ly, cell, _ = built[name]
     wy, clear = R.nm["well"]["well_y_um"], R.nm["well"]["tap_implant_clear_um"]
-    n, p = region(ly, cell, "nsdm").bbox(), region(ly, cell, "psdm").bbox()
+    n, p = region(ly, cell, "nsdm"), region(ly, cell, "psdm")
     if c.kind == "tap":           # DR-6: the tap's implants clear well_y by 0.38 um
-        assert (p.top, n.bottom) == (wy - clear, wy + clear)
+        H = R.nm["site"]["height_um"]
+        assert _y_spans(p) == [(clear, wy - clear), (H - clear, H)]
+        assert _y_spans(n) == [(0, clear), (wy + clear, H - clear)]
     else:
-        assert (n.top, p.bottom) == (wy, wy)
+        assert (n.bbox().top, p.bbox().bottom) == (wy, wy)
+
+
+def _y_spans(reg):
+    return sorted((q.bbox().bottom, q.bbox().top) for q in reg.each())
 
 
 @pytest.mark.parametrize("name", CELLS)
@@ -207,3 +213,46 @@ def test_finger_row_limits():
         c.mos("n", at=2, w_um=0.415)
     with pytest.raises(RuleError, match="0 fingers"):
         c.mos("p", at=2, w_um=0.84, fingers=0)
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_joined_rows_jog_keeps_flare_d(tmp_path, side):
+    """Rows of two widths joined one site apart: a jog corner exactly flare_d_um from a gate
+    is drawn there; 5 nm nearer is refused; no gate may sit on the joined diffusion."""
+    from pulsetread.layout.cell import Cell
+    from pulsetread.layout.templates import sd_pitch
+    from pulsetread.rules import RuleError
+    d = R.nm["flare"]["flare_d_um"]
+    middle = R.nm["site"]["width_um"] // 2 + sd_pitch(R) - R.nm["poly"]["gate_l_um"] // 2
+    slack = side * (middle - d)                          # jog offset that puts a corner at d
+
+    c = Cell(name="pt_ck12__nokit_jog", sites=6, rules=R)
+    a = c.mos("p", at=2, w_um=1.05)
+    b = c.mos("p", at=6, w_um=0.84, fingers=2)
+    c.join(a, b, dx_um=slack / 1000)
+    for at in (3, 7, 9):
+        c.gate(at=at, pads=[("upper" if at == 7 else "lower", 0.0)])
+    path = gds.write(c.name, c.finish().design, R, tmp_path / "jog.gds")
+    ly = db.Layout()
+    ly.read(str(path))
+    diff = region(ly, ly.cell(c.name), "diff")
+    poly = region(ly, ly.cell(c.name), "poly")
+    lo, hi = diff.bbox().left, diff.bbox().right
+    corners = [p for piece in diff.each() for p in piece.each_point_hull() if lo < p.x < hi]
+    assert len(corners) == 2
+    assert min(_distance(p, e) for p in corners for e in poly.edges()) == d
+
+    with pytest.raises(RuleError, match="flare_d_um"):
+        c.join(a, b, dx_um=(slack + side * R.grid) / 1000)
+    c2 = Cell(name="pt_ck12__nokit_jog2", sites=6, rules=R)
+    c2.join(c2.mos("n", at=2, w_um=0.42), c2.mos("n", at=6, w_um=0.42, fingers=2))
+    c2.gate(at=5, pads=[("lower", 0.0)])
+    with pytest.raises(RuleError, match="gate column 5 lies on the diffusion joined"):
+        c2.finish()
+
+
+def _distance(p, e):
+    """Euclidean distance from point p to edge e, nm."""
+    dx, dy = e.p2.x - e.p1.x, e.p2.y - e.p1.y
+    u = max(0.0, min(1.0, ((p.x - e.p1.x) * dx + (p.y - e.p1.y) * dy) / (dx * dx + dy * dy)))
+    return ((p.x - e.p1.x - u * dx) ** 2 + (p.y - e.p1.y - u * dy) ** 2) ** 0.5

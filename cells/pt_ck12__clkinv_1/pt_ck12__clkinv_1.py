@@ -1,16 +1,12 @@
-"""pt_ck12__clkinv_1 layout: Y = !A. nfet W 0.42, pfet W 0.84, L 0.15; 3 sites.
-
-Columns (half sites): S/D 2 (source), gate 3, S/D 4 (drain).
-The gate's pad sits in the lower row, moved left over the source column, where no
-li1 crosses the band; A comes out on track 0. The drain li1 widens to track 2 for Y.
-"""
+"""The gate's pad sits in the lower row moved left over the source column, where no li1
+crosses the band, so A comes out on track 0."""
 SITES = 3
 
 
 def draw(c):
     hw = c.hw
     n = c.mos("n", at=2, w_um=0.42)
-    p = c.mos("p", at=2, w_um=0.84)
+    p = c.mos("p", at=2, w_um=1.05)
     g = c.gate(at=3, pads=[("lower", -0.23)])
     c.to_rail(n, "sd0")
     c.to_rail(p, "sd0")

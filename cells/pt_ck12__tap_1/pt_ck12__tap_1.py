@@ -1,8 +1,7 @@
-"""pt_ck12__tap_1 layout: ties VGND to the p-substrate and VPWR to the n-well; 1 site.
-
-Implants the other way round from the logic cells (frame kind "tap"): psdm ends
-tap_implant_clear_um below well_y and nsdm starts that far above it (DR-6).
-"""
+"""Implants the other way round from the logic cells (frame kind "tap"): psdm ends
+tap_implant_clear_um below well_y and nsdm starts that far above it (DR-6). Each rail keeps
+the logic cells' implant for the same distance, so two taps may meet corner to corner in
+neighbouring rows."""
 SITES = 1
 KIND = "tap"
 

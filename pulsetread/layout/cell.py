@@ -1,9 +1,6 @@
-"""The cell builder that cells/NAME/NAME.py draws with.
+"""The builder that cells/NAME/NAME.py draws with.
 
-A Cell holds a laygo2 Design. Templates go on the placement grid (x in half sites:
-S/D columns at even indices, gate columns at odd ones); li1 routes are laygo2 Rects;
-pins sit on track crossings of the li1/met1 routing grid, each with an mcon and a met1
-landing that belong to the pin.
+Placement x is in half sites: S/D columns at even indices, gate columns at odd ones.
 """
 from __future__ import annotations
 
@@ -40,11 +37,12 @@ class Cell:
         self.design = Design(name=self.name, libname=T.LIB)
         self.pgrid = grids.placement(r)
         self.tgrid = grids.tracks(r)
-        self.t = {"frame": T.frame_template(r), "mos": T.mos_template(r),
+        self.t = {"frame": T.frame_template(r), "mos": T.mos_template(r), "join": T.join_template(r),
                   "gate": T.gate_template(r), "welltap": T.welltap_template(r)}
         self._n = 0
         self._place("frame", 0, {"sites": self.sites, "kind": self.kind})
-        self.has_gates = False
+        self.gate_columns: list[int] = []
+        self.joined: list[tuple[int, int]] = []
         H = r.nm["site"]["height_um"]
         x0 = r.track_x(0)
         self.labels = [("met1_label", "VGND", (x0, 0)), ("met1_label", "VPWR", (x0, H))]
@@ -52,7 +50,6 @@ class Cell:
             self.labels += [("nwell_label", "VPB", (x0, H - r.nm["grid"]["track_y0_um"])),
                             ("pwell_label", "VNB", (x0, r.nm["grid"]["track_y0_um"]))]
 
-    # placement ---------------------------------------------------------------------------
     def _place(self, tname, at, params):
         self._n += 1
         inst = self.t[tname].generate(name=f"I{tname}{self._n}", params=params)
@@ -71,13 +68,28 @@ class Cell:
         split: the n and p gates carry different nets, each with its own pad."""
         if at % 2 == 0:
             raise RuleError(f"{self.name}: a gate sits on a gate column (odd index), got {at}")
-        self.has_gates = True
+        self.gate_columns.append(at)
         return self._place("gate", at, {"pads": [(p, round(dx * 1000)) for p, dx in pads], "split": split})
+
+    def join(self, left, right, dx_um: float = 0.0):
+        """Continue finger row `left`'s diffusion to row `right` of the same kind, whose first
+        S/D column lies a whole number of sites past left's last; no gate may sit between.
+        Rows of two widths jog in the middle, moved by dx_um."""
+        a, b = left.params, right.params
+        if a["kind"] != b["kind"]:
+            raise RuleError(f"{self.name}: a join runs within one kind of row, got {a['kind']} and {b['kind']}")
+        half = self.rules.nm["site"]["width_um"] // 2
+        last = int(left.xy[0]) // half + 2 * a["fingers"]
+        first = int(right.xy[0]) // half
+        if first <= last:
+            raise RuleError(f"{self.name}: a join runs left to right, from column {last} to {first}")
+        self.joined.append((last, first))
+        return self._place("join", last, {"kind": a["kind"], "w_left": a["w"], "w_right": b["w"],
+                                          "sites": (first - last) // 2, "dx": round(dx_um * 1000)})
 
     def welltap(self, at: int):
         return self._place("welltap", at, {})
 
-    # routing -------------------------------------------------------------------------------
     @staticmethod
     def span(inst, pin: str) -> tuple[int, int, int, int]:
         """(x0, y0, x1, y1) of an instance pin, in cell coordinates."""
@@ -96,6 +108,10 @@ class Cell:
             self.li(x0, -lw, x1, y1)
         else:
             self.li(x0, y0, x1, H + lw)
+
+    @property
+    def has_gates(self) -> bool:
+        return bool(self.gate_columns)
 
     @property
     def hw(self) -> int:
@@ -126,8 +142,12 @@ class Cell:
         self.labels.append(("li1_label", name, (x, y)))
         self.pins.append(PinSpec(name, direction, (x, y)))
 
-    # output ----------------------------------------------------------------------------------
     def finish(self):
+        for last, first in self.joined:
+            inside = [g for g in self.gate_columns if last < g < first]
+            if inside:
+                raise RuleError(f"{self.name}: gate column {inside[0]} lies on the diffusion joined "
+                                f"from column {last} to {first}")
         if self.has_gates:
             self.design.append(T.npc_strip(self.rules, self.width))
         for layer, text, (x, y) in self.labels:

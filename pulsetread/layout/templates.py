@@ -1,18 +1,4 @@
-"""Primitive templates of the pt_ck12 template, as laygo2 UserDefinedTemplates.
-
-Each template turns its parameters into native laygo2 Rects (nm, kit layer names of
-rules/template.toml [layers]) and is placed on the placement grid as a VirtualInstance.
-
-- frame:  boundary, areaid.standardc, n-well, nsdm/psdm, met1 and li1 half-rails, rail mcons,
-          supply labels. kind "logic" (implants meet at well_y) or "tap" (implants clear
-          well_y by tap_implant_clear_um).
-- mos:    one n or p finger row of one width: diffusion, S/D licons, li1 over each S/D column
-          (the gate columns draw all poly).
-- gate:   one gate column: poly from the n end-cap to the p end-cap, poly pads with licon
-          and li1 cover in the lower, middle or upper pad position (x offset allowed).
-- welltap: p-tap and n-tap strips with licons and li1 to the rails.
-All dimensions come from the rule table.
-"""
+"""laygo2 UserDefinedTemplates of the pt_ck12 template, in nm; every dimension comes from the rule table."""
 from __future__ import annotations
 
 import numpy as np
@@ -79,7 +65,6 @@ def sd_pitch(r: Rules) -> int:
     return p
 
 
-# --- frame -------------------------------------------------------------------------------
 def frame_template(r: Rules) -> UserDefinedTemplate:
     def bbox(p):
         return np.array([[0, 0], [p["sites"] * r.nm["site"]["width_um"], r.nm["site"]["height_um"]]])
@@ -97,8 +82,11 @@ def frame_template(r: Rules) -> UserDefinedTemplate:
         if p["kind"] == "logic":
             e += [box("nsdm", 0, 0, W, wy), box("psdm", 0, wy, W, H)]
         elif p["kind"] == "tap":
+            # reversed round well_y, but each rail keeps the logic cells' implant for c, so taps
+            # in neighbouring rows may meet corner to corner (the kit's tap does the same)
             c = r.nm["well"]["tap_implant_clear_um"]
-            e += [box("psdm", 0, 0, W, wy - c), box("nsdm", 0, wy + c, W, H)]
+            e += [box("nsdm", 0, 0, W, c), box("psdm", 0, c, W, wy - c),
+                  box("nsdm", 0, wy + c, W, H - c), box("psdm", 0, H - c, W, H)]
         else:
             raise RuleError(f"frame kind {p['kind']!r}")
         for y, net in ((0, "VGND"), (H, "VPWR")):
@@ -110,11 +98,11 @@ def frame_template(r: Rules) -> UserDefinedTemplate:
     return _template("frame", bbox, build)
 
 
-# --- mos finger row ----------------------------------------------------------------------
 def mos_template(r: Rules) -> UserDefinedTemplate:
     """params: kind "n"|"p", w (nm, every finger), fingers. Origin at the first S/D column's x.
     One width a row: a width change at a shared contact, at the 0.46 um contacted pitch, leaves
-    poly.7 or poly.4 short (seen in signoff drc on a first pt_ck12__clkbuf_2).
+    poly.7 or poly.4 short (seen in signoff drc on a first pt_ck12__clkbuf_2); rows of two
+    widths meet through a join.
     Pins sd0..sdN: the li1 over each S/D column (for routing)."""
     pitch = sd_pitch(r)
     k = r.nm["kit"]
@@ -147,7 +135,42 @@ def mos_template(r: Rules) -> UserDefinedTemplate:
     return _template("mos", bbox, build)
 
 
-# --- gate column ---------------------------------------------------------------------------
+def join_template(r: Rules) -> UserDefinedTemplate:
+    """params: kind, w_left, w_right (nm), sites, dx (nm). Diffusion from the last S/D column
+    of one finger row to the first S/D column of the next, `sites` to its right, with no gate
+    between. Origin at the left column. Where the widths differ the diffusion jogs at the middle
+    (moved by dx); both jog corners must keep flare_d_um from the gates beside the two columns,
+    which also keeps poly.7 on the wide side and poly.4 on the narrow one."""
+    pitch = sd_pitch(r)
+    edge = pitch - r.nm["poly"]["gate_l_um"] // 2        # S/D column to its gate's near edge
+    d = r.nm["flare"]["flare_d_um"]
+    k = r.nm["kit"]
+    dext = k["licon_um"] // 2 + k["diff_licon_enc_um"]
+
+    def bbox(p):
+        return np.array([[0, 0], [p["sites"] * r.nm["site"]["width_um"], r.nm["site"]["height_um"]]])
+
+    def build(p):
+        if p["sites"] < 1:
+            raise RuleError(f"a join spans at least one site, got {p['sites']}")
+        span = p["sites"] * r.nm["site"]["width_um"]
+        jog = span // 2 + p["dx"]
+        (ly0, ly1), (ry0, ry1) = diff_span(r, p["kind"], p["w_left"]), diff_span(r, p["kind"], p["w_right"])
+        # the wider row's own diffusion runs dext past its column and may carry the corner further
+        if p["w_left"] > p["w_right"]:
+            corner = max(jog, dext)
+        elif p["w_left"] < p["w_right"]:
+            corner = min(jog, span - dext)
+        else:
+            corner = None
+        if corner is not None:
+            for side, gap in (("left", corner + edge), ("right", span + edge - corner)):
+                if gap < d:
+                    raise RuleError(f"diffusion jog {gap} nm from the {side} gate, under flare.flare_d_um ({d} nm)")
+        return [box("diff", 0, ly0, jog, ly1), box("diff", jog, ry0, span, ry1)], {}
+    return _template("join", bbox, build)
+
+
 def gate_template(r: Rules) -> UserDefinedTemplate:
     """params: pads [(position, dx nm)], position lower|middle|upper; split (optional).
     Origin at the gate centre x. Poly runs from the n end-cap to the p end-cap, or, split,
@@ -200,7 +223,6 @@ def npc_strip(r: Rules, width: int) -> Rect:
     return box("npc", 0, min(centres) - hc - enc, width, max(centres) + hc + enc)
 
 
-# --- well and substrate taps ---------------------------------------------------------------
 def welltap_template(r: Rules) -> UserDefinedTemplate:
     """A p-tap under VGND and an n-tap under VPWR in one tap column at x = origin."""
     k = r.nm["kit"]
@@ -215,10 +237,8 @@ def welltap_template(r: Rules) -> UserDefinedTemplate:
 
     def build(p):
         e = []
-        # p-tap between the bottom of the n-diffusion row and the psdm top less enclosure,
-        # n-tap between the nsdm bottom plus enclosure and the top of the p-diffusion row
-        ranges = [((r.nm["floorplan"]["ndiff_y_um"][0], wy - c - enc), "VGND", 0),
-                  ((wy + c + enc, r.nm["floorplan"]["pdiff_y_um"][1]), "VPWR", H)]
+        # each tap inside its implant block less enclosure (frame kind "tap")
+        ranges = [((c + enc, wy - c - enc), "VGND", 0), ((wy + c + enc, H - c - enc), "VPWR", H)]
         for (y0, y1), net, rail in ranges:
             spans = licon_column(r, y0, y1, k["tap_licon_enc_um"])
             t0, t1 = spans[0][0] - k["tap_licon_enc_um"], spans[-1][1] + k["tap_licon_enc_um"]

@@ -1,0 +1,56 @@
+"""Stage 1's pfet is wider than stage 2's, so the two stages sit one site apart on a joined
+diffusion: a width change beside a gate at the contacted pitch fails poly.7 or poly.4.
+Stage 2's pads alternate between the upper and lower rows, as adjacent pads in one row
+would be closer than poly.2. X joins its n and p drains through the pin's met1, since li1
+would have to cross n1."""
+SITES = 8
+
+
+def draw(c):
+    hw = c.hw
+    n1 = c.mos("n", at=2, w_um=0.42)
+    p1 = c.mos("p", at=2, w_um=1.05)
+    n2 = c.mos("n", at=6, w_um=0.42, fingers=4)
+    p2 = c.mos("p", at=6, w_um=0.84, fingers=4)
+    c.join(n1, n2)
+    c.join(p1, p2)
+    ga = c.gate(at=3, pads=[("lower", 0.0)])
+    stage2 = [c.gate(at=at, pads=[(pos, 0.0)])
+              for at, pos in ((7, "upper"), (9, "lower"), (11, "upper"), (13, "lower"))]
+    for row, sd in ((n1, "sd1"), (p1, "sd1")):
+        c.to_rail(row, sd)
+    for sd in ("sd0", "sd2", "sd4"):
+        c.to_rail(n2, sd)
+        c.to_rail(p2, sd)
+
+    # A: pad cover down to the pin's track
+    ax0, _, ax1, ay1 = c.span(ga, "pad_lower")
+    c.li(ax0, c.y(4) - hw, ax1, ay1)
+
+    # n1: drains widened to track 0, a band run on track 0, track 6 across the upper pads
+    _, ny0, nx1, ny1 = c.span(n1, "sd0")
+    _, py0, px1, py1 = c.span(p1, "sd0")
+    c.li(c.x(0) - hw, ny0, nx1, ny1)
+    c.li(c.x(0) - hw, py0, px1, py1)
+    c.li(c.x(0) - hw, ny0, c.x(0) + hw, py1)
+    _, _, ex1, _ = c.span(stage2[-1], "pad_lower")
+    c.li(c.x(0) - hw, c.y(6) - hw, ex1, c.y(6) + hw)
+
+    # n1: lower pads up to the track-6 run
+    for g in stage2[1::2]:
+        x0, y0, x1, _ = c.span(g, "pad_lower")
+        xc = (x0 + x1) // 2
+        c.li(xc - hw, y0, xc + hw, c.y(6) + hw)
+
+    # X: n drains joined on track 3, p drains on track 7
+    for sd in ("sd1", "sd3"):
+        x0, y0, x1, _ = c.span(n2, sd)
+        c.li(x0, y0, x1, c.y(3) + hw)
+        x0, _, x1, y1 = c.span(p2, sd)
+        c.li(x0, c.y(7) - hw, x1, y1)
+    lx0, _, _, _ = c.span(n2, "sd1")
+    _, _, rx1, _ = c.span(n2, "sd3")
+    c.li(lx0, c.y(3) - hw, rx1, c.y(3) + hw)
+    c.li(lx0, c.y(7) - hw, rx1, c.y(7) + hw)
+    c.pin("A", 1, 4, "INPUT")
+    c.pin("X", 4, 3, "OUTPUT", join=[(4, 7)])

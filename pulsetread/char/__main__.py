@@ -1,0 +1,75 @@
+"""python -m pulsetread.char [--out build/lib] [--corner NAME ...] [CELL ...]
+
+Writes one Liberty file per corner of signoff/pt_ck12.limits.toml, and characterise.log
+beside them: one line per cell and corner with its model loads and transients, and one
+total per corner. Exit 2 names the cell, corner and table that could not be characterised.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from ..layout.build import BuildError, load_source
+from ..rules import ROOT, RuleError
+from ..rules import load as load_rules
+from . import liberty, settings as settings_mod
+from .netlist import subckt_ports
+from .settings import CharError
+from .tables import characterise
+
+
+def area_um2(cell: str, rules) -> float:
+    sites = load_source(cell).SITES
+    return sites * rules.nm["site"]["width_um"] * rules.nm["site"]["height_um"] / 1e6
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="python -m pulsetread.char")
+    ap.add_argument("--out", type=Path, default=ROOT / "build" / "lib")
+    ap.add_argument("--corner", action="append", help="a corner name of the limits file (default: all)")
+    ap.add_argument("cells", nargs="*", help="default: the [library] cells of signoff/pt_ck12.toml")
+    args = ap.parse_args(argv)
+    try:
+        settings = settings_mod.load()
+        corners = settings_mod.corners()
+        if args.corner:
+            unknown = set(args.corner) - {c.name for c in corners}
+            if unknown:
+                raise CharError(f"no corner {sorted(unknown)} in {settings_mod.LIMITS}")
+            corners = [c for c in corners if c.name in args.corner]
+        cells = args.cells or settings_mod.library_cells()
+        missing = [c for c in cells if c not in settings.cells]
+        if missing:
+            raise CharError(f"{missing}: no [cell.NAME] in {settings_mod.SETTINGS}")
+        rules = load_rules()
+        ports = {c: subckt_ports(ROOT / "cells" / c / f"{c}.cdl", c) for c in cells}
+        areas = {c: area_um2(c, rules) for c in cells}
+        jobs = [(c, k) for k in corners for c in cells if not settings.cells[c].physical]
+        with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+            futures = {(c, k.name): pool.submit(characterise, c, k, settings, args.out / "runs" / k.name)
+                       for c, k in jobs}
+            results = {key: f.result() for key, f in futures.items()}
+    except (CharError, BuildError, RuleError) as e:
+        print(f"char: {e}", file=sys.stderr)
+        return 2
+    log = []
+    rel = settings_mod.SETTINGS.relative_to(ROOT)
+    for corner in corners:
+        groups = [liberty.cell_group(c, areas[c], ports[c], results.get((c, corner.name))) for c in cells]
+        path = liberty.write(args.out / corner.lib, corner, liberty.library_group(corner, settings, groups), str(rel))
+        done = [results[c, corner.name] for c in cells if (c, corner.name) in results]
+        for r in done:
+            log.append(f"corner={corner.name} cell={r.cell} model_loads=1 transients={r.transients} "
+                       f"seconds={r.seconds:.1f}")
+        log.append(f"corner={corner.name} total model_loads={len(done)} transients={sum(r.transients for r in done)}")
+        print(f"char: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} "
+              f"({len(done)} model loads, {sum(r.transients for r in done)} transients)")
+    (args.out / "characterise.log").write_text("\n".join(log) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

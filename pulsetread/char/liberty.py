@@ -1,0 +1,151 @@
+"""Liberty groups of the characterised cells, built and read with liberty-parser."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+from liberty.types import Attribute, EscapedString, Group
+
+from .settings import SUPPLIES, CharError, Corner, Settings
+from .tables import CellResult
+
+TEMPLATE = "pt_ck12_7x7"
+
+
+def _q(text: str) -> EscapedString:
+    return EscapedString(text)
+
+
+def _axis(values) -> list[EscapedString]:
+    return [_q(", ".join(f"{v:.7g}" for v in values))]
+
+
+def _table(kind: str, template: str, result: CellResult, values) -> Group:
+    g = Group(kind, [template])
+    g.attributes += [Attribute("index_1", _axis(result.slews_ns)), Attribute("index_2", _axis(result.loads_pf))]
+    g.set_array("values", np.asarray(values, dtype=float))
+    return g
+
+
+def _pg_pins(cell_ports: list[str]) -> list[Group]:
+    kinds = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    pins = []
+    for name in sorted(p for p in cell_ports if p in SUPPLIES):
+        g = Group("pg_pin", [name])
+        g.attributes += [Attribute("pg_type", kinds[name]), Attribute("voltage_name", name)]
+        if name in ("VPB", "VNB"):
+            g.attributes.append(Attribute("physical_connection", "device_layer"))
+        elif name == "VPWR" and "VPB" in cell_ports:
+            g.attributes.append(Attribute("related_bias_pin", "VPB"))
+        elif name == "VGND" and "VNB" in cell_ports:
+            g.attributes.append(Attribute("related_bias_pin", "VNB"))
+        pins.append(g)
+    return pins
+
+
+def cell_group(name: str, area_um2: float, ports: list[str], result: CellResult | None) -> Group:
+    cell = Group("cell", [name])
+    cell.attributes.append(Attribute("area", f"{area_um2:.4f}"))
+    if result is None:
+        cell.groups += _pg_pins(ports)
+        return cell
+    arc = result.arc
+    leak = result.leakage_nw
+    cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
+    for when, value in sorted(leak.items()):
+        g = Group("leakage_power", [])
+        g.attributes += [Attribute("when", _q(when)), Attribute("value", f"{value:.6g}")]
+        cell.groups.append(g)
+    cell.groups += _pg_pins(ports)
+    pin_in = Group("pin", [arc.input])
+    cap = (result.cap_rise_pf + result.cap_fall_pf) / 2
+    pin_in.attributes += [Attribute("direction", "input"), Attribute("capacitance", f"{cap:.6f}"),
+                          Attribute("rise_capacitance", f"{result.cap_rise_pf:.6f}"),
+                          Attribute("fall_capacitance", f"{result.cap_fall_pf:.6f}"),
+                          Attribute("max_transition", f"{result.slews_ns[-1]:g}"),
+                          Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    pin_out = Group("pin", [arc.output])
+    function = arc.input if arc.unate == "positive_unate" else f"!{arc.input}"
+    pin_out.attributes += [Attribute("direction", "output"), Attribute("function", _q(f"({function})")),
+                           Attribute("max_capacitance", f"{result.max_capacitance_pf:.6f}"),
+                           Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    timing = Group("timing", [])
+    timing.attributes += [Attribute("related_pin", _q(arc.input)), Attribute("timing_sense", arc.unate),
+                          Attribute("timing_type", "combinational")]
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        timing.groups.append(_table(kind, TEMPLATE, result, result.tables[kind]))
+    power = Group("internal_power", [])
+    power.attributes.append(Attribute("related_pin", _q(arc.input)))
+    for kind in ("rise_power", "fall_power"):
+        power.groups.append(_table(kind, TEMPLATE, result, result.tables[kind]))
+    pin_out.groups += [timing, power]
+    cell.groups += [pin_in, pin_out]
+    return cell
+
+
+def library_group(corner: Corner, settings: Settings, cells: list[Group]) -> Group:
+    n = len(settings.slews_ns)
+    lo, hi = settings.slew_pct
+    lib = Group("library", [corner.lib.removesuffix(".lib")])
+    a = lib.attributes
+    a += [Attribute("technology", ["cmos"]), Attribute("delay_model", "table_lookup"),
+          Attribute("time_unit", _q("1ns")), Attribute("voltage_unit", _q("1V")),
+          Attribute("current_unit", _q("1mA")), Attribute("leakage_power_unit", _q("1nW")),
+          Attribute("pulling_resistance_unit", _q("1kohm")), Attribute("capacitive_load_unit", [1, "pf"]),
+          Attribute("nom_process", "1"), Attribute("nom_temperature", f"{corner.temp:g}"),
+          Attribute("nom_voltage", f"{corner.vdd:g}"),
+          Attribute("default_operating_conditions", _q(corner.label)),
+          Attribute("default_max_transition", f"{settings.max_transition_ns:g}"),
+          Attribute("default_cell_leakage_power", "0"), Attribute("default_fanout_load", "1"),
+          Attribute("default_inout_pin_cap", "0"), Attribute("default_input_pin_cap", "0"),
+          Attribute("default_output_pin_cap", "0"), Attribute("default_leakage_power_density", "0")]
+    for edge in ("rise", "fall"):
+        a += [Attribute(f"input_threshold_pct_{edge}", f"{settings.delay_pct:g}"),
+              Attribute(f"output_threshold_pct_{edge}", f"{settings.delay_pct:g}"),
+              Attribute(f"slew_lower_threshold_pct_{edge}", f"{lo:g}"),
+              Attribute(f"slew_upper_threshold_pct_{edge}", f"{hi:g}")]
+    a.append(Attribute("slew_derate_from_library", "1"))
+    for supply in SUPPLIES:
+        level = corner.vdd if supply in ("VPWR", "VPB") else 0
+        a.append(Attribute("voltage_map", [supply, f"{level:g}"]))
+    cond = Group("operating_conditions", [_q(corner.label)])
+    cond.attributes += [Attribute("process", "1"), Attribute("temperature", f"{corner.temp:g}"),
+                        Attribute("voltage", f"{corner.vdd:g}")]
+    template = Group("lu_table_template", [TEMPLATE])
+    power = Group("power_lut_template", [TEMPLATE])
+    for g in (template, power):
+        g.attributes += [Attribute("variable_1", "input_net_transition" if g is template else "input_transition_time"),
+                         Attribute("variable_2", "total_output_net_capacitance"),
+                         Attribute("index_1", _axis(range(1, n + 1))), Attribute("index_2", _axis(range(1, n + 1)))]
+    lib.groups += [cond, template, power] + cells
+    return lib
+
+
+def header(corner: Corner, settings_path: str) -> str:
+    return (f"/* {corner.lib}: pt_ck12 at {corner.process} {corner.temp:g} C {corner.vdd:g} V.\n"
+            f"   Generated by pulsetread.char (make lib) from the netlists of `signoff extract` and the kit's\n"
+            f"   libs.tech/combined/sky130.lib.spice; settings in {settings_path}. Do not edit.\n"
+            f"   Delays at 50% of the swing, transitions 20-80%, input a straight ramp. max_capacitance is the\n"
+            f"   load at which the slower output transition, at the largest input transition, reaches\n"
+            f"   default_max_transition. Internal energy is the supplies' energy less leakage and, for a\n"
+            f"   rising output, less the load's charge times VPWR. */\n")
+
+
+def write(path: Path, corner: Corner, library: Group, settings_path: str) -> Path:
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(header(corner, settings_path) + str(library) + "\n")
+    return path
+
+
+def read(path: Path) -> Group:
+    """A Liberty file as liberty-parser groups; a missing or garbled file raises CharError."""
+    try:
+        text = Path(path).read_text()
+    except OSError as e:
+        raise CharError(f"cannot read Liberty {path} ({e.strerror})") from e
+    try:
+        return parse_liberty(text)
+    except Exception as e:  # the parser raises its own and lark's errors
+        raise CharError(f"{path}: not readable as Liberty ({type(e).__name__}: {e})") from e

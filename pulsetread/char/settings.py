@@ -1,0 +1,142 @@
+"""Characterisation settings (rules/char.toml) and the signed-off corners (signoff/pt_ck12.limits.toml)."""
+from __future__ import annotations
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..rules import ROOT
+
+SETTINGS = ROOT / "rules" / "char.toml"
+LIMITS = ROOT / "signoff" / "pt_ck12.limits.toml"
+CONFIG = ROOT / "signoff" / "pt_ck12.toml"
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class CharError(RuntimeError):
+    """Characterisation cannot go on: the message names the cell, corner and table."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str       # signoff's corner name (tt, ss)
+    process: str    # section of the kit's sky130.lib.spice
+    vdd: float
+    temp: float
+    lib: str        # Liberty file name, e.g. pt_ck12__tt_027C_1v80.lib
+
+    @property
+    def label(self) -> str:
+        return Path(self.lib).stem.split("__", 1)[1]
+
+
+@dataclass(frozen=True)
+class CellSetup:
+    name: str
+    function: dict[str, str]    # output pin -> Liberty function
+    load_max_ff: float | None
+    physical: bool
+
+
+@dataclass(frozen=True)
+class Settings:
+    slews_ns: tuple[float, ...]
+    load_min_ff: float
+    max_transition_ns: float
+    delay_pct: float
+    slew_pct: tuple[float, float]
+    settle_pct: float
+    cells: dict[str, CellSetup]
+
+    def loads_ff(self, cell: str) -> tuple[float, ...]:
+        top = self.cells[cell].load_max_ff
+        return geometric(self.load_min_ff, top, len(self.slews_ns))
+
+
+def geometric(lo: float, hi: float, n: int) -> tuple[float, ...]:
+    """n points from lo to hi, equal ratios, rounded to 7 significant digits."""
+    return tuple(float(f"{lo * (hi / lo) ** (i / (n - 1)):.7g}") for i in range(n))
+
+
+def _positive(value, where: str) -> float:
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+        raise CharError(f"{where}: want a positive number, got {value!r}")
+    return float(value)
+
+
+def _toml(path: Path) -> dict:
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except OSError as e:
+        raise CharError(f"{path}: cannot read ({e.strerror})") from e
+    except tomllib.TOMLDecodeError as e:
+        raise CharError(f"{path}: not TOML ({e})") from e
+
+
+def load(path: Path = SETTINGS) -> Settings:
+    raw = _toml(path)
+    lib = raw.get("library")
+    if not isinstance(lib, dict):
+        raise CharError(f"{path}: no [library]")
+    try:
+        lo, hi = (_positive(v, f"{path}: library.slew_range_ns") for v in lib["slew_range_ns"])
+        points = lib["points"]
+        if isinstance(points, bool) or not isinstance(points, int) or points < 2 or lo >= hi:
+            raise CharError(f"{path}: library.points must be 2 or more over a rising slew range")
+        lower, upper = (_positive(v, f"{path}: library.slew_pct") for v in lib["slew_pct"])
+        if not lower < upper < 100:
+            raise CharError(f"{path}: library.slew_pct {lib['slew_pct']} is not two rising shares of the swing")
+        settings = dict(
+            slews_ns=geometric(lo, hi, points),
+            load_min_ff=_positive(lib["load_min_ff"], f"{path}: library.load_min_ff"),
+            max_transition_ns=_positive(lib["max_transition_ns"], f"{path}: library.max_transition_ns"),
+            delay_pct=_positive(lib["delay_pct"], f"{path}: library.delay_pct"),
+            slew_pct=(lower, upper),
+            settle_pct=_positive(lib["settle_pct"], f"{path}: library.settle_pct"))
+    except (KeyError, TypeError, ValueError) as e:
+        raise CharError(f"{path}: [library] is incomplete or garbled ({e!r})") from e
+    cells = {}
+    for name, c in (raw.get("cell") or {}).items():
+        where = f"{path}: cell.{name}"
+        if not isinstance(c, dict):
+            raise CharError(f"{where}: not a table")
+        physical = c.get("physical", False) is True
+        function = c.get("function", {})
+        if physical == bool(function):
+            raise CharError(f"{where}: give either a function or physical = true")
+        if not isinstance(function, dict) or not all(isinstance(v, str) and v for v in function.values()):
+            raise CharError(f"{where}: function must map each output pin to a Liberty expression")
+        top = None if physical else _positive(c.get("load_max_ff"), f"{where}.load_max_ff")
+        if top is not None and top <= settings["load_min_ff"]:
+            raise CharError(f"{where}: load_max_ff {top} is not above load_min_ff")
+        cells[name] = CellSetup(name, dict(function), top, physical)
+    if not cells:
+        raise CharError(f"{path}: no [cell.NAME] tables")
+    return Settings(cells=cells, **settings)
+
+
+def corners(path: Path = LIMITS) -> list[Corner]:
+    """The [[corner]] rows of the locked limits: the corners that CI characterises."""
+    out = []
+    for i, c in enumerate(_toml(path).get("corner") or []):
+        try:
+            libs = c["lib"]
+            if len(libs) != 1:
+                raise CharError(f"{path}: corner {c.get('name')} names {len(libs)} Liberty files, want one")
+            out.append(Corner(name=str(c["name"]), process=str(c["process"]),
+                              vdd=_positive(c["vdd"], f"{path}: corner {i} vdd"),
+                              temp=float(c["temp"]), lib=Path(libs[0]).name))
+        except (KeyError, TypeError) as e:
+            raise CharError(f"{path}: corner {i} is incomplete ({e!r})") from e
+    if not out:
+        raise CharError(f"{path}: no [[corner]]")
+    return out
+
+
+def library_cells(path: Path = CONFIG) -> list[str]:
+    """The cells that signoff judges ([library] cells of signoff/pt_ck12.toml)."""
+    cells = (_toml(path).get("library") or {}).get("cells")
+    if not isinstance(cells, list) or not cells:
+        raise CharError(f"{path}: [library] cells is missing")
+    return cells

@@ -1,0 +1,170 @@
+"""ngspice runs of one cell at one corner: every table point in one process.
+
+Each point is one transient: the input rises, the output settles, the input falls, the
+output settles. One half-period gives both edges' delay, transition, supply energy and
+input charge, so a 7 x 7 table of a one-input cell costs 49 transients and one model load.
+"""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .settings import SUPPLIES, CharError, Corner, Settings
+
+# hang guard only; the budget is counted in model loads and transients
+TIMEOUT_S = 1800
+LEAD_NS = 0.1
+
+
+def kit_lib() -> Path:
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+@dataclass(frozen=True)
+class Arc:
+    input: str
+    output: str
+    unate: str      # positive_unate | negative_unate
+
+
+def arcs_of(function: dict[str, str]) -> list[Arc]:
+    """One-input combinational arcs: "A" gives a positive arc, "!A" a negative one."""
+    arcs = []
+    for out, expr in function.items():
+        m = re.fullmatch(r"\s*(!?)\s*\(?\s*([A-Za-z_]\w*)\s*\)?\s*", expr)
+        if not m:
+            raise CharError(f"function {out} = {expr!r}: only a one-input buffer or inverter is characterised yet")
+        arcs.append(Arc(m[2], out, "negative_unate" if m[1] else "positive_unate"))
+    if len({a.input for a in arcs}) != 1 or len(arcs) != 1:
+        raise CharError(f"function {function}: one input and one output per cell are characterised yet")
+    return arcs
+
+
+@dataclass
+class Point:
+    slew_ns: float
+    load_ff: float
+    ramp_ns: float          # 0 to 100% of the input ramp
+    half_ns: float          # each half-period
+    step_ns: float          # largest time step
+
+    def edges(self):
+        """(start of the rising input ramp, start of the falling one)."""
+        return LEAD_NS, LEAD_NS + self.half_ns
+
+
+def plan(settings: Settings, cell: str) -> list[list[Point]]:
+    """The transient of each (slew, load) point: its ramp, half-period and time step."""
+    lo, hi = settings.slew_pct
+    loads = settings.loads_ff(cell)
+    top = loads[-1]
+    grid = []
+    for slew in settings.slews_ns:
+        ramp = slew * 100.0 / (hi - lo)
+        row = []
+        for load in loads:
+            # the output's own transition grows with load; 2 x max_transition at the top load
+            # bounds the slow corners seen here, and the settle check catches a short window
+            out = 2 * settings.max_transition_ns * load / top
+            half = 1.5 * ramp + 3 * out + 0.3
+            step = max(0.0002, min(ramp / 25, half / 1000))
+            row.append(Point(slew, load, ramp, float(f"{half:.6g}"), float(f"{step:.3g}")))
+        grid.append(row)
+    return grid
+
+
+def _tag(i: int, j: int) -> str:
+    return f"{i}_{j}"
+
+
+def deck(cell: str, netlist: Path, ports: list[str], arc: Arc, corner: Corner,
+         settings: Settings, lib: Path | None = None) -> str:
+    vdd = corner.vdd
+    lo, hi = (p / 100 * vdd for p in settings.slew_pct)
+    vth = settings.delay_pct / 100 * vdd
+    nodes = {"VPWR": "vpwr", "VPB": "vpb", "VGND": "0", "VNB": "0",
+             arc.input: "in", arc.output: "out"}
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise CharError(f"{cell}: ports {missing} have no role in the arc {arc.input} -> {arc.output}")
+    lines = [f"* pt_ck12 characterisation: {cell} at {corner.name}",
+             f".lib {lib or kit_lib()} {corner.process}",
+             f".include {Path(netlist).resolve()}",
+             f".temp {corner.temp:g}",
+             ".option seed=1",
+             f"vpwr vpwr 0 {vdd:g}",
+             f"vpb vpb 0 {vdd:g}",
+             "vin in 0 dc 0 pwl(0 0 1n 0 2n 0 3n 0 4n 0)",
+             f"xdut {' '.join(nodes[p] for p in ports)} {cell}",
+             "cl out 0 1f",
+             ".control",
+             "set num_threads=1"]
+    out_edge_a = "rise" if arc.unate == "positive_unate" else "fall"
+    out_edge_b = "fall" if out_edge_a == "rise" else "rise"
+    for i, row in enumerate(plan(settings, cell)):
+        for j, p in enumerate(row):
+            t = _tag(i, j)
+            ta, tb = p.edges()
+            end = float(f"{tb + p.half_ns:.6g}")
+            pwl = f"0 0 {ta:g}n 0 {ta + p.ramp_ns:.6g}n {vdd:g} {tb:.6g}n {vdd:g} {tb + p.ramp_ns:.6g}n 0"
+            lines += [f"alter @vin[pwl] = [ {pwl} ]",
+                      f"alter cl = {p.load_ff:g}f",
+                      f"tran {p.step_ns:g}n {end:.6g}n 0 {p.step_ns:g}n"]
+            for edge, in_edge in ((out_edge_a, "rise"), (out_edge_b, "fall")):
+                first, last = (lo, hi) if edge == "rise" else (hi, lo)
+                lines += [f"meas tran d{edge}_{t} trig v(in) val={vth:g} {in_edge}=1 targ v(out) val={vth:g} {edge}=1",
+                          f"meas tran s{edge}_{t} trig v(out) val={first:g} {edge}=1 targ v(out) val={last:g} {edge}=1"]
+            for half, (t0, t1) in (("a", (ta, tb)), ("b", (tb, end))):
+                lines += [f"meas tran qp{half}_{t} integ i(vpwr) from={t0:.6g}n to={t1:.6g}n",
+                          f"meas tran qb{half}_{t} integ i(vpb) from={t0:.6g}n to={t1:.6g}n",
+                          f"meas tran qi{half}_{t} integ i(vin) from={t0:.6g}n to={t1:.6g}n",
+                          f"meas tran v{half}_{t} find v(out) at={t1 - p.step_ns:.6g}n"]
+            lines.append("destroy all")
+    for state, level in (("0", 0), ("1", vdd)):
+        lines += [f"alter vin dc = {level:g}", "op", f"let leak{state} = i(vpwr) + i(vpb)",
+                  f"let vout{state} = v(out)", f"print leak{state}", f"print vout{state}", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+@dataclass
+class Run:
+    values: dict[str, float]
+    transients: int
+    seconds: float
+    output: str = field(repr=False)
+
+
+def parse(text: str) -> dict[str, float]:
+    """Every 'name = number' line that ngspice printed (meas results and print)."""
+    values = {}
+    for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", text, re.M):
+        try:
+            values[m[1]] = float(m[2])
+        except ValueError:
+            continue
+    return values
+
+
+def run(deck_text: str, workdir: Path, name: str) -> Run:
+    """One ngspice process; its deck and output are kept in workdir for reading."""
+    workdir.mkdir(parents=True, exist_ok=True)
+    sp = workdir / f"{name}.sp"
+    sp.write_text(deck_text)
+    start = time.monotonic()
+    try:
+        p = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, capture_output=True, text=True,
+                           timeout=TIMEOUT_S)
+    except FileNotFoundError as e:
+        raise CharError(f"{name}: ngspice is not on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise CharError(f"{name}: ngspice ran past the {TIMEOUT_S} s hang guard") from e
+    out = p.stdout + p.stderr
+    (workdir / f"{name}.out").write_text(out)
+    if p.returncode:
+        raise CharError(f"{name}: ngspice exit {p.returncode}; see {workdir / (name + '.out')}")
+    return Run(parse(out), len(re.findall(r"^Initial Transient Solution", out, re.M)), time.monotonic() - start, out)

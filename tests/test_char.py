@@ -1,0 +1,245 @@
+"""The characteriser, its Liberty and its budget.
+
+ngspice processes started here: one (the max_capacitance check). The budget and Liberty
+tests read what `make lib` wrote under build/lib in the same CI run.
+"""
+from __future__ import annotations
+
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+from pulsetread.char import budget, liberty, netlist, settings, sim, tables
+from pulsetread.char.settings import CharError
+from pulsetread.rules import ROOT
+
+BUILD = ROOT / "build" / "lib"
+SETTINGS = settings.load()
+CORNERS = settings.corners()
+TIMED = [c for c in settings.library_cells() if not SETTINGS.cells[c].physical]
+CLOCK_CELLS = ["pt_ck12__clkinv_1", "pt_ck12__clkbuf_2", "pt_ck12__clkbuf_4"]
+
+
+@pytest.fixture(scope="module")
+def libs():
+    return {c.name: liberty.read(BUILD / c.lib) for c in CORNERS}
+
+
+def _cell(lib, name):
+    found = lib.get_groups("cell", name)
+    assert len(found) == 1, f"{name}: {len(found)} cell groups"
+    return found[0]
+
+
+def _timing(lib, cell):
+    pins = [p for p in _cell(lib, cell).get_groups("pin") if p.get_groups("timing")]
+    assert len(pins) == 1
+    return pins[0], pins[0].get_groups("timing")[0]
+
+
+# budget, from the log of this run's `make lib`
+
+def test_budget_of_this_run():
+    counts = budget.totals(BUILD / "characterise.log")
+    assert budget.over(counts, [c.name for c in CORNERS]) == []
+    for corner in CORNERS:
+        assert counts[corner.name][0] == len(TIMED), "one model load per timed cell and corner"
+        assert counts[corner.name][1] == len(TIMED) * len(SETTINGS.slews_ns) ** 2
+
+
+def _log(loads, transients, corner="tt"):
+    return (f"corner={corner} cell=x model_loads={loads} transients={transients} seconds=1.0\n"
+            f"corner={corner} total model_loads={loads} transients={transients}\n")
+
+
+@pytest.mark.parametrize("loads, transients, problems", [
+    (24, 4000, 0), (25, 4000, 1), (24, 4001, 1), (25, 4001, 2)])
+def test_budget_limits(tmp_path, loads, transients, problems):
+    log = tmp_path / "characterise.log"
+    log.write_text(_log(loads, transients))
+    assert len(budget.over(budget.totals(log), ["tt"])) == problems
+
+
+def test_budget_log_missing_garbled_or_short(tmp_path):
+    with pytest.raises(CharError, match="cannot read"):
+        budget.totals(tmp_path / "none.log")
+    log = tmp_path / "characterise.log"
+    log.write_text(_log(1, 49) + "corner=tt cell=y model_loads=one\n")
+    with pytest.raises(CharError, match="unreadable line"):
+        budget.totals(log)
+    log.write_text(_log(1, 49).replace("total model_loads=1 transients=49", "total model_loads=1 transients=48"))
+    with pytest.raises(CharError, match="add up"):
+        budget.totals(log)
+    log.write_text(_log(1, 49))
+    assert budget.over(budget.totals(log), ["tt", "ss"]) == ["corner ss: not in the log"]
+
+
+# netlists and measurements that fail
+
+def test_missing_and_garbled_netlist(tmp_path):
+    with pytest.raises(CharError, match="pt_ck12__clkinv_1: no extracted netlist"):
+        tables.characterise("pt_ck12__clkinv_1", CORNERS[0], SETTINGS, tmp_path / "run", folder=tmp_path)
+    (tmp_path / "pt_ck12__clkinv_1.spice").write_text(".subckt pt_ck12__clkinv_1 A VGND VNB VPB VPWR Y\nX0 Y A\n")
+    with pytest.raises(CharError, match=r"pt_ck12__clkinv_1: .*no \.ends"):
+        tables.characterise("pt_ck12__clkinv_1", CORNERS[0], SETTINGS, tmp_path / "run", folder=tmp_path)
+    (tmp_path / "pt_ck12__clkinv_1.spice").write_text(".subckt pt_ck12__clkinv_1 A VGND VNB VPWR Y\n.ends\n")
+    with pytest.raises(CharError, match="differ from the CDL"):
+        tables.characterise("pt_ck12__clkinv_1", CORNERS[0], SETTINGS, tmp_path / "run", folder=tmp_path)
+
+
+def _fake_values(deck: str, vdd: float, slew_ns: float) -> dict[str, float]:
+    """A plausible answer to every measurement of an inverter deck: each output transition
+    slew_ns, so that max_capacitance is decided by the caller."""
+    values = {}
+    for name in re.findall(r"^meas tran (\w+)", deck, re.M):
+        kind = re.match(r"[a-z]+", name)[0]
+        values[name] = {"drise": 1e-10, "dfall": 1e-10, "srise": slew_ns * 1e-9, "sfall": slew_ns * 1e-9,
+                        "qpa": -1e-14, "qpb": -1e-14, "qba": 0.0, "qbb": 0.0, "qia": -4e-15, "qib": 4e-15,
+                        "va": 0.0, "vb": vdd}[kind]
+    values.update(vout0=vdd, vout1=0.0, leak0=-1e-12, leak1=-1e-12)
+    return values
+
+
+def _fake_run(monkeypatch, corner, drop=(), slew_ns=1.0):
+    cell = "pt_ck12__clkinv_1"
+    path, ports = netlist.extracted(cell)
+    arc, = sim.arcs_of(SETTINGS.cells[cell].function)
+    deck = sim.deck(cell, path, ports, arc, corner, SETTINGS)
+    values = _fake_values(deck, corner.vdd, slew_ns)
+    for key in drop:
+        del values[key]
+    monkeypatch.setattr(sim, "run", lambda *a: sim.Run(values, 49, 0.0, ""))
+
+
+def test_unresolved_measurement_names_cell_and_table(monkeypatch, tmp_path):
+    _fake_run(monkeypatch, CORNERS[0], drop=["drise_3_4"])
+    with pytest.raises(CharError, match=r"pt_ck12__clkinv_1 at tt: cell_rise at slew 0\.122475 ns, "
+                                        r"load 31\.498 fF did not resolve"):
+        tables.characterise("pt_ck12__clkinv_1", CORNERS[0], SETTINGS, tmp_path)
+
+
+def test_output_never_reaching_max_transition_fails(monkeypatch, tmp_path):
+    _fake_run(monkeypatch, CORNERS[0], slew_ns=1.0)
+    with pytest.raises(CharError, match="max_capacitance: .* raise load_max_ff"):
+        tables.characterise("pt_ck12__clkinv_1", CORNERS[0], SETTINGS, tmp_path)
+
+
+def test_unsettled_output_fails(monkeypatch, tmp_path):
+    cell = "pt_ck12__clkinv_1"
+    path, ports = netlist.extracted(cell)
+    arc, = sim.arcs_of(SETTINGS.cells[cell].function)
+    corner = CORNERS[0]
+    values = _fake_values(sim.deck(cell, path, ports, arc, corner, SETTINGS), corner.vdd, 1.0)
+    values["vb_6_6"] = corner.vdd * 0.97
+    monkeypatch.setattr(sim, "run", lambda *a: sim.Run(values, 49, 0.0, ""))
+    with pytest.raises(CharError, match="ends a half-period at"):
+        tables.characterise(cell, corner, SETTINGS, tmp_path)
+
+
+def test_parse_keeps_numbers_only():
+    text = "drise_0_0            =  2.2e-11 targ= 1e-10\nbad = nan?\nleak0 = -1.5e-12\n"
+    assert sim.parse(text) == {"drise_0_0": 2.2e-11, "leak0": -1.5e-12}
+
+
+# max_capacitance: the slower edge, linear between the loads around the limit
+
+LOADS = (0.1, 0.2, 0.4)
+
+
+@pytest.mark.parametrize("rise, fall", [((0.5, 1.0, 2.0), (0.4, 0.8, 1.6)), ((0.4, 0.8, 1.6), (0.5, 1.0, 2.0))])
+def test_max_capacitance_takes_the_slower_edge_in_either_order(rise, fall):
+    assert tables.max_capacitance(LOADS, rise, fall, 1.5, "t") == pytest.approx(0.3)
+
+
+def test_max_capacitance_at_a_point_and_just_past_the_table():
+    assert tables.max_capacitance(LOADS, (0.5, 1.0, 2.0), (0, 0, 0), 2.0, "t") == pytest.approx(0.4)
+    with pytest.raises(CharError, match="raise load_max_ff"):
+        tables.max_capacitance(LOADS, (0.5, 1.0, 2.0), (0, 0, 0), 2.001, "t")
+    with pytest.raises(CharError, match="already past"):
+        tables.max_capacitance(LOADS, (0.5, 1.0, 2.0), (0, 0, 0), 0.5, "t")
+
+
+def test_max_capacitance_second_simulation(libs, tmp_path):
+    """At clkinv_1 and the slow corner: a transient of its own at the stated max_capacitance,
+    largest input transition; the slower output transition is max_transition within 5%."""
+    cell, corner = "pt_ck12__clkinv_1", next(c for c in CORNERS if c.process == "ss")
+    pin, _ = _timing(libs[corner.name], cell)
+    cmax = float(pin["max_capacitance"])
+    slew = SETTINGS.slews_ns[-1]
+    ramp = slew / 0.6
+    lo, hi = 0.2 * corner.vdd, 0.8 * corner.vdd
+    path, _ = netlist.extracted(cell)
+    deck = "\n".join([
+        "* max_capacitance check", f".lib {sim.kit_lib()} {corner.process}", f".include {path}",
+        f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd}",
+        f"va a 0 pwl(0 0 1n 0 {1 + ramp}n {corner.vdd} 20n {corner.vdd} {20 + ramp}n 0)",
+        f"x1 a 0 0 vdd vdd y {cell}", f"c1 y 0 {cmax}p",
+        ".control", "set num_threads=1", "tran 2p 40n",
+        f"meas tran tf trig v(y) val={hi} fall=1 targ v(y) val={lo} fall=1",
+        f"meas tran tr trig v(y) val={lo} rise=1 targ v(y) val={hi} rise=1", ".endc", ".end", ""])
+    (tmp_path / "cmax.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "cmax.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=600).stdout
+    got = sim.parse(out)
+    slower = max(got["tr"], got["tf"]) * 1e9
+    assert slower == pytest.approx(SETTINGS.max_transition_ns, rel=0.05), (cmax, got)
+
+
+# the Liberty that this run wrote
+
+def test_liberty_tables_and_axes(libs):
+    for corner in CORNERS:
+        for cell in TIMED:
+            pin, timing = _timing(libs[corner.name], cell)
+            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                table = timing.get_groups(kind)[0]
+                assert table.get_array("values").shape == (7, 7)
+                assert np.allclose(table.get_array("index_1")[0], SETTINGS.slews_ns)
+                loads = table.get_array("index_2")[0]
+                assert np.allclose(loads * 1000, SETTINGS.loads_ff(cell))
+                assert (np.diff(table.get_array("values"), axis=1) > 0).all(), f"{cell} {kind} not rising with load"
+            assert 0 < float(pin["max_capacitance"]) < loads[-1]
+    for corner in CORNERS:
+        for cell in settings.library_cells():
+            assert float(_cell(libs[corner.name], cell)["area"]) > 0
+
+
+def test_clock_cells_balanced_at_the_typical_mid_point(libs):
+    """Rise and fall delay at the middle of the typical tables agree within 5%."""
+    typical = next(c.name for c in CORNERS if c.process == "tt")
+    skew = {}
+    for cell in CLOCK_CELLS:
+        _, timing = _timing(libs[typical], cell)
+        rise, fall = (timing.get_groups(k)[0].get_array("values")[3, 3] for k in ("cell_rise", "cell_fall"))
+        skew[cell] = abs(rise - fall) / max(rise, fall)
+    assert all(v <= 0.05 for v in skew.values()), skew
+
+
+# settings
+
+def test_settings_refuse_garbled_tables(tmp_path):
+    path = tmp_path / "char.toml"
+    good = (ROOT / "rules" / "char.toml").read_text()
+    for bad, message in [("[library\n", "not TOML"),
+                         (good.replace("points = 7", "points = 1"), "points"),
+                         (good.replace('function = {Y = "!A"}', 'function = {Y = "!A"}\nphysical = true'), "either"),
+                         (good.replace("load_max_ff = 250", "load_max_ff = 0.5"), "not above")]:
+        path.write_text(bad)
+        with pytest.raises(CharError, match=message):
+            settings.load(path)
+    with pytest.raises(CharError, match="cannot read"):
+        settings.load(tmp_path / "none.toml")
+
+
+def test_axes_run_from_end_to_end():
+    assert SETTINGS.slews_ns[0] == 0.01 and SETTINGS.slews_ns[-1] == 1.5 and len(SETTINGS.slews_ns) == 7
+    assert SETTINGS.loads_ff("pt_ck12__clkinv_1")[-1] == 250
+
+
+def test_only_one_input_cells_are_characterised_yet():
+    assert sim.arcs_of({"Y": "!A"}) == [sim.Arc("A", "Y", "negative_unate")]
+    assert sim.arcs_of({"X": "(A)"}) == [sim.Arc("A", "X", "positive_unate")]
+    with pytest.raises(CharError, match="one-input"):
+        sim.arcs_of({"X": "A & B"})

@@ -9,13 +9,14 @@ their timing from -40 to 125 C. The plan is architecture.md; its review is desig
 
 | cell | function | size | devices |
 |---|---|---|---|
-| pt_ck12__clkinv_1 | Y = !A | 1.38 x 4.08 um (3 sites) | nfet_01v8 W 0.42, pfet_01v8 W 0.84, L 0.15 |
-| pt_ck12__clkbuf_2 | X = A, two inverters | 2.30 x 4.08 um (5 sites) | stage 1: one finger; stage 2: two fingers; nfet W 0.42, pfet W 0.84, L 0.15 |
+| pt_ck12__clkinv_1 | Y = !A | 1.38 x 4.08 um (3 sites) | nfet_01v8 W 0.42, pfet_01v8 W 1.05, L 0.15 |
+| pt_ck12__clkbuf_2 | X = A, two inverters | 2.76 x 4.08 um (6 sites) | stage 1: one finger, nfet W 0.42, pfet W 1.05; stage 2: two fingers, nfet W 0.42, pfet W 0.88; L 0.15 |
+| pt_ck12__clkbuf_4 | X = A, two inverters | 3.68 x 4.08 um (8 sites) | stage 1: one finger, nfet W 0.42, pfet W 1.05; stage 2: four fingers, nfet W 0.42, pfet W 0.84; L 0.15 |
 | pt_ck12__tap_1 | VPWR to n-well, VGND to p-substrate | 0.46 x 4.08 um | none |
 | pt_ck12__fill_1 | filler | 0.46 x 4.08 um | none |
 
 - Site `pt_ck12_site`: 0.46 x 4.08 um, 12 met1 tracks of 0.34 um; it does not abut sky130_fd_sc_hd.
-- Everything else of the plan (clkbuf_4, clkdiv2_1, clkmux2_1, dly2_1, dly4_1, tiehi_1, tielo_1,
+- Everything else of the plan (clkdiv2_1, clkmux2_1, dly2_1, dly4_1, tiehi_1, tielo_1,
   fill_2/4/8, Liberty, the Verilog views, benches, the flaring checker, studies, the block) is
   not built yet: each has a row in `signoff/pending`.
 
@@ -60,25 +61,30 @@ their timing from -40 to 125 C. The plan is architecture.md; its review is desig
 ## Template as drawn
 
 - Diffusion rows: n 0.30 to 1.14 um, p 2.49 to 3.78 um; a narrower finger keeps the row's rail-side
-  edge. Gates at the 0.46 um contacted pitch; all fingers of a row in a cell are one width here,
-  since a width change at a shared contact fails poly.7 or poly.4 at this pitch.
+  edge. Gates at the 0.46 um contacted pitch. The fingers of one finger row are one width, since a
+  width change at a shared contact fails poly.7 or poly.4 at this pitch.
+- Two finger rows of different widths meet through a join, where the diffusion runs on for a whole
+  site with no gate and its jog keeps 0.30 um (flare_d) from both gates. The buffers use one to give
+  stage 1 a wider pfet than stage 2, which balances rise and fall at the typical corner.
 - Gate-contact band 1.14 to 2.49 um: poly pads (0.33 x 0.27 um) in a lower row and an upper row,
   0.30 um from diffusion, or turned (0.27 x 0.33 um) in the middle on track y = 1.87 um.
   Pads may sit off their gate's centre line; every poly turn lies in the band.
 - n-well and the nsdm/psdm boundary at well_y = 2.28 um in every cell but the tap, whose implants
-  clear well_y by 0.38 um.
+  clear well_y by 0.38 um. The tap keeps the logic cells' implants for 0.38 um at each rail, so two
+  taps may meet corner to corner in neighbouring rows.
 - Pins: li1 at a track crossing with an mcon and a 0.29 um met1 landing in the pin's PORT.
-  pt_ck12__clkbuf_2's X joins its n and p drains through that met1 (li1 would cross n1).
+  The X pins of the buffers join their n and p drains through that met1 (li1 would cross n1).
 
 ## Area beside the kit
 
-From `signoff run signoff/pt_ck12.toml --only lvs` (figure `CELL.area_um2`) at commit 385bbf4;
-hand check: width x 4.08 um (1.38 x 4.08 = 5.6304, 2.30 x 4.08 = 9.384).
+From `signoff run signoff/pt_ck12.toml --only lvs` (figure `CELL.area_um2`);
+hand check: width x 4.08 um (1.38 x 4.08 = 5.6304, 2.76 x 4.08 = 11.2608, 3.68 x 4.08 = 15.0144).
 
 | cell | area | kit cell | kit area | ratio |
 |---|---|---|---|---|
 | pt_ck12__clkinv_1 | 5.630 um^2 | sky130_fd_sc_hd__clkinv_1 | 3.75 um^2 | 1.50 |
-| pt_ck12__clkbuf_2 | 9.384 um^2 | sky130_fd_sc_hd__clkbuf_2 | 5.00 um^2 | 1.88 |
+| pt_ck12__clkbuf_2 | 11.261 um^2 | sky130_fd_sc_hd__clkbuf_2 | 5.00 um^2 | 2.25 |
+| pt_ck12__clkbuf_4 | 15.014 um^2 | sky130_fd_sc_hd__clkbuf_4 | 7.51 um^2 | 2.00 |
 
 ## References
 
