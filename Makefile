@@ -43,8 +43,12 @@ views: build/lef/pt_ck12.lef lib
 	cp $(LIBS) lib/
 	cp build/verilog/pt_ck12.v verilog/pt_ck12.v
 
+# the kit's cells of the compare bench are extracted beside ours
+KIT_CELLS := sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)
+	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
 # one ngspice process per cell and corner, counted in build/lib/characterise.log
 lib: extract
@@ -67,10 +71,7 @@ test: lef lib
 	$(PYTHON) -m pytest -q tests || rc=1; \
 	exit $$rc
 
-# our clock cells beside the kit's; fails while one of the six has no netlist
-compare: gds
-	$(SIGNOFF) extract $(CONFIG) pt_ck12__clkinv_1 pt_ck12__clkbuf_2 pt_ck12__clkbuf_4 \
-	  sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+compare: extract
 	$(PYTHON) benches/compare.py --report doc/reports/compare.md
 
 corners flare-study:

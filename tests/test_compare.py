@@ -128,8 +128,20 @@ def test_delays_agree_with_liberty(runs, corner, cell):
     _, timing, _ = _liberty_arc(corner, cell)
     got = runs[corner]
     for edge in ("rise", "fall"):
-        table = _lookup(timing.get_groups(f"cell_{edge}")[0], compare.SLEW_NS, got["load_fF"] / 1000) * 1000
-        assert got[f"delay_{edge}_ps"] == pytest.approx(table, rel=0.05), (edge, got, table)
+        for figure, table in ((f"delay_{edge}_ps", f"cell_{edge}"), (f"transition_{edge}_ps", f"{edge}_transition")):
+            value = _lookup(timing.get_groups(table)[0], compare.SLEW_NS, got["load_fF"] / 1000) * 1000
+            assert got[figure] == pytest.approx(value, rel=0.05), (figure, got, value)
+
+
+@pytest.mark.parametrize("corner, cell", [("tt", "pt_ck12__clkbuf_2"), ("ss", "pt_ck12__clkinv_1")])
+def test_input_capacitance_agrees_with_liberty(runs, corner, cell):
+    """The bench's input charge over swing (10 fF load) against the Liberty's pin capacitance
+    (taken at the table's middle load), within 5% on each edge."""
+    corner_row = next(c for c in settings.corners() if c.name == corner)
+    lib = liberty.read(ROOT / "build" / "lib" / corner_row.lib)
+    pin = lib.get_groups("cell", cell)[0].get_groups("pin", "A")[0]
+    for edge in ("rise", "fall"):
+        assert runs[corner][f"cin_{edge}_fF"] == pytest.approx(float(pin[f"{edge}_capacitance"]) * 1000, rel=0.05)
 
 
 def test_energy_agrees_with_liberty(clkbuf_tt):

@@ -48,7 +48,7 @@ def main(argv=None) -> int:
         ports = {c: subckt_ports(ROOT / "cells" / c / f"{c}.cdl", c) for c in cells}
         areas = {c: area_um2(c, rules) for c in cells}
         jobs = [(c, k) for k in corners for c in cells if not settings.cells[c].physical]
-        with ThreadPoolExecutor(os.cpu_count() or 1) as pool:
+        with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
             futures = {(c, k.name): pool.submit(characterise, c, k, settings, args.out / "runs" / k.name)
                        for c, k in jobs}
             results = {key: f.result() for key, f in futures.items()}

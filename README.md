@@ -2,8 +2,8 @@
 
 A 12-track SKY130 clock-cell library whose layouts keep poly bends away from gates.
 For a mixed-signal team whose clock dividers, delays and glitch-free clock muxes must hold
-their timing from -40 to 125 C. The plan is architecture.md; its review is design-review.md
-(both in the shared folder beside the project).
+their timing from -40 to 125 C. The project's answers to the design review of its plan are in
+`doc/design_review.rst`.
 
 ## What is built
 
@@ -16,16 +16,40 @@ their timing from -40 to 125 C. The plan is architecture.md; its review is desig
 | pt_ck12__fill_1 | filler | 0.46 x 4.08 um | none |
 
 - Site `pt_ck12_site`: 0.46 x 4.08 um, 12 met1 tracks of 0.34 um; it does not abut sky130_fd_sc_hd.
-- Everything else of the plan (clkdiv2_1, clkmux2_1, dly2_1, dly4_1, tiehi_1, tielo_1,
-  fill_2/4/8, Liberty, the Verilog views, benches, the flaring checker, studies, the block) is
-  not built yet: each has a row in `signoff/pending`.
+- Views: `lef/pt_ck12.lef`, `lib/pt_ck12__tt_027C_1v80.lib`, `lib/pt_ck12__ss_125C_1v60.lib` and
+  `verilog/pt_ck12.v`, each generated and held equal to a fresh build by signoff's rebuilt check.
+- The rest of the plan (clkdiv2_1, clkmux2_1, dly2_1, dly4_1, tiehi_1, tielo_1, fill_2/4/8,
+  sequential characterisation, datasheets, the duty and mux benches, the flaring checker, the
+  studies and the block) is not built yet. Each part has a row in `signoff/pending`.
+
+## Timing at the middle of the tables
+
+Rise and fall delay at the middle point of each 7 x 7 table (input transition 0.1225 ns, load
+11.18 fF for drive 1, 15.81 fF for drive 2 and 22.36 fF for drive 4), from `make lib` at commit
+4d17c5b (`lib/*.lib`). The clock cells are sized so that the two agree within 5% at the typical
+corner. Skew is (rise - fall) / the larger of the two.
+
+| cell | tt rise | tt fall | tt skew | ss rise | ss fall | ss skew | max_capacitance tt / ss |
+|---|---|---|---|---|---|---|---|
+| pt_ck12__clkinv_1 | 118.9 ps | 117.1 ps | +1.5% | 136.4 ps | 174.2 ps | -21.7% | 181 / 123 fF |
+| pt_ck12__clkbuf_2 | 154.7 ps | 153.8 ps | +0.6% | 214.9 ps | 210.8 ps | +2.0% | 325 / 253 fF |
+| pt_ck12__clkbuf_4 | 171.9 ps | 172.0 ps | -0.1% | 246.3 ps | 230.5 ps | +6.4% | 622 / 492 fF |
+
+The inverter's nfet loses more than its pfet at ss 125 C 1.60 V, so its fall is slower there.
+In the buffers the two stages cancel most of that. At both corners the arcs, pin capacitances,
+leakage and energies agree with signoff's own ngspice runs (its arcs check passed 54 of 54 items
+in `.ci/run` at commit 4d17c5b).
 
 ## Commands
 
 - `make` builds the library: every cell's GDS from source (`build/gds/`), and the LEF (`build/lef/pt_ck12.lef`).
-- `make test` runs what CI runs: build, `signoff extract`, `signoff run signoff/pt_ck12.toml`
+- `make lib` runs `signoff extract` and the characteriser, then writes `build/lib/*.lib` and
+  `build/verilog/pt_ck12.v`.
+- `make test` runs what CI runs: build, extract, characterise, `signoff run signoff/pt_ck12.toml`
   (whole), prints `signoff/pending`, runs pytest. It fails on SIGNOFF FAIL or a failed test.
-- `make views` copies the built LEF over the committed `lef/pt_ck12.lef`.
+- `make views` copies the built LEF, Liberty and Verilog over the committed ones.
+- `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
+  __clkbuf_4 and writes `doc/reports/compare.md`. It is a comparison, not a pass mark.
 - `make venv` makes `.venv` from `requirements.txt` (Python 3.11).
 - `.venv/bin/python -m pulsetread.models` simulates every (device, W, L) of the CDLs at the seven
   corners of the plan, one ngspice process a corner (DR-11), and prints the table.
@@ -58,6 +82,35 @@ their timing from -40 to 125 C. The plan is architecture.md; its review is desig
   `NAME.v` (functional model).
 - Nothing is drawn with gdstk directly: every part went through laygo2.
 
+## Characterisation
+
+- `rules/char.toml` holds the table axes, thresholds and each cell's function and last load.
+  The corners are the `[[corner]]` rows of `signoff/pt_ck12.limits.toml`.
+- `pulsetread/char/` reads `build/extracted/NAME.spice` (the netlist of `signoff extract`, never
+  the CDL) and the kit's `libs.tech/combined/sky130.lib.spice`. Each cell and corner is one ngspice
+  process (one thread, seed 1) whose `.control` block steps through the 49 points with `alter` on
+  the input source and the load. One transient per point gives both edges' delay and transition,
+  the supply energy of each edge and the input charge. Two operating points give the leakage.
+  Processes run in a pool of one worker per CPU.
+- Delays are taken at 50%, transitions at 20-80% (`slew_derate_from_library` 1.0), from a straight
+  input ramp. Input transitions run from 0.01 to 1.5 ns and loads from 0.5 fF to 250, 500 or 1000 fF
+  (drive 1, 2, 4), both geometric. max_capacitance is the load at which the slower output
+  transition at 1.5 ns input reaches `default_max_transition` (1.5 ns), interpolated in the table.
+- Internal energy is the energy drawn from VPWR and VPB less leakage, and for a rising output less
+  the load's charge times VPWR. Pin capacitance is the input charge over the swing at the middle
+  point.
+- A missing or garbled netlist, an ngspice error, a measurement that does not resolve, an output
+  that has not settled to 2% of its rail, or a max_capacitance outside the table stops the run and
+  names the cell, corner and table.
+- `build/lib/characterise.log` counts the model loads and transients of each corner. A run of the
+  three clock cells is 3 model loads and 147 transients a corner. The budget is 24 and 4,000
+  (`pulsetread/char/budget.py`; tests/test_char.py reads the log of the run CI has just made).
+- The Liberty groups are built and read with liberty-parser. Only the file's header comment is
+  plain text, since liberty-parser keeps no comments.
+- `pulsetread/views/verilog.py` writes `verilog/pt_ck12.v`: each cell's model from `cells/NAME/NAME.v`
+  with a specify delay taken from the middle of the typical tables. It fails when that value lies
+  outside the range of the same table at any corner.
+
 ## Template as drawn
 
 - Diffusion rows: n 0.30 to 1.14 um, p 2.49 to 3.78 um; a narrower finger keeps the row's rail-side
@@ -77,14 +130,17 @@ their timing from -40 to 125 C. The plan is architecture.md; its review is desig
 
 ## Area beside the kit
 
-From `signoff run signoff/pt_ck12.toml --only lvs` (figure `CELL.area_um2`);
+From `signoff run signoff/pt_ck12.toml --only lvs` (figure `CELL.area_um2`) at commit 4d17c5b;
 hand check: width x 4.08 um (1.38 x 4.08 = 5.6304, 2.76 x 4.08 = 11.2608, 3.68 x 4.08 = 15.0144).
+Delay and energy beside the same kit cells are in `doc/reports/compare.md`.
 
 | cell | area | kit cell | kit area | ratio |
 |---|---|---|---|---|
 | pt_ck12__clkinv_1 | 5.630 um^2 | sky130_fd_sc_hd__clkinv_1 | 3.75 um^2 | 1.50 |
 | pt_ck12__clkbuf_2 | 11.261 um^2 | sky130_fd_sc_hd__clkbuf_2 | 5.00 um^2 | 2.25 |
 | pt_ck12__clkbuf_4 | 15.014 um^2 | sky130_fd_sc_hd__clkbuf_4 | 7.51 um^2 | 2.00 |
+
+The buffers pay one site for the join that lets stage 1 have a wider pfet than stage 2.
 
 ## References
 
@@ -96,13 +152,13 @@ Nanometer Standard Cells" (translated from Chinese).
 
 ```
 rules/template.toml     the rule table
+rules/char.toml         characterisation settings
 cells/NAME/             NAME.py NAME.cdl NAME.v
-pulsetread/             rules.py, models.py (device bins), layout/
+pulsetread/             rules.py, models.py (device bins), layout/, char/ (characteriser), views/ (Verilog)
+benches/                compare.py (clock cells beside the kit's)
 signoff/                pt_ck12.toml, pt_ck12.limits.toml (locked copy), pending
-lef/                    pt_ck12.lef (generated by pulsetread/layout/lef.py)
-docs/review.md          answers to the design review, DR-1 to DR-14
-docs/parts.md           rules added to parts not built yet
-doc/design_review.rst   cases of the second review that hold for the plan
+lef/ lib/ verilog/      committed views, each generated (see its header)
+doc/                    design_review.rst (review table), parts.md (rules of parts not built yet), reports/
 tests/                  pytest
 ```
 
