@@ -1,9 +1,4 @@
-"""python -m pulsetread.char [--out build/lib] [--corner NAME ...] [CELL ...]
-
-Writes one Liberty file per corner of signoff/pt_ck12.limits.toml, and characterise.log
-beside them: one line per cell and corner with its model loads and transients, and one
-total per corner. Exit 2 names the cell, corner and table that could not be characterised.
-"""
+"""python -m pulsetread.char [--out build/lib] [--corner NAME ...] [CELL ...]"""
 from __future__ import annotations
 
 import argparse

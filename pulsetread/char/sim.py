@@ -1,27 +1,19 @@
-"""ngspice runs of one cell at one corner: every table point in one process.
-
-Each point is one transient: the input rises, the output settles, the input falls, the
-output settles. One half-period gives both edges' delay, transition, supply energy and
-input charge, so a 7 x 7 table of a one-input cell costs 49 transients and one model load.
-"""
+"""ngspice runs of one cell at one corner. One transient per table point gives both edges,
+so a 7 x 7 table of a one-input cell costs 49 transients and a single model load."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .settings import SUPPLIES, CharError, Corner, Settings
+from ..models import kit_lib
+from .settings import CharError, Corner, Settings
 
 # hang guard only; the budget is counted in model loads and transients
 TIMEOUT_S = 1800
 LEAD_NS = 0.1
-
-
-def kit_lib() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
 
 
 @dataclass(frozen=True)
@@ -121,8 +113,10 @@ def deck(cell: str, netlist: Path, ports: list[str], arc: Arc, corner: Corner,
             for half, (t0, t1) in (("a", (ta, tb)), ("b", (tb, end))):
                 lines += [f"meas tran qp{half}_{t} integ i(vpwr) from={t0:.6g}n to={t1:.6g}n",
                           f"meas tran qb{half}_{t} integ i(vpb) from={t0:.6g}n to={t1:.6g}n",
-                          f"meas tran qi{half}_{t} integ i(vin) from={t0:.6g}n to={t1:.6g}n",
                           f"meas tran v{half}_{t} find v(out) at={t1 - p.step_ns:.6g}n"]
+                if i == j == len(row) // 2:
+                    # pin capacitance comes from the middle point alone
+                    lines.append(f"meas tran qi{half}_{t} integ i(vin) from={t0:.6g}n to={t1:.6g}n")
             lines.append("destroy all")
     for state, level in (("0", 0), ("1", vdd)):
         lines += [f"alter vin dc = {level:g}", "op", f"let leak{state} = i(vpwr) + i(vpb)",

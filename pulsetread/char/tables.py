@@ -73,8 +73,7 @@ def characterise(cell: str, corner: Corner, settings: Settings, workdir: Path,
         leak[state] = watts * 1e9
 
     rise_half = "a" if arc.unate == "positive_unate" else "b"
-    tables = {name: [] for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition",
-                                    "rise_power", "fall_power")}
+    tables = {name: [] for name in TABLES}
     for i, row in enumerate(grid):
         for name in tables:
             tables[name].append([])

@@ -1,10 +1,7 @@
 """python -m pulsetread.views.verilog OUT.v
 
-The library's Verilog: each cell's functional model (cells/NAME/NAME.v) with a specify
-block whose delays come from the typical Liberty at the middle of its tables. A delay
-outside the range of the same table at any corner is an error, since signoff's liberty
-check wants each specify value inside every corner's table.
-"""
+signoff's liberty check wants each specify value inside every corner's table, so a typical
+value outside any corner's range stops the writer rather than being clipped."""
 from __future__ import annotations
 
 import argparse
