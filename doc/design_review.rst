@@ -129,7 +129,7 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - Loading the sky130 models into ngspice is slow, so a characteriser that starts a process
        for each point spends its budget on model loads.
      - medium
-     - One ngspice process per cell and corner, its points in one ``.control`` loop
+     - One ngspice process per cell and corner, its points in one ``.control`` block
        (pulsetread/char/sim.py).
      - ``test_budget_of_this_run`` in tests/test_char.py.
    * - DR-13
