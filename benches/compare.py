@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
 from pulsetread import models  # noqa: E402
+from pulsetread.char.netlist import subckt_ports  # noqa: E402
+from pulsetread.char.settings import CharError  # noqa: E402
 
 NETLISTS = ROOT / "build" / "extracted"
 OWN_LEF = ROOT / "lef" / "pt_ck12.lef"
@@ -107,11 +109,10 @@ def read_cell(name: str, netlists: Path) -> Cell:
     if not path.is_file():
         raise CompareError(f"{name}: every figure: no netlist {path} "
                            f"(make gds, then signoff extract signoff/pt_ck12.toml {name})")
-    heads = [line.split()[1:] for line in path.read_text().splitlines()
-             if line.lower().startswith(".subckt ") and line.split()[1:2] == [name]]
-    if len(heads) != 1:
-        raise CompareError(f"{name}: every figure: {path} holds {len(heads)} .subckt {name}")
-    ports = tuple(heads[0][1:])
+    try:
+        ports = tuple(subckt_ports(path, name))
+    except CharError as e:
+        raise CompareError(f"{name}: every figure: {e}") from None
     if ports[:5] != PORTS or len(ports) != 6 or ports[5] not in ("X", "Y"):
         raise CompareError(f"{name}: every figure: ports {' '.join(ports)} in {path}, "
                            f"not {' '.join(PORTS)} X (or Y)")

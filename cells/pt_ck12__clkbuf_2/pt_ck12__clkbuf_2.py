@@ -1,33 +1,25 @@
 """Stage 1's pfet is wider than stage 2's, so the two stages sit one site apart on a joined
 diffusion: a width change beside a gate at the contacted pitch fails poly.7 or poly.4.
 X joins its n and p drains through the pin's met1, since li1 would have to cross n1."""
+from pulsetread.layout.stages import buffer_input
+
 SITES = 6
 
 
 def draw(c):
     hw = c.hw
-    n1 = c.mos("n", at=2, w_um=0.42)
-    p1 = c.mos("p", at=2, w_um=1.05)
+    n1, p1 = buffer_input(c, 0.42, 1.05)
     n2 = c.mos("n", at=6, w_um=0.42, fingers=2)
     p2 = c.mos("p", at=6, w_um=0.88, fingers=2)
     c.join(n1, n2)
     c.join(p1, p2)
-    ga = c.gate(at=3, pads=[("lower", 0.0)])
     c.gate(at=7, pads=[("upper", -0.04)])
     gb = c.gate(at=9, pads=[("upper", 0.04)])
-    for row, sd in ((n1, "sd1"), (p1, "sd1"), (n2, "sd0"), (p2, "sd0"), (n2, "sd2"), (p2, "sd2")):
-        c.to_rail(row, sd)
+    for sd in ("sd0", "sd2"):
+        c.to_rail(n2, sd)
+        c.to_rail(p2, sd)
 
-    # A: pad cover down to the pin's track
-    ax0, _, ax1, ay1 = c.span(ga, "pad_lower")
-    c.li(ax0, c.y(4) - hw, ax1, ay1)
-
-    # n1: drains widened to track 0, a band run on track 0, track 6 across both pads
-    _, ny0, nx1, ny1 = c.span(n1, "sd0")
-    _, py0, px1, py1 = c.span(p1, "sd0")
-    c.li(c.x(0) - hw, ny0, nx1, ny1)
-    c.li(c.x(0) - hw, py0, px1, py1)
-    c.li(c.x(0) - hw, ny0, c.x(0) + hw, py1)
+    # n1: track 6 from the band run across both pads
     _, _, bx1, _ = c.span(gb, "pad_upper")
     c.li(c.x(0) - hw, c.y(6) - hw, bx1, c.y(6) + hw)
 

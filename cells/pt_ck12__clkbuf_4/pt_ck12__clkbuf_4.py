@@ -3,36 +3,25 @@ diffusion: a width change beside a gate at the contacted pitch fails poly.7 or p
 Stage 2's pads alternate between the upper and lower rows, as adjacent pads in one row
 would be closer than poly.2. X joins its n and p drains through the pin's met1, since li1
 would have to cross n1."""
+from pulsetread.layout.stages import buffer_input
+
 SITES = 8
 
 
 def draw(c):
     hw = c.hw
-    n1 = c.mos("n", at=2, w_um=0.42)
-    p1 = c.mos("p", at=2, w_um=1.05)
+    n1, p1 = buffer_input(c, 0.42, 1.05)
     n2 = c.mos("n", at=6, w_um=0.42, fingers=4)
     p2 = c.mos("p", at=6, w_um=0.84, fingers=4)
     c.join(n1, n2)
     c.join(p1, p2)
-    ga = c.gate(at=3, pads=[("lower", 0.0)])
     stage2 = [c.gate(at=at, pads=[(pos, 0.0)])
               for at, pos in ((7, "upper"), (9, "lower"), (11, "upper"), (13, "lower"))]
-    for row, sd in ((n1, "sd1"), (p1, "sd1")):
-        c.to_rail(row, sd)
     for sd in ("sd0", "sd2", "sd4"):
         c.to_rail(n2, sd)
         c.to_rail(p2, sd)
 
-    # A: pad cover down to the pin's track
-    ax0, _, ax1, ay1 = c.span(ga, "pad_lower")
-    c.li(ax0, c.y(4) - hw, ax1, ay1)
-
-    # n1: drains widened to track 0, a band run on track 0, track 6 across the upper pads
-    _, ny0, nx1, ny1 = c.span(n1, "sd0")
-    _, py0, px1, py1 = c.span(p1, "sd0")
-    c.li(c.x(0) - hw, ny0, nx1, ny1)
-    c.li(c.x(0) - hw, py0, px1, py1)
-    c.li(c.x(0) - hw, ny0, c.x(0) + hw, py1)
+    # n1: track 6 from the band run across the upper pads
     _, _, ex1, _ = c.span(stage2[-1], "pad_lower")
     c.li(c.x(0) - hw, c.y(6) - hw, ex1, c.y(6) + hw)
 
