@@ -76,6 +76,7 @@ in `.ci/run` at commit 4d17c5b).
     poly pads, well taps.
   - `cell.py`: the builder each cell source draws with; li1 routes and pins are laygo2 Rects at
     coordinates taken from template pins and the track grid. laygo2's own `route()` is not used.
+  - `stages.py`: stages that several cells draw alike (the buffers' input inverter).
   - `gds.py`: the GDS writer (gdstk, the kit's layer numbers from the rule table).
   - `lef.py`: the LEF writer of the project's own, from the GDS and the rule table.
 - `cells/NAME/`: `NAME.py` (layout source), `NAME.cdl` (schematic, written as a circuit),
