@@ -174,7 +174,10 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - Input ramps of 50 ps. Each output drives 2 fF and its Liberty max_capacitance as two
        instances in one session, and the worse figure counts.
-     - ``plan:case:bench_loads``.
+     - benches/div2_duty.py drives CLK through 50 ps ramps and loads Q with 2 fF and with its
+       max_capacitance from the corner's Liberty. tests/test_div2_duty.py holds the deck's loads
+       and takes the worse load in both orders. ``plan:case:bench_loads`` stands for
+       clkmux_switch.
    * - SR-4
      - One load of the combined sky130 models takes 7.5 to 11.5 s here. The 150 processes a
        corner of the first plan would spend 19 to 29 min of one core on model loads alone.

@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+from __future__ import annotations
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))  # run as a script from benches/
+
+from pulsetread.char import liberty, settings  # noqa: E402
+from pulsetread.char.netlist import subckt_ports  # noqa: E402
+from pulsetread.char.settings import CharError  # noqa: E402
+from pulsetread.models import kit_lib  # noqa: E402
+
+CELL = "pt_ck12__clkdiv2_1"
+OUTPUT = "Q"
+CLK_PERIOD_NS = 5.0
+SLEW_NS = 0.05                  # input 20-80%
+RAMP_NS = SLEW_NS / 0.6         # input 0-100%
+LEAD_NS = 0.5                   # first clock ramp starts here
+RESET_RISES = 2                 # clock rises while RESET_B is low
+SKIP_PERIODS = 1
+PERIODS = 8
+PERIOD_TOLERANCE = 0.01         # of the output period
+MAX_STEP_PS = 10                # 2 ps moved the duty by under 0.003 points
+LIGHT_LOAD_FF = 2.0
+TIMEOUT_S = 1800                # hang guard only
+WAVES = "div2_duty.waves"
+
+# instance -> (output node, load name)
+LOADS = {"x0": ("q0", "2ff"), "x1": ("q1", "max")}
+
+NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
+                           r"unable to open|no such command|undefined parameter")
+
+
+class DutyError(RuntimeError):
+    """No duty figure: the message says which load and why."""
+
+
+def release_ns() -> float:
+    """50% point of RESET_B's rise, in the middle of a clock low phase."""
+    return LEAD_NS + RAMP_NS / 2 + (RESET_RISES - 1 + 0.75) * CLK_PERIOD_NS
+
+
+def end_ns() -> float:
+    # the last counted output rise comes a clk-to-Q after this clock rise
+    last_rise = LEAD_NS + RAMP_NS / 2 + (RESET_RISES + 2 * (SKIP_PERIODS + PERIODS)) * CLK_PERIOD_NS
+    return last_rise + CLK_PERIOD_NS / 2
+
+
+def crossings(times, volts, level: float) -> tuple[list[float], list[float]]:
+    """Rising and falling crossings of level, interpolated between samples."""
+    if len(times) != len(volts) or len(times) < 2:
+        raise DutyError(f"a waveform of {len(times)} times and {len(volts)} values")
+    rises, falls = [], []
+    for i in range(len(times) - 1):
+        t0, t1, v0, v1 = times[i], times[i + 1], volts[i], volts[i + 1]
+        if not all(map(math.isfinite, (t0, t1, v0, v1))) or t1 <= t0:
+            raise DutyError(f"sample {i + 1}: time {t1!r} after {t0!r}, value {v1!r}: not a waveform")
+        if (v0 >= level) == (v1 >= level):
+            continue
+        t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        (rises if v1 >= level else falls).append(t)
+    return rises, falls
+
+
+def duty_pct(times, volts, vdd: float, after_ns: float, load: str,
+             clk_period_ns: float = CLK_PERIOD_NS, skip: int = SKIP_PERIODS, periods: int = PERIODS) -> float:
+    """Q's high time over its period (50% crossings), over `periods` whole periods from the
+    rise that ends the first `skip` periods after after_ns."""
+    rises, falls = crossings(times, volts, vdd / 2)
+    rises = [t for t in rises if t > after_ns]
+    falls = [t for t in falls if t > after_ns]
+    need = skip + periods + 1
+    if len(rises) < need:
+        raise DutyError(f"load {load}: Q crossed 50% {len(rises) + len(falls)} times after RESET_B rose "
+                        f"({len(rises)} rises, {len(falls)} falls), and {periods} whole periods after "
+                        f"{skip} skipped need {need} rises: Q does not toggle")
+    want = 2 * clk_period_ns
+    high = 0.0
+    for start, stop in zip(rises[skip:need - 1], rises[skip + 1:need]):
+        if abs(stop - start - want) > PERIOD_TOLERANCE * want:
+            raise DutyError(f"load {load}: a Q period of {stop - start:.4g} ns from {start:.4g} ns, "
+                            f"not {want:g} ns: Q does not divide CLK by 2")
+        fall = [t for t in falls if start < t < stop]
+        high += fall[0] - start
+    return 100.0 * high / (rises[need - 1] - rises[skip])
+
+
+def worse(duties: dict[str, float]) -> tuple[str, float]:
+    """The load whose duty lies farther from 50%; on a tie, the lower duty."""
+    if not duties:
+        raise DutyError("no load gave a duty")
+    bad = [name for name, value in duties.items() if not math.isfinite(value)]
+    if bad:
+        raise DutyError(f"load {bad[0]}: duty {duties[bad[0]]!r} is not a number")
+    return max(duties.items(), key=lambda item: (abs(item[1] - 50.0), -item[1]))
+
+
+def read_waves(path: Path, names: list[str]) -> tuple[list[float], dict[str, list[float]]]:
+    """Times in ns and node voltages of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as e:
+        raise DutyError(f"cannot read the waveforms {path} ({e.strerror})") from e
+    except UnicodeDecodeError as e:
+        raise DutyError(f"{path}: not text ({e.reason})") from e
+    want = ["time", *(f"v({name})" for name in names)]
+    if not lines or [word.lower() for word in lines[0]] != want:
+        raise DutyError(f"{path}: header {' '.join(lines[0]) if lines else '(empty file)'}, want {' '.join(want)}")
+    rows = []
+    for n, words in enumerate(lines[1:], 2):
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            row = []
+        if len(row) != len(want) or not all(map(math.isfinite, row)):
+            raise DutyError(f"{path}: line {n} is not {len(want)} numbers: {' '.join(words)[:80]}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise DutyError(f"{path}: {len(rows)} samples")
+    columns = list(zip(*rows))
+    return [t * 1e9 for t in columns[0]], {name: list(column) for name, column in zip(names, columns[1:])}
+
+
+def max_capacitance_ff(path: Path, cell: str = CELL, pin: str = OUTPUT) -> float:
+    lib = liberty.read(path)
+    unit = lib.get("capacitive_load_unit")
+    if unit is None or [str(word).strip('"').lower() for word in unit] != ["1", "pf"]:
+        raise CharError(f"{path}: capacitive_load_unit {unit}, want (1, pf)")
+    found = lib.get_groups("cell", cell)
+    if len(found) != 1:
+        raise CharError(f"{path}: {len(found)} groups of cell {cell}, want one")
+    pins = [group for group in found[0].get_groups("pin") if group.args[0] == pin]
+    if len(pins) != 1 or pins[0].get("max_capacitance") is None:
+        raise CharError(f"{path}: cell {cell} has no pin {pin} with a max_capacitance")
+    try:
+        value = float(pins[0]["max_capacitance"])
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value) or value <= 0:
+        raise CharError(f"{path}: {cell} pin {pin} max_capacitance {pins[0]['max_capacitance']}, not a load")
+    return value * 1000.0
+
+
+def corner_liberty(corner: str, lib_dir: Path) -> Path:
+    for row in settings.corners():
+        if row.name == corner:
+            return Path(lib_dir) / row.lib
+    raise CharError(f"corner {corner!r} is not a [[corner]] of {settings.LIMITS}")
+
+
+def deck(header: Path, netlist: Path, vdd: float, max_load_ff: float) -> str:
+    ports = subckt_ports(netlist, CELL)
+    pw = CLK_PERIOD_NS / 2 - RAMP_NS
+    release_start = release_ns() - RAMP_NS / 2
+    lines = [f"* div2_duty: {CELL} at a {1000 / CLK_PERIOD_NS:g} MHz clock",
+             f'.include "{Path(header).resolve()}"',
+             f'.include "{Path(netlist).resolve()}"',
+             f"vpwr vpwr 0 {vdd:g}",
+             f"vclk clk 0 pulse(0 {vdd:g} {LEAD_NS:g}n {RAMP_NS:.6g}n {RAMP_NS:.6g}n {pw:.6g}n {CLK_PERIOD_NS:g}n)",
+             f"vrb rb 0 pwl(0 0 {release_start:.6g}n 0 {release_start + RAMP_NS:.6g}n {vdd:g})"]
+    for instance, (node, _) in LOADS.items():
+        nodes = {"CLK": "clk", "RESET_B": "rb", OUTPUT: node, "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+        if sorted(ports) != sorted(nodes):
+            raise CharError(f"{netlist}: {CELL} has ports {' '.join(ports)}, want {' '.join(sorted(nodes))}")
+        lines.append(f"{instance} {' '.join(nodes[port] for port in ports)} {CELL}")
+    lines += [f"cl0 q0 0 {LIGHT_LOAD_FF:g}f",
+              f"cl1 q1 0 {max_load_ff:.6g}f",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              f"tran 1p {end_ns():.6g}n 0 {MAX_STEP_PS}p",
+              f"wrdata {WAVES} {' '.join(f'v({node})' for node, _ in LOADS.values())}",
+              ".endc",
+              ".end",
+              ""]
+    return "\n".join(lines)
+
+
+def simulate(header: Path, netlist: Path, vdd: float, max_load_ff: float, workdir: Path) -> dict[str, float]:
+    """One ngspice process, both loads: each load's duty in %."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / WAVES).unlink(missing_ok=True)
+    (workdir / "div2_duty.sp").write_text(deck(header, netlist, vdd, max_load_ff))
+    try:
+        done = subprocess.run(["ngspice", "-b", "div2_duty.sp"], cwd=workdir, capture_output=True, text=True,
+                              timeout=TIMEOUT_S)
+    except FileNotFoundError as e:
+        raise DutyError("ngspice is not on PATH") from e
+    except subprocess.TimeoutExpired as e:
+        raise DutyError(f"ngspice ran past the {TIMEOUT_S} s hang guard") from e
+    log = workdir / "div2_duty.out"
+    log.write_text(done.stdout + done.stderr)
+    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if NGSPICE_ERROR.search(line)]
+    if done.returncode or errors:
+        raise DutyError(f"ngspice exit {done.returncode}: {'; '.join(errors[:2]) or 'no message'}; see {log}")
+    times, waves = read_waves(workdir / WAVES, [node for node, _ in LOADS.values()])
+    return {load: duty_pct(times, waves[node], vdd, release_ns(), load) for node, load in LOADS.values()}
+
+
+def kit_header(process: str, temp: float, vdd: float) -> str:
+    """The models and conditions that signoff's $SIGNOFF_HEADER gives, for runs outside signoff."""
+    return "\n".join([f".lib {kit_lib()} {process}", ".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}", ""])
+
+
+def _given(value: str | None, what: str) -> str:
+    if not value:
+        raise DutyError(f"{what} is not set (signoff sets it for a command bench)")
+    return value
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="benches/div2_duty.py")
+    ap.add_argument("--lib-dir", type=Path, default=ROOT / "build" / "lib")
+    args = ap.parse_args(argv)
+    try:
+        env = os.environ
+        folder = Path(_given(env.get("SIGNOFF_DIR"), "SIGNOFF_DIR"))
+        header = Path(_given(env.get("SIGNOFF_HEADER"), "SIGNOFF_HEADER"))
+        netlist = Path(_given(env.get("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST"))
+        corner = _given(env.get("SIGNOFF_CORNER"), "SIGNOFF_CORNER")
+        try:
+            vdd = float(_given(env.get("SIGNOFF_VDD"), "SIGNOFF_VDD"))
+        except ValueError as e:
+            raise DutyError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a voltage") from e
+        for path in (header, netlist):
+            if not path.is_file():
+                raise DutyError(f"no file {path}")
+        max_load_ff = max_capacitance_ff(corner_liberty(corner, args.lib_dir))
+        duties = simulate(header, netlist, vdd, max_load_ff, folder)
+        load, value = worse(duties)
+    except (DutyError, CharError) as e:
+        print(f"div2_duty: {e}", file=sys.stderr)
+        return 1
+    print(f"load_max_ff = {max_load_ff:.6g}")
+    for name, duty in duties.items():
+        print(f"duty_{name}_pct = {duty:.4f}")
+    print(f"duty_pct = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

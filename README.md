@@ -25,8 +25,10 @@ their timing from -40 to 125 C. The project's answers to the design review of it
   `verilog/pt_ck12.v`, each generated and held equal to a fresh build by signoff's rebuilt check.
 - Proof block `clock_fabric`: both clock chains and the tie cells, placed and routed by ORFS on
   the project's platform `platform/pt_ck12/` (see "The proof block" below and `doc/block.md`).
+- The duty bench of the divider, `benches/div2_duty.py` (see "Bench div2_duty" below). It waits
+  for the divider's layout and Liberty.
 - The rest of the plan (clkdiv2_1, clkmux2_1, dly2_1, dly4_1 and their parts of the block,
-  sequential characterisation, datasheets, the duty and mux benches, the flaring checker and the
+  sequential characterisation, datasheets, the mux bench, the flaring checker and the
   studies) is not built yet. Each part has a row in `signoff/pending`.
 
 ## Timing at the middle of the tables
@@ -188,6 +190,28 @@ instances, 11 taps and 118 fillers (137 instances), and its cells fill 7% of the
 detailed router reports no violation. In `signoff run` the routed check finds every row cell in
 the block as now drawn, with no DRC fault in Magic or the kit's KLayout deck and LVS matching.
 
+## Bench div2_duty
+
+signoff runs `benches/div2_duty.py` as a command bench on pt_ck12__clkdiv2_1 at each corner and
+at -40, 27 and 125 C. It is a command rather than a deck because Q's second load is read from
+the corner's Liberty in `build/lib`. One ngspice process holds two instances of the cell, fed
+by one clock of 200 MHz at 50% duty with ramps of 50 ps (20 to 80%). RESET_B is held low for
+two clock rises and released in the middle of a low phase of the clock. The transient has a
+10 ps maximum step. On the schematic at tt 27 C a 2 ps step moved either load's duty by less
+than 0.003 points.
+
+Q's 50% crossings are taken from the waveforms. The first output period after the release is
+skipped, and the duty is the high time over the next 8 whole periods. Each period must be twice
+the clock period within 1%. A Q with fewer rises than that needs, or one that does not divide
+by 2, stops the command with a message and no figure.
+
+| printed | meaning |
+|---|---|
+| load_max_ff | pin Q's max_capacitance in the corner's Liberty, in fF |
+| duty_2ff_pct | duty of Q at 2 fF |
+| duty_max_pct | duty of Q at load_max_ff |
+| duty_pct | the one of the two farther from 50% (on a tie, the lower), judged by the row div2_duty |
+
 ## References
 
 Cited by title and section: "Transistor Flaring in Deep Submicron - Design Considerations",
@@ -202,7 +226,7 @@ rules/char.toml         characterisation settings
 cells/NAME/             NAME.py NAME.cdl NAME.v
 pulsetread/             rules.py, models.py (device bins), layout/, char/ (characteriser), views/ (Verilog),
                         platform.py (platform Tcl), blockcount.py (master count of the block)
-benches/                compare.py (clock cells beside the kit's)
+benches/                compare.py (clock cells beside the kit's), div2_duty.py (divider duty)
 block/clock_fabric/     the proof block: RTL, SDC, ORFS design configuration, dont_touch hook
 platform/pt_ck12/       the ORFS platform
 signoff/                pt_ck12.toml, pt_ck12.limits.toml (locked copy), pending
