@@ -30,6 +30,7 @@ SCHEMA: dict[str, dict[str, str]] = {
             "diff_licon_enc_end_um": "um", "tap_licon_enc_um": "um", "poly_licon_enc_um": "um",
             "npc_licon_enc_um": "um", "li1_width_um": "um", "li1_space_um": "um",
             "li1_licon_enc_um": "um", "mcon_um": "um", "met1_mcon_enc_um": "um",
+            "met1_mcon_enc_side_um": "um", "met1_width_um": "um", "met1_space_um": "um",
             "poly_space_um": "um", "diff_space_um": "um", "diff_past_poly_um": "um",
             "implant_diff_enc_um": "um", "tap_width_um": "um", "nwell_ndiff_space_um": "um",
             "nwell_pdiff_enc_um": "um", "special_nfet_below_um": "um"},

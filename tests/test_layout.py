@@ -258,3 +258,61 @@ def _distance(p, e):
     dx, dy = e.p2.x - e.p1.x, e.p2.y - e.p1.y
     u = max(0.0, min(1.0, ((p.x - e.p1.x) * dx + (p.y - e.p1.y) * dy) / (dx * dx + dy * dy)))
     return ((p.x - e.p1.x - u * dx) ** 2 + (p.y - e.p1.y - u * dy) ** 2) ** 0.5
+
+
+def test_via_landing_and_wire_follow_the_rule_table():
+    """A landing is long (m1.5) along its wire and narrow (m1.4) across; a wire is the kit's
+    minimum width with square ends; a slanted segment or an unknown direction is refused."""
+    from pulsetread.layout.cell import Cell
+    from pulsetread.rules import RuleError
+    k = R.nm["kit"]
+    m = k["mcon_um"] // 2
+    end, side = m + k["met1_mcon_enc_um"], m + k["met1_mcon_enc_side_um"]
+    h = k["met1_width_um"] // 2
+    c = Cell(name="pt_ck12__nokit_m1", sites=4, rules=R)
+    before = len(gds.shapes(c.design)[0])
+    c.via(690, 1530)
+    c.via(1610, 2890, "y")
+    c.wire((690, 1530), (1610, 1530), (1610, 2890))
+    assert gds.shapes(c.design)[0][before:] == [
+        ("mcon", 690 - m, 1530 - m, 690 + m, 1530 + m),
+        ("met1", 690 - end, 1530 - side, 690 + end, 1530 + side),
+        ("mcon", 1610 - m, 2890 - m, 1610 + m, 2890 + m),
+        ("met1", 1610 - side, 2890 - end, 1610 + side, 2890 + end),
+        ("met1", 690 - h, 1530 - h, 1610 + h, 1530 + h),
+        ("met1", 1610 - h, 1530 - h, 1610 + h, 2890 + h)]
+    with pytest.raises(RuleError, match="along x or y"):
+        c.via(690, 1530, "z")
+    with pytest.raises(RuleError, match="not Manhattan"):
+        c.wire((690, 1530), (1150, 1530 + R.grid))
+
+
+def _gate_columns_of(poly, columns):
+    """Per merged poly polygon, the gate-column x centres it reaches."""
+    return [[x for x in columns if p.bbox().left <= x <= p.bbox().right] for p in poly.each()]
+
+
+def _poly_reach(name, built, extra=None):
+    c, ly, cell, _ = built[name]
+    half = R.nm["site"]["width_um"] // 2
+    columns = sorted(g * half for g in c.gate_columns)
+    poly = region(ly, cell, "poly")
+    if extra is not None:
+        poly = (poly + extra(columns)).merged()
+    return _gate_columns_of(poly, columns)
+
+
+@pytest.mark.parametrize("name", [n for n in CELLS if build.build_cell(n, R).has_gates])
+def test_poly_stays_in_its_gate_column(built, name):
+    """No poly bar joins gates: each poly polygon reaches exactly one gate column, also where
+    a pad leans toward the next column."""
+    reach = _poly_reach(name, built)
+    assert reach and all(len(r) == 1 for r in reach), (name, reach)
+
+
+def test_poly_bar_between_gate_columns_is_caught(built):
+    """The check above on clkdiv2 with a 30 nm poly bar from A's gate to B's (0.46 um apart)."""
+    def bar(columns):
+        return db.Region(db.Box(columns[0], 1800, columns[1], 1830))
+    reach = _poly_reach("pt_ck12__clkdiv2_1", built, bar)
+    assert sorted(len(r) for r in reach)[-1] == 2

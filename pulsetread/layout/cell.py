@@ -1,7 +1,4 @@
-"""The builder that cells/NAME/NAME.py draws with.
-
-Placement x is in half sites: S/D columns at even indices, gate columns at odd ones.
-"""
+"""Placement x is in half sites: S/D columns at even indices, gate columns at odd ones."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -98,6 +95,29 @@ class Cell:
 
     def li(self, x0: int, y0: int, x1: int, y1: int):
         self.design.append(T.box("li1", x0, y0, x1, y1))
+
+    def m1(self, x0: int, y0: int, x1: int, y1: int):
+        self.design.append(T.box("met1", x0, y0, x1, y1))
+
+    def via(self, x: int, y: int, along: str = "x"):
+        """An mcon at (x, y) on li1, with a met1 landing long along x or y: m1.5 on those two
+        ends, m1.4 on the other two."""
+        k = self.rules.nm["kit"]
+        m = k["mcon_um"] // 2
+        end, side = m + k["met1_mcon_enc_um"], m + k["met1_mcon_enc_side_um"]
+        if along not in ("x", "y"):
+            raise RuleError(f"{self.name}: a landing runs along x or y, got {along!r}")
+        ex, ey = (end, side) if along == "x" else (side, end)
+        self.design.append(T.box("mcon", x - m, y - m, x + m, y + m))
+        self.m1(x - ex, y - ey, x + ex, y + ey)
+
+    def wire(self, *points: tuple[int, int]):
+        """A met1 wire of the kit's minimum width along Manhattan points, square at its ends."""
+        h = self.rules.nm["kit"]["met1_width_um"] // 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            if x0 != x1 and y0 != y1:
+                raise RuleError(f"{self.name}: met1 wire segment ({x0}, {y0})-({x1}, {y1}) is not Manhattan")
+            self.m1(min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
 
     def to_rail(self, inst, pin: str):
         """Run an S/D column's li1 into the rail it lies nearest to."""
