@@ -69,7 +69,7 @@ block: lef lib
 	$(PYTHON) -m pulsetread.blockcount build/block/6_final.odb block/$(BLOCK)/$(BLOCK).v
 
 # the kit's cells of the compare bench are extracted beside ours
-KIT_CELLS := sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4
+KIT_CELLS := sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__dfrtp_1
 
 extract: gds
 	$(SIGNOFF) extract $(CONFIG)

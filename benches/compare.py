@@ -33,11 +33,23 @@ END_NS = FALL_NS + HALF_PERIOD_NS
 MAX_STEP_PS = 5
 SETTLED_SHARE = 0.01  # of vdd, at the end of each half period
 
+# divider rows: a 200 MHz CLK from RISE_NS, RESET_B released in a low phase
+CLK_PERIOD_NS = 5.0
+RELEASE_NS = RISE_NS + 3.5
+WINDOW_NS = RISE_NS + 2 * CLK_PERIOD_NS  # two CLK cycles from the third rise, Q high
+WINDOW_END_NS = WINDOW_NS + 2 * CLK_PERIOD_NS
+
 # measurement -> the figure it makes
 MEASURED = {"dr": "delay_rise_ps", "df": "delay_fall_ps", "tr": "transition_rise_ps",
             "tf": "transition_fall_ps", "e": "energy_cycle_fJ", "qr": "cin_rise_fF",
             "qf": "cin_fall_fF", "vr": "output settled before the falling input",
             "vf": "output settled at the end"}
+DIVIDER_MEASURED = {"cka": "every figure, first CLK rise of the window",
+                    "ckb": "every figure, second CLK rise of the window",
+                    "qu": "every figure, Q does not toggle (no Q rise in the window)",
+                    "qd": "every figure, Q does not toggle (no Q fall in the window)",
+                    "la": "Q at the window's start", "lb": "Q at the window's middle",
+                    "lc": "Q at the window's end", "ec": "energy_clk_cycle_fJ"}
 
 
 class Pair(NamedTuple):
@@ -51,9 +63,16 @@ PAIRS = (
     Pair("pt_ck12__clkbuf_2", "sky130_fd_sc_hd__clkbuf_2", 10.0),
     Pair("pt_ck12__clkbuf_4", "sky130_fd_sc_hd__clkbuf_4", 20.0),
 )
-CELLS = tuple(name for pair in PAIRS for name in (pair.own, pair.kit))
-OWN_CELLS = {pair.own for pair in PAIRS}
-LOAD_FF = {name: pair.load_ff for pair in PAIRS for name in (pair.own, pair.kit)}
+# the kit's flop divides through its own clkinv_1 (Q to A, Y to D)
+DIVIDER = Pair("pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1", 10.0)
+FEEDBACK = "sky130_fd_sc_hd__clkinv_1"
+DIVIDER_PORTS = {DIVIDER.own: ("CLK", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR"),
+                 DIVIDER.kit: ("CLK", "D", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR")}
+AREA_PARTS = {DIVIDER.kit: (DIVIDER.kit, FEEDBACK)}
+
+CELLS = tuple(name for pair in (*PAIRS, DIVIDER) for name in (pair.own, pair.kit))
+OWN_CELLS = {pair.own for pair in (*PAIRS, DIVIDER)}
+LOAD_FF = {name: pair.load_ff for pair in (*PAIRS, DIVIDER) for name in (pair.own, pair.kit)}
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR")
 
 CORNERS = {
@@ -69,6 +88,12 @@ COLUMNS = (("delay_rise_ps", "delay rise (ps)", ".1f"), ("delay_fall_ps", "delay
            ("cin_rise_fF", "input C rise (fF)", ".3f"), ("cin_fall_fF", "input C fall (fF)", ".3f"))
 RATIOS = (("delay_rise_ratio", "delay_rise_ps"), ("delay_fall_ratio", "delay_fall_ps"),
           ("energy_ratio", "energy_cycle_fJ"), ("area_ratio", "area_um2"))
+DIVIDER_COLUMNS = (("clk_to_q_rise_ps", "CLK to Q rise (ps)", ".1f"),
+                   ("clk_to_q_fall_ps", "CLK to Q fall (ps)", ".1f"),
+                   ("energy_clk_cycle_fJ", "energy a CLK cycle (fJ)", ".2f"))
+DIVIDER_RATIOS = (("clk_to_q_rise_ratio", "clk_to_q_rise_ps"),
+                  ("clk_to_q_fall_ratio", "clk_to_q_fall_ps"),
+                  ("energy_ratio", "energy_clk_cycle_fJ"), ("area_ratio", "area_um2"))
 
 
 class CompareError(RuntimeError):
@@ -82,7 +107,16 @@ class MeasureError(ValueError):
 class Cell(NamedTuple):
     name: str
     netlist: Path
-    inverting: bool
+    ports: tuple[str, ...]
+    feedback: Cell | None = None
+
+    @property
+    def inverting(self) -> bool:
+        return self.ports[-1] == "Y"
+
+    @property
+    def divider(self) -> bool:
+        return self.name in DIVIDER_PORTS
 
 
 def kit_lef() -> Path:
@@ -105,7 +139,7 @@ def lef_areas(path: Path) -> dict[str, float]:
 
 def read_cell(name: str, netlists: Path) -> Cell:
     """The extracted netlist of name, its ports checked; CompareError if unusable."""
-    path = netlists / f"{name}.spice"
+    path = (netlists / f"{name}.spice").resolve()  # ngspice runs in a temporary folder
     if not path.is_file():
         raise CompareError(f"{name}: every figure: no netlist {path} "
                            f"(make gds, then signoff extract signoff/pt_ck12.toml {name})")
@@ -113,10 +147,24 @@ def read_cell(name: str, netlists: Path) -> Cell:
         ports = tuple(subckt_ports(path, name))
     except CharError as e:
         raise CompareError(f"{name}: every figure: {e}") from None
+    if name in DIVIDER_PORTS:
+        want = DIVIDER_PORTS[name]
+        if sorted(ports) != sorted(want):
+            raise CompareError(f"{name}: every figure: ports {' '.join(ports)} in {path}, "
+                               f"not {' '.join(want)} in any order")
+        if name != DIVIDER.kit:
+            return Cell(name, path, ports)
+        try:
+            feedback = read_cell(FEEDBACK, netlists)
+        except CompareError as e:
+            raise CompareError(f"{name}: every figure: {str(e).replace(': every figure', '', 1)}") from None
+        if not feedback.inverting:
+            raise CompareError(f"{name}: every figure: {FEEDBACK} in {feedback.netlist} has no Y")
+        return Cell(name, path, ports, feedback)
     if ports[:5] != PORTS or len(ports) != 6 or ports[5] not in ("X", "Y"):
         raise CompareError(f"{name}: every figure: ports {' '.join(ports)} in {path}, "
                            f"not {' '.join(PORTS)} X (or Y)")
-    return Cell(name, path, ports[5] == "Y")
+    return Cell(name, path, ports)
 
 
 def measures(i: int, cell: Cell, vdd: float) -> list[tuple[str, str, str]]:
@@ -139,27 +187,68 @@ def measures(i: int, cell: Cell, vdd: float) -> list[tuple[str, str, str]]:
     return [(f"{key}{i}", key, f"meas tran {key}{i} {text}") for key, text in commands.items()]
 
 
+def divider_measures(i: int, vdd: float) -> list[tuple[str, str, str]]:
+    """(measurement name, key of DIVIDER_MEASURED, ngspice meas command) of divider number i."""
+    clk, q = f"v(a{i})", f"v(y{i})"
+    half, window = vdd / 2, f"td={WINDOW_NS:g}n"
+    commands = {
+        "cka": f"when {clk}={half:g} rise=1 {window}",
+        "ckb": f"when {clk}={half:g} rise=2 {window}",
+        "qu": f"when {q}={half:g} rise=1 {window}",
+        "qd": f"when {q}={half:g} fall=1 {window}",
+        "la": f"find {q} at={WINDOW_NS:g}n",
+        "lb": f"find {q} at={WINDOW_NS + CLK_PERIOD_NS:g}n",
+        "lc": f"find {q} at={WINDOW_END_NS:g}n",
+        "ec": f"integ p{i} from={WINDOW_NS:g}n to={WINDOW_END_NS:g}n",
+    }
+    return [(f"{key}{i}", key, f"meas tran {key}{i} {text}") for key, text in commands.items()]
+
+
+def cell_measures(i: int, cell: Cell, vdd: float) -> list[tuple[str, str, str]]:
+    return divider_measures(i, vdd) if cell.divider else measures(i, cell, vdd)
+
+
+def _connect(ports: tuple[str, ...], nets: dict[str, str]) -> str:
+    return " ".join(nets[port] for port in ports)
+
+
 def deck(cells: list[Cell], corner: models.Corner) -> str:
     vdd = corner.vdd_v
     ramp = (f"pwl(0 0 {RISE_NS:g}n 0 {RISE_NS + RAMP_NS:.7g}n {vdd:g} "
             f"{FALL_NS:g}n {vdd:g} {FALL_NS + RAMP_NS:.7g}n 0)")
+    clock = (f"pulse(0 {vdd:g} {RISE_NS:g}n {RAMP_NS:.7g}n {RAMP_NS:.7g}n "
+             f"{CLK_PERIOD_NS / 2 - RAMP_NS:.7g}n {CLK_PERIOD_NS:g}n)")
+    release = f"pwl(0 0 {RELEASE_NS:g}n 0 {RELEASE_NS + RAMP_NS:.7g}n {vdd:g})"
     lines = [f"* pt_ck12 compare, {corner.name}",
              f".lib {models.kit_lib()} {corner.process}",
              f".temp {corner.temp_c}",
              ".option seed=1"]
-    lines += [f".include {cell.netlist}" for cell in cells]
+    netlists = [cell.netlist for cell in cells]
+    netlists += [cell.feedback.netlist for cell in cells if cell.feedback]
+    lines += [f".include {path}" for path in dict.fromkeys(netlists)]
     for i, cell in enumerate(cells):
         lines += [f"* {cell.name}",
                   f"vpwr{i} vpwr{i} 0 {vdd:g}",
-                  f"vpb{i} vpb{i} 0 {vdd:g}",
-                  f"va{i} a{i} 0 {ramp}",
-                  f"x{i} a{i} 0 0 vpb{i} vpwr{i} y{i} {cell.name}",
-                  f"cl{i} y{i} 0 {LOAD_FF[cell.name]:g}f"]
-    lines += [".control", "set num_threads=1", f"tran 1p {END_NS:g}n 0 {MAX_STEP_PS}p"]
+                  f"vpb{i} vpb{i} 0 {vdd:g}"]
+        if not cell.divider:
+            lines += [f"va{i} a{i} 0 {ramp}",
+                      f"x{i} a{i} 0 0 vpb{i} vpwr{i} y{i} {cell.name}"]
+        else:
+            nets = {"CLK": f"a{i}", "D": f"d{i}", "Q": f"y{i}", "RESET_B": f"r{i}", "VGND": "0",
+                    "VNB": "0", "VPB": f"vpb{i}", "VPWR": f"vpwr{i}"}
+            lines += [f"va{i} a{i} 0 {clock}",
+                      f"vr{i} r{i} 0 {release}",
+                      f"x{i} {_connect(cell.ports, nets)} {cell.name}"]
+            if cell.feedback:
+                nets |= {"A": f"y{i}", "Y": f"d{i}"}
+                lines.append(f"xf{i} {_connect(cell.feedback.ports, nets)} {cell.feedback.name}")
+        lines.append(f"cl{i} y{i} 0 {LOAD_FF[cell.name]:g}f")
+    end_ns = WINDOW_END_NS if any(cell.divider for cell in cells) else END_NS
+    lines += [".control", "set num_threads=1", f"tran 1p {end_ns:g}n 0 {MAX_STEP_PS}p"]
     for i, cell in enumerate(cells):
         # power drawn from VPWR and VPB (ngspice's i(v) flows into a source's + node)
         lines.append(f"let p{i} = -(i(vpwr{i}) + i(vpb{i})) * v(vpwr{i})")
-        lines += [command for _, _, command in measures(i, cell, vdd)]
+        lines += [command for _, _, command in cell_measures(i, cell, vdd)]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -188,7 +277,7 @@ def parse_measurements(text: str, expected: dict[str, str]) -> dict[str, float]:
 
 def _fatal_instance(output: str) -> tuple[int, str] | None:
     """The cell number and reason of a BSIM parameter check that stopped ngspice, if any."""
-    where = re.search(r"model (\S+) of device instance m\.x(\d+)\.", output)
+    where = re.search(r"model (\S+) of device instance m\.xf?(\d+)\.", output)
     if where is None:
         return None
     checks = [s.strip() for s in output.splitlines() if s.startswith("Fatal:")]
@@ -243,8 +332,55 @@ def figures(i: int, cell: Cell, values: dict[str, float], vdd: float) -> dict[st
     return {key: round(value, 4) for key, value in result.items()}
 
 
+def clk_to_q(clock_rises: list[float], q_rise: float, q_fall: float,
+             limit: float) -> tuple[float, float]:
+    """(CLK to Q rise, CLK to Q fall), each Q edge timed from the last CLK rise before it.
+
+    MeasureError unless each edge lies within limit of its own CLK rise and the two edges
+    follow different rises, as a divide-by-2 does."""
+    edges = {}
+    for edge, at in (("rise", q_rise), ("fall", q_fall)):
+        before = [t for t in sorted(clock_rises) if t < at]
+        if not before or at - before[-1] >= limit:
+            raise MeasureError(f"Q does not toggle on each CLK rise: Q {edge}s at {at * 1e9:.4g} ns, "
+                               f"not within {limit * 1e9:g} ns of a CLK rise "
+                               f"({', '.join(f'{t * 1e9:.4g}' for t in clock_rises)} ns)")
+        edges[edge] = before[-1], at - before[-1]
+    if edges["rise"][0] == edges["fall"][0]:
+        raise MeasureError(f"Q does not toggle on each CLK rise: Q rises and falls after the "
+                           f"same CLK rise ({edges['rise'][0] * 1e9:.4g} ns)")
+    return edges["rise"][1], edges["fall"][1]
+
+
+def divider_figures(i: int, cell: Cell, values: dict[str, float], vdd: float) -> dict[str, float]:
+    v = {key: values[name] for name, key, _ in divider_measures(i, vdd)}
+    # Q high, low, high at the window's start, middle and end: it toggled on each rise since reset
+    levels = ((WINDOW_NS, v["la"], vdd), (WINDOW_NS + CLK_PERIOD_NS, v["lb"], 0.0),
+              (WINDOW_END_NS, v["lc"], vdd))
+    if any(abs(got - want) > SETTLED_SHARE * vdd for _, got, want in levels):
+        seen = ", ".join(f"{got:.3f} V at {at:g} ns" for at, got, _ in levels)
+        want = ", ".join(f"{want:g} V" for _, _, want in levels)
+        raise CompareError(f"{cell.name}: every figure: Q does not toggle on each CLK rise "
+                           f"after reset (Q {seen}, not {want})")
+    try:
+        rise, fall = clk_to_q([v["cka"], v["ckb"]], v["qu"], v["qd"], CLK_PERIOD_NS / 2 * 1e-9)
+    except MeasureError as e:
+        raise CompareError(f"{cell.name}: every figure: {e}") from None
+    # two CLK cycles, so one Q period
+    result = {"clk_to_q_rise_ps": rise * 1e12, "clk_to_q_fall_ps": fall * 1e12,
+              "energy_clk_cycle_fJ": v["ec"] / 2 * 1e15}
+    bad = [f"{cell.name}: {key}: {value:.4g} is not positive" for key, value in result.items()
+           if value <= 0]
+    if bad:
+        raise CompareError("\n".join(bad))
+    return {key: round(value, 4) for key, value in result.items()}
+
+
 def run_corner(corner_key: str, names=CELLS, netlists: Path = NETLISTS) -> dict[str, dict]:
-    """cell -> figure -> value at one corner; CompareError names the corner, cell and figure."""
+    """cell -> figure -> value at one corner; CompareError names the corner, cell and figure.
+
+    A cell whose LEF has no SIZE yet is simulated, and its area_missing says why it has no
+    area; main fails such a run after printing its figures."""
     corner = CORNERS[corner_key]
     vdd = corner.vdd_v
     try:
@@ -256,9 +392,6 @@ def run_corner(corner_key: str, names=CELLS, netlists: Path = NETLISTS) -> dict[
         if name not in LOAD_FF:
             bad.append(f"{name}: not a cell of the bench ({', '.join(CELLS)})")
             continue
-        if name not in areas:
-            bad.append(f"{name}: area_um2: no MACRO {name} with a SIZE in "
-                       f"{OWN_LEF if name in OWN_CELLS else kit_lef()}")
         try:
             cells.append(read_cell(name, netlists))
         except CompareError as e:
@@ -266,7 +399,16 @@ def run_corner(corner_key: str, names=CELLS, netlists: Path = NETLISTS) -> dict[
     if bad:
         raise CompareError("\n".join(f"{corner_key}: {line}" for line in bad))
 
-    result = {name: {"load_fF": LOAD_FF[name], "area_um2": round(areas[name], 4)} for name in names}
+    result = {}
+    for name in names:
+        parts = AREA_PARTS.get(name, (name,))
+        missing = [part for part in parts if part not in areas]
+        result[name] = {"load_fF": LOAD_FF[name]}
+        if missing:
+            result[name]["area_missing"] = (f"no MACRO {' '.join(missing)} with a SIZE in "
+                                            f"{OWN_LEF if name in OWN_CELLS else kit_lef()}")
+        else:
+            result[name]["area_um2"] = round(sum(areas[part] for part in parts), 4)
     # A BSIM check stops the whole run: a kit cell that trips it is reported and left out
     # of a second run. Any other failure, or one of our cells tripping it, fails the corner.
     running, output = list(cells), ""
@@ -284,48 +426,72 @@ def run_corner(corner_key: str, names=CELLS, netlists: Path = NETLISTS) -> dict[
         except CompareError as e:
             raise CompareError(f"{corner_key}: {e}") from None
 
-    expected = {name: f"{cell.name}: {MEASURED[key]}"
-                for i, cell in enumerate(running) for name, key, _ in measures(i, cell, vdd)}
+    expected = {name: f"{cell.name}: {(DIVIDER_MEASURED if cell.divider else MEASURED)[key]}"
+                for i, cell in enumerate(running) for name, key, _ in cell_measures(i, cell, vdd)}
     try:
         values = parse_measurements(output, expected)
         for i, cell in enumerate(running):
-            result[cell.name] |= figures(i, cell, values, vdd)
+            make = divider_figures if cell.divider else figures
+            result[cell.name] |= make(i, cell, values, vdd)
     except (MeasureError, CompareError) as e:
         raise CompareError("\n".join(f"{corner_key}: {line}" for line in str(e).splitlines())) from None
 
-    for pair in PAIRS:
+    for pair, ratios in [(pair, RATIOS) for pair in PAIRS] + [(DIVIDER, DIVIDER_RATIOS)]:
         own, kit = result.get(pair.own), result.get(pair.kit)
         if own is None or kit is None:
             continue
-        for ratio, figure in RATIOS:
+        for ratio, figure in ratios:
             if figure in own and figure in kit:
                 own[ratio] = round(own[figure] / kit[figure], 4)
     return result
 
 
-def format_table(corner_key: str, result: dict[str, dict]) -> list[str]:
-    """Markdown tables of one corner: figures, then ratios ours/kit."""
-    corner = CORNERS[corner_key]
-    headings = ["cell", "load (fF)", *(heading for _, heading, _ in COLUMNS), "area (um^2)"]
-    lines = [f"## Corner {corner_key} ({corner.temp_c:g} C, {corner.vdd_v:.2f} V)", "",
-             "| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
-    for name, figs in result.items():
+def _label(name: str) -> str:
+    return " + ".join(AREA_PARTS.get(name, (name,)))
+
+
+def _table(result: dict[str, dict], pairs, columns, ratios, ratio_headings) -> list[str]:
+    """A figure table of the pairs' cells, then a table of ratios ours/kit."""
+    names = [name for pair in pairs for name in (pair.own, pair.kit) if name in result]
+    headings = ["cell", "load (fF)", *(heading for _, heading, _ in columns), "area (um^2)"]
+    lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
+    for name in names:
+        figs = result[name]
         if "not_simulated" in figs:
-            middle = [figs["not_simulated"]] + ["not simulated"] * (len(COLUMNS) - 1)
+            middle = [figs["not_simulated"]] + ["not simulated"] * (len(columns) - 1)
         else:
-            middle = [format(figs[key], spec) for key, _, spec in COLUMNS]
-        lines.append("| " + " | ".join([name, f"{figs['load_fF']:g}", *middle,
-                                         f"{figs['area_um2']:.3f}"]) + " |")
-    lines += ["", "| cell | kit cell | delay rise | delay fall | energy a cycle | area |",
-              "|---|---|---|---|---|---|"]
-    for pair in PAIRS:
+            middle = [format(figs[key], spec) for key, _, spec in columns]
+        area = f"{figs['area_um2']:.3f}" if "area_um2" in figs else f"missing, {figs['area_missing']}"
+        lines.append("| " + " | ".join([_label(name), f"{figs['load_fF']:g}", *middle, area]) + " |")
+    lines += ["", "| cell | kit cell | " + " | ".join(ratio_headings) + " |",
+              "|" + "---|" * (2 + len(ratio_headings))]
+    for pair in pairs:
         if pair.own not in result or pair.kit not in result:
             continue
         own, kit = result[pair.own], result[pair.kit]
-        cells = [f"{own[r]:.2f}" if r in own else f"no ratio, {pair.kit} {kit['not_simulated']}"
-                 for r, _ in RATIOS]
-        lines.append("| " + " | ".join([pair.own, pair.kit, *cells]) + " |")
+        cells = []
+        for ratio, figure in ratios:
+            if ratio in own:
+                cells.append(f"{own[ratio]:.2f}")
+            elif "not_simulated" in kit:
+                cells.append(f"no ratio, {pair.kit} {kit['not_simulated']}")
+            else:
+                cells.append(f"no ratio, {figure} missing")
+        lines.append("| " + " | ".join([pair.own, _label(pair.kit), *cells]) + " |")
     return lines + [""]
+
+
+def format_table(corner_key: str, result: dict[str, dict]) -> list[str]:
+    """Markdown tables of one corner: figures, then ratios ours/kit, for the buffers and the divider."""
+    corner = CORNERS[corner_key]
+    lines = [f"## Corner {corner_key} ({corner.temp_c:g} C, {corner.vdd_v:.2f} V)", ""]
+    if any(name in result for pair in PAIRS for name in (pair.own, pair.kit)):
+        lines += _table(result, PAIRS, COLUMNS, RATIOS,
+                        ["delay rise", "delay fall", "energy a cycle", "area"])
+    if DIVIDER.own in result or DIVIDER.kit in result:
+        lines += _table(result, (DIVIDER,), DIVIDER_COLUMNS, DIVIDER_RATIOS,
+                        ["CLK to Q rise", "CLK to Q fall", "energy a CLK cycle", "area"])
+    return lines
 
 
 def commit() -> str:
@@ -352,19 +518,31 @@ def report(results: dict[str, dict], command: str, revision: str, seconds: float
         simulated += f" Left out of this run (--cells): {', '.join(left_out)}."
     text = [
         "# Clock cells beside sky130_fd_sc_hd", "",
-        "The pt_ck12 clock inverter and buffers are simulated beside the nearest cells of "
-        "sky130_fd_sc_hd, each from the netlist that `signoff extract signoff/pt_ck12.toml CELL` "
+        "The pt_ck12 clock inverter, buffers and divider are simulated beside the nearest cells "
+        "of sky130_fd_sc_hd, each from the netlist that `signoff extract signoff/pt_ck12.toml CELL` "
         "writes to `build/extracted/CELL.spice`. "
-        f"Each cell is driven by a straight ramp of {SLEW_NS * 1e3:.2f} ps (20 to 80%, "
+        f"Each inverter and buffer is driven by a straight ramp of {SLEW_NS * 1e3:.2f} ps (20 to 80%, "
         f"{RAMP_NS * 1e3:.2f} ps from 0 to 100%) that rises at {RISE_NS:g} ns and falls "
         f"{HALF_PERIOD_NS:g} ns later, and drives a capacitor of 10 fF (drive 1 and 2) or 20 fF "
         "(drive 4). "
         "All cells and figures of a corner come from one ngspice process (one thread, seed 1), "
         "and the two corners run in parallel. "
         f"The figures were made by `{command}` at commit {revision} in {seconds:.0f} s. "
-        "`make compare` extracts the six cells and then writes this report. "
+        "`make compare` extracts the cells and then writes this report. "
         f"{simulated} "
         "The bench is a comparison, not a pass mark.", "",
+        f"The divider {DIVIDER.own} is compared with {DIVIDER.kit} wired as a divide-by-2, its Q "
+        f"driving the A input of a {FEEDBACK} whose Y drives D. Both dividers run in the same "
+        "ngspice process as the buffers, as a second group of instances with a stimulus of their own. "
+        f"Each has a CLK of {1e3 / CLK_PERIOD_NS:g} MHz with 50% duty and the buffers' ramp, "
+        f"first rising at {RISE_NS:g} ns. RESET_B is low from the start and rises with the same "
+        f"ramp at {RELEASE_NS:g} ns, in a low phase of CLK. Q drives {DIVIDER.load_ff:g} fF in both "
+        f"dividers, and the kit's Q also drives its {FEEDBACK}. The figures come from the two CLK "
+        f"cycles from {WINDOW_NS:g} to {WINDOW_END_NS:g} ns, in which Q falls after the first CLK "
+        f"rise and rises after the second. Q must be within {SETTLED_SHARE:.0%} of the supply at "
+        f"{WINDOW_NS:g} and {WINDOW_END_NS:g} ns and of ground at "
+        f"{WINDOW_NS + CLK_PERIOD_NS:g} ns, and each Q edge must follow its own CLK rise within "
+        "half a period. A divider that misses any of these gets no figure, and the run fails.", "",
         "| figure | measured as |",
         "|---|---|",
         "| delay rise, delay fall | input 50% to output 50%, for the output's rising and falling edge |",
@@ -374,7 +552,13 @@ def report(results: dict[str, dict], command: str, revision: str, seconds: float
         f"leakage over those {2 * HALF_PERIOD_NS:g} ns |",
         "| input C rise, input C fall | charge of the input source over each half period, divided by the supply |",
         "| area | SIZE in `lef/pt_ck12.lef`, and in the kit's `sky130_fd_sc_hd.lef` for its cells |",
-        "| ratio | our cell's figure divided by the kit cell's |", ""]
+        "| ratio | our cell's figure divided by the kit cell's |",
+        "| CLK to Q rise, CLK to Q fall | CLK 50% to Q 50%, from the CLK rise that the rising or "
+        "falling Q edge follows |",
+        "| energy a CLK cycle | VPWR times the current of VPWR and VPB, integrated over the two CLK "
+        "cycles and halved. Each CLK cycle then holds one Q edge, two CLK edges and half of the "
+        "load's C V^2. The kit's supplies feed its flop and its inverter |",
+        f"| area of the kit's divider | SIZE of {DIVIDER.kit} plus SIZE of {FEEDBACK} |", ""]
     for key in results:
         text += format_table(key, results[key])
     return "\n".join(text)
@@ -427,6 +611,14 @@ def main(argv: list[str] | None = None) -> int:
         _print(key, result)
     if args.json:
         _write_json(args.json, results[args.corner])
+    missing = [f"{key}: {name}: area_um2: {figs['area_missing']}"
+               for key, result in results.items() for name, figs in result.items()
+               if "area_missing" in figs]
+    if missing:
+        print("\n".join(missing), file=sys.stderr)
+        print("compare: FAIL, an area is missing" + (", no report written" if args.report else ""),
+              file=sys.stderr)
+        return 1
     if args.report:
         for key, result in results.items():
             _write_json(JSON_DIR / f"{key}.json", result)

@@ -1,5 +1,6 @@
 from __future__ import annotations
 
+import re
 from concurrent.futures import ThreadPoolExecutor
 
 import pytest
@@ -11,12 +12,15 @@ from pulsetread.char import liberty, settings
 from pulsetread.rules import ROOT
 
 EXPECTED = {"dr0": "cell_a: delay_rise_ps", "df0": "cell_a: delay_fall_ps"}
+DIVIDER_PORTS = "CLK Q RESET_B VGND VNB VPB VPWR"
+KIT_DIVIDER_PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q"
 
 
 @pytest.fixture(scope="module")
 def runs():
-    """clkbuf_2 at tt and clkinv_1 at ss (whose edges differ by about a fifth): the two
-    ngspice processes of this file, run at once."""
+    """clkbuf_2 with the kit's divider at tt, clkinv_1 at ss (whose edges differ by about a
+    fifth), and our divider at ss: the three ngspice processes of this file, two at a time.
+    A run that fails fails only the tests that read it."""
     started = []
     real = models._ngspice
 
@@ -24,18 +28,31 @@ def runs():
         started.append(deck)
         return real(deck)
 
+    jobs = {"tt": ("tt", ["pt_ck12__clkbuf_2", "sky130_fd_sc_hd__dfrtp_1"]),
+            "ss": ("ss", ["pt_ck12__clkinv_1"]),
+            "ss_divider": ("ss", ["pt_ck12__clkdiv2_1"])}
     with pytest.MonkeyPatch.context() as mp, ThreadPoolExecutor(2) as pool:
         mp.setattr(models, "_ngspice", counted)
-        tt = pool.submit(compare.run_corner, "tt", ["pt_ck12__clkbuf_2"])
-        ss = pool.submit(compare.run_corner, "ss", ["pt_ck12__clkinv_1"])
-        result = {"tt": tt.result()["pt_ck12__clkbuf_2"], "ss": ss.result()["pt_ck12__clkinv_1"]}
-    assert len(started) == 2
+        futures = {key: pool.submit(compare.run_corner, *job) for key, job in jobs.items()}
+        result = {}
+        for key, future in futures.items():
+            try:
+                result[key] = future.result()
+            except compare.CompareError as e:
+                result[key] = e
+    assert len(started) <= len(jobs)
     return result
+
+
+def _run_of(runs, key: str, cell: str) -> dict:
+    if isinstance(runs[key], compare.CompareError):
+        raise runs[key]
+    return runs[key][cell]
 
 
 @pytest.fixture(scope="module")
 def clkbuf_tt(runs):
-    return runs["tt"]
+    return _run_of(runs, "tt", "pt_ck12__clkbuf_2")
 
 
 def _lookup(group, slew_ns: float, load_pf: float) -> float:
@@ -126,7 +143,7 @@ def test_delays_agree_with_liberty(runs, corner, cell):
     """A second simulation of the bench against this run's Liberty, same slew and load,
     within 5% on each edge; clkinv_1's edges differ by about 20% at ss, so a swapped edge fails."""
     _, timing, _ = _liberty_arc(corner, cell)
-    got = runs[corner]
+    got = _run_of(runs, corner, cell)
     for edge in ("rise", "fall"):
         for figure, table in ((f"delay_{edge}_ps", f"cell_{edge}"), (f"transition_{edge}_ps", f"{edge}_transition")):
             value = _lookup(timing.get_groups(table)[0], compare.SLEW_NS, got["load_fF"] / 1000) * 1000
@@ -140,8 +157,9 @@ def test_input_capacitance_agrees_with_liberty(runs, corner, cell):
     corner_row = next(c for c in settings.corners() if c.name == corner)
     lib = liberty.read(ROOT / "build" / "lib" / corner_row.lib)
     pin = lib.get_groups("cell", cell)[0].get_groups("pin", "A")[0]
+    got = _run_of(runs, corner, cell)
     for edge in ("rise", "fall"):
-        assert runs[corner][f"cin_{edge}_fF"] == pytest.approx(float(pin[f"{edge}_capacitance"]) * 1000, rel=0.05)
+        assert got[f"cin_{edge}_fF"] == pytest.approx(float(pin[f"{edge}_capacitance"]) * 1000, rel=0.05)
 
 
 def test_energy_agrees_with_liberty(clkbuf_tt):
@@ -151,3 +169,176 @@ def test_energy_agrees_with_liberty(clkbuf_tt):
                       for kind in ("rise_power", "fall_power")) * 1000
     bench_fj = clkbuf_tt["energy_cycle_fJ"] - clkbuf_tt["load_fF"] * corner.vdd ** 2
     assert bench_fj == pytest.approx(internal_fj, rel=0.10), (bench_fj, internal_fj)
+
+
+@pytest.mark.parametrize("corner, cell", [("tt", "sky130_fd_sc_hd__dfrtp_1"),
+                                          ("ss_divider", "pt_ck12__clkdiv2_1")])
+def test_divider_toggles_and_holds_its_load(runs, corner, cell):
+    """Each Q edge within half a CLK period of its rise, and a CLK cycle's energy more than
+    the half of the load's C V^2 that falls to it (Q moves once a CLK cycle)."""
+    got = _run_of(runs, corner, cell)
+    vdd = compare.CORNERS[corner[:2]].vdd_v
+    for edge in ("rise", "fall"):
+        assert 0 < got[f"clk_to_q_{edge}_ps"] < compare.CLK_PERIOD_NS / 2 * 1e3
+    assert got["load_fF"] * vdd ** 2 / 2 < got["energy_clk_cycle_fJ"] < 10 * got["load_fF"] * vdd ** 2
+
+
+def _netlists(folder, cells=("pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__clkinv_1"),
+              ports=None):
+    """Empty subcircuits with the cells' ports, for runs whose ngspice is a stand-in."""
+    ports = {"pt_ck12__clkdiv2_1": DIVIDER_PORTS, "sky130_fd_sc_hd__dfrtp_1": KIT_DIVIDER_PORTS,
+             "sky130_fd_sc_hd__clkinv_1": "A VGND VNB VPB VPWR Y"} | (ports or {})
+    for cell in cells:
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} {ports[cell]}\n.ends\n")
+    return folder
+
+
+def _lef_without_divider(tmp_path, monkeypatch):
+    lef = tmp_path / "own.lef"
+    lef.write_text("MACRO pt_ck12__clkinv_1\n  SIZE 1.38 BY 4.08 ;\nEND pt_ck12__clkinv_1\n")
+    monkeypatch.setattr(compare, "OWN_LEF", lef)
+
+
+def _divider_printout(i: int, q_rise_ns: float | None, q_fall_ns: float | None,
+                      levels=(1.8, 0.0, 1.8), energy_j=1.2e-13) -> str:
+    """What ngspice prints for divider number i in the window from 10.5 ns (tt); a Q edge
+    given as None was never found, so ngspice prints no value for it."""
+    values = {"cka": 10.602e-9, "ckb": 15.602e-9,
+              "qu": None if q_rise_ns is None else q_rise_ns * 1e-9,
+              "qd": None if q_fall_ns is None else q_fall_ns * 1e-9,
+              "la": levels[0], "lb": levels[1], "lc": levels[2], "ec": energy_j}
+    return "".join(f"{key}{i} = {value:e}\n" for key, value in values.items() if value is not None)
+
+
+@pytest.mark.parametrize("rising_first", [False, True])
+@pytest.mark.parametrize("rises_in_order", [True, False])
+def test_clk_to_q_is_not_swapped(rising_first, rises_in_order):
+    """Q rise 150 ps and Q fall 200 ps after their own CLK rises, whichever comes first in
+    the window and in whatever order the CLK rises are given."""
+    rises = [10.602e-9, 15.602e-9]
+    first, second = rises
+    q_rise, q_fall = ((first + 150e-12, second + 200e-12) if rising_first
+                      else (second + 150e-12, first + 200e-12))
+    got = compare.clk_to_q(rises if rises_in_order else rises[::-1], q_rise, q_fall, 2.5e-9)
+    assert got == pytest.approx((150e-12, 200e-12))
+
+
+def test_clk_to_q_limit():
+    """A Q edge 1 ps inside half a period of its CLK rise counts, one 1 ps past it does not."""
+    rises = [10e-9, 15e-9]
+    assert compare.clk_to_q(rises, 10e-9 + 2.499e-9, 15e-9 + 0.1e-9, 2.5e-9)[0] == pytest.approx(2.499e-9)
+    with pytest.raises(compare.MeasureError, match="Q rises at 12.5 ns, not within 2.5 ns"):
+        compare.clk_to_q(rises, 10e-9 + 2.501e-9, 15e-9 + 0.1e-9, 2.5e-9)
+    with pytest.raises(compare.MeasureError, match="Q falls at 9.9 ns, not within 2.5 ns"):
+        compare.clk_to_q(rises, 15e-9 + 0.1e-9, 9.9e-9, 2.5e-9)
+
+
+def test_clk_to_q_refuses_two_edges_after_one_rise():
+    with pytest.raises(compare.MeasureError, match="rises and falls after the same CLK rise"):
+        compare.clk_to_q([10e-9, 15e-9], 10.2e-9, 10.4e-9, 2.5e-9)
+
+
+def test_divider_figures_and_kit_area(tmp_path, monkeypatch):
+    """Stand-in ngspice for both dividers: figures and ratios from the printed times, the
+    kit's area its flop's and its inverter's."""
+    netlists = _netlists(tmp_path)
+    decks = []
+    printout = _divider_printout(0, 15.752, 10.802) + _divider_printout(1, 15.902, 10.952)
+    monkeypatch.setattr(models, "_ngspice", lambda deck: decks.append(deck) or (0, printout))
+    result = compare.run_corner("tt", ["pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1"], netlists)
+    own, kit = result["pt_ck12__clkdiv2_1"], result["sky130_fd_sc_hd__dfrtp_1"]
+    assert (own["clk_to_q_rise_ps"], own["clk_to_q_fall_ps"]) == pytest.approx((150, 200))
+    assert (kit["clk_to_q_rise_ps"], kit["clk_to_q_fall_ps"]) == pytest.approx((300, 350))
+    assert own["energy_clk_cycle_fJ"] == pytest.approx(60)
+    assert own["clk_to_q_rise_ratio"] == pytest.approx(0.5) and own["energy_ratio"] == pytest.approx(1)
+    assert kit["area_um2"] == pytest.approx(9.2 * 2.72 + 1.38 * 2.72)
+    # the kit's flop divides through its inverter; both by port name
+    assert "x1 a1 d1 r1 0 0 vpb1 vpwr1 y1 sky130_fd_sc_hd__dfrtp_1" in decks[-1]
+    assert "xf1 y1 0 0 vpb1 vpwr1 d1 sky130_fd_sc_hd__clkinv_1" in decks[-1]
+    assert "x0 a0 y0 r0 0 0 vpb0 vpwr0 pt_ck12__clkdiv2_1" in decks[-1]
+
+
+def test_divider_ports_are_wired_by_name(tmp_path, monkeypatch):
+    netlists = _netlists(tmp_path, ports={"pt_ck12__clkdiv2_1": "VPWR Q VGND RESET_B VNB CLK VPB"})
+    decks = []
+    monkeypatch.setattr(models, "_ngspice", lambda deck: decks.append(deck) or (0, _divider_printout(0, 10.8, 15.8)))
+    compare.run_corner("tt", ["pt_ck12__clkdiv2_1"], netlists)
+    assert "x0 vpwr0 y0 0 r0 0 a0 vpb0 pt_ck12__clkdiv2_1" in decks[0]
+
+
+@pytest.mark.parametrize("q_rise_ns, q_fall_ns, levels, says", [
+    (None, None, (0.0, 0.0, 0.0), "Q does not toggle .no Q rise in the window.: ngspice printed no qu0"),
+    (10.752, 13.252, (0.0, 0.0, 0.0), "Q does not toggle on each CLK rise after reset"),
+    (15.752, 10.802, (1.8, 0.9, 1.8), "Q does not toggle on each CLK rise after reset"),
+])
+def test_divider_that_does_not_toggle_fails(tmp_path, monkeypatch, capsys, q_rise_ns, q_fall_ns, levels, says):
+    """Q stuck low, Q following CLK, and Q half way at the window's middle: no figure, and the run fails."""
+    netlists = _netlists(tmp_path, cells=["pt_ck12__clkdiv2_1"])
+    monkeypatch.setattr(models, "_ngspice", lambda deck: (0, _divider_printout(0, q_rise_ns, q_fall_ns, levels)))
+    argv = ["--corner", "tt", "--cells", "pt_ck12__clkdiv2_1", "--netlists", str(netlists)]
+    assert compare.main(argv) == 1
+    out, err = capsys.readouterr()
+    assert "clk_to_q" not in out and "energy" not in out
+    assert re.search(f"tt: pt_ck12__clkdiv2_1: every figure.*{says}", err)
+
+
+@pytest.mark.parametrize("present, says", [
+    (["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__clkinv_1"], "tt: pt_ck12__clkdiv2_1: every figure: no netlist"),
+    (["pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__clkinv_1"], "tt: sky130_fd_sc_hd__dfrtp_1: every figure: no netlist"),
+    (["pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1"],
+     "tt: sky130_fd_sc_hd__dfrtp_1: every figure: sky130_fd_sc_hd__clkinv_1: no netlist"),
+])
+def test_missing_divider_netlist_fails_naming_the_cell(tmp_path, monkeypatch, capsys, present, says):
+    netlists = _netlists(tmp_path, cells=present)
+    monkeypatch.setattr(models, "_ngspice", lambda deck: pytest.fail("ngspice started"))
+    argv = ["--corner", "tt", "--cells", "pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1",
+            "--netlists", str(netlists)]
+    assert compare.main(argv) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_divider_without_reset_fails_naming_the_cell(tmp_path, monkeypatch):
+    netlists = _netlists(tmp_path, ports={"pt_ck12__clkdiv2_1": "CLK Q VGND VNB VPB VPWR"})
+    monkeypatch.setattr(models, "_ngspice", lambda deck: pytest.fail("ngspice started"))
+    with pytest.raises(compare.CompareError, match="tt: pt_ck12__clkdiv2_1: every figure: ports CLK Q VGND"):
+        compare.run_corner("tt", ["pt_ck12__clkdiv2_1"], netlists)
+
+
+def test_missing_area_is_reported_and_fails(tmp_path, monkeypatch, capsys):
+    """Our divider not yet in the LEF: its figures are printed, the area is named missing,
+    the run fails and writes no report."""
+    (tmp_path / "netlists").mkdir()
+    netlists = _netlists(tmp_path / "netlists")
+    _lef_without_divider(tmp_path, monkeypatch)
+    monkeypatch.setattr(compare, "JSON_DIR", tmp_path / "json")
+    monkeypatch.setattr(compare, "commit", lambda: "0000000")
+    printout = _divider_printout(0, 15.752, 10.802) + _divider_printout(1, 15.902, 10.952)
+    monkeypatch.setattr(models, "_ngspice", lambda deck: (0, printout))
+    cells = ["--cells", "pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1", "--netlists", str(netlists)]
+
+    assert compare.main(["--corner", "tt", *cells]) == 1
+    out, err = capsys.readouterr()
+    assert "tt.pt_ck12__clkdiv2_1.clk_to_q_rise_ps = 150" in out
+    assert "tt.sky130_fd_sc_hd__dfrtp_1.area_um2 = 28.7776" in out
+    assert f"tt: pt_ck12__clkdiv2_1: area_um2: no MACRO pt_ck12__clkdiv2_1 with a SIZE in {tmp_path / 'own.lef'}" in err
+    assert "area_ratio" not in out
+
+    report = tmp_path / "compare.md"
+    monkeypatch.setattr(models, "_ngspice", lambda deck: (0, printout if " tt\n" in deck else
+                                                           printout.replace("1.800000e+00", "1.600000e+00")))
+    assert compare.main(["--report", str(report), *cells]) == 1
+    assert "no report written" in capsys.readouterr().err and not report.exists()
+
+
+def test_kit_divider_whose_inverter_stops_ngspice_is_reported(tmp_path, monkeypatch):
+    """A BSIM check in the kit divider's clkinv_1 (instance xf1) leaves the kit divider out."""
+    netlists = _netlists(tmp_path)
+    stop = "    model xf1.x0:phighvt_model.46 of device instance m.xf1.x0.msky130_fd_pr__pfet_01v8_hvt\n"
+    answers = iter([(1, stop), (0, _divider_printout(0, 15.752, 10.802))])
+    monkeypatch.setattr(models, "_ngspice", lambda deck: next(answers))
+    result = compare.run_corner("tt", ["pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1"], netlists)
+    assert result["sky130_fd_sc_hd__dfrtp_1"]["not_simulated"].startswith("does not simulate at tt_027C_1v80")
+    assert result["pt_ck12__clkdiv2_1"]["clk_to_q_fall_ps"] == pytest.approx(200)
+    table = "\n".join(compare.format_table("tt", result))
+    assert "| sky130_fd_sc_hd__dfrtp_1 + sky130_fd_sc_hd__clkinv_1 | 10 | does not simulate" in table
+    assert "no ratio, sky130_fd_sc_hd__dfrtp_1 does not simulate" in table

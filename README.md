@@ -63,7 +63,8 @@ in `.ci/run` at commit 4d17c5b).
   SIGNOFF FAIL or a failed test.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
-  __clkbuf_4 and writes `doc/reports/compare.md`. It is a comparison, not a pass mark.
+  __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
+  __clkinv_1, and writes `doc/reports/compare.md`. It is a comparison, not a pass mark.
 - `make venv` makes `.venv` from `requirements.txt` (Python 3.11).
 - `.venv/bin/python -m pulsetread.models` simulates every (device, W, L) of the CDLs at the seven
   corners of the plan, one ngspice process a corner (DR-11), and prints the table.
@@ -226,7 +227,7 @@ rules/char.toml         characterisation settings
 cells/NAME/             NAME.py NAME.cdl NAME.v
 pulsetread/             rules.py, models.py (device bins), layout/, char/ (characteriser), views/ (Verilog),
                         platform.py (platform Tcl), blockcount.py (master count of the block)
-benches/                compare.py (clock cells beside the kit's), div2_duty.py (divider duty)
+benches/                compare.py (clock cells and the divider beside the kit's), div2_duty.py (divider duty)
 block/clock_fabric/     the proof block: RTL, SDC, ORFS design configuration, dont_touch hook
 platform/pt_ck12/       the ORFS platform
 signoff/                pt_ck12.toml, pt_ck12.limits.toml (locked copy), pending
