@@ -354,7 +354,7 @@ def clk_to_q(clock_rises: list[float], q_rise: float, q_fall: float,
 
 def divider_figures(i: int, cell: Cell, values: dict[str, float], vdd: float) -> dict[str, float]:
     v = {key: values[name] for name, key, _ in divider_measures(i, vdd)}
-    # Q high, low, high at the window's start, middle and end: it toggled on each rise since reset
+    # Q high, low, high across the window
     levels = ((WINDOW_NS, v["la"], vdd), (WINDOW_NS + CLK_PERIOD_NS, v["lb"], 0.0),
               (WINDOW_END_NS, v["lc"], vdd))
     if any(abs(got - want) > SETTLED_SHARE * vdd for _, got, want in levels):
