@@ -41,8 +41,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        in tests/test_rules.py. The drc and abutment checks of the signoff run on the stage-2
        fingers of pt_ck12__clkbuf_2 and pt_ck12__clkbuf_4, each with its own pads.
        ``test_split_gate_has_stacked_pads_poly2_apart`` in tests/test_layout.py checks the
-       stacked pads of a split gate as geometry only. Their drc stands with
-       ``plan:cell:pt_ck12__clkdiv2_1``, since no cell uses a split gate yet.
+       stacked pads of a split gate. The four transmission gates of pt_ck12__clkdiv2_1 are
+       split gates with stacked pads, and the drc, lvs and abutment checks of the signoff run
+       judge them.
    * - DR-2
      - A LEF with labelled li1 shapes and all other metal as OBS has no supply pins and hides
        each pin's met1 landing. The lef and liberty checks fail and the router cannot reach the
@@ -70,8 +71,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - Constraint tables of 3 x 3 and a budget that a test counts. The limits on processes and
        transients are superseded by SR-4 and SR-6.
      - ``test_budget_of_this_run`` in tests/test_char.py counts model loads and transients of
-       the combinational cells from the log of the characterisation that CI has just run. The
-       sequential tables stand with ``plan:char:sequential``.
+       every cell, pt_ck12__clkdiv2_1's edge searches among them, from the log of the
+       characterisation that CI has just run.
    * - DR-5
      - A typical clk-to-Q from the middle of its table (about 0.3 ns) lies below the whole ss
        table. The liberty check wants each specify value inside its tables' range.
@@ -79,7 +80,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - pulsetread/views/verilog.py takes each specify delay from the typical Liberty and fails
        when it lies outside any corner's table.
      - ``test_specify_below_slow_range_refused``, ``test_specify_above_slow_range_refused`` and
-       ``test_specify_inside_both_ranges`` in tests/test_verilog.py. The liberty check of the
+       ``test_specify_inside_both_ranges`` in tests/test_verilog.py, and
+       ``test_built_specify_equals_typical_mid_point``, which also reads pt_ck12__clkdiv2_1's
+       clock-to-Q, clear, recovery, removal and pulse-width lines. The liberty check of the
        signoff run holds each specify value inside its tables.
    * - DR-6
      - Beside a logic cell the tap's nsdm meets the logic cell's nsdm corner to corner at
@@ -104,8 +107,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - high
      - Locked rows mux_no_runt and mux_distortion at -40 and 125 C and div2_duty at -40, 27
        and 125 C, at each corner.
-     - The locked rows, which stand as ``pt_ck12:spec:mux_no_runt``,
-       ``pt_ck12:spec:mux_distortion`` and ``pt_ck12:spec:div2_duty``.
+     - The spec check of the signoff run runs benches/div2_duty.py at -40, 27 and 125 C at each
+       corner against the row div2_duty. The mux rows stand as ``pt_ck12:spec:mux_no_runt`` and
+       ``pt_ck12:spec:mux_distortion``.
    * - DR-9
      - RESET_B clearing the mux's enables directly, 1 ns after a CLK0 rise, cuts GCLK to a
        1.2 ns pulse. A bench that moves only SEL passes this.
@@ -198,7 +202,10 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - A window that follows the neighbour's slope and widens until it brackets, bisection to
        1 ps, up to 4 processes for a cell and ``.ic`` starts. One mux transient is timed first.
-     - ``plan:char:sequential``.
+     - pulsetread/char/search.py and tests/test_search.py (edges just inside and just outside
+       the first window, an edge 0.5 ns from the guess, a search that never brackets).
+       pt_ck12__clkdiv2_1 is characterised in one process a corner from ``.ic`` starts. The split
+       over 4 processes and the timed mux transient stand with ``plan:char:sequential``.
    * - SR-7
      - RESET_B falling 0.1 ns before a CLK0 fall lets one whole pulse pass, which is correct,
        but GCLK then falls after the one-period mark. About 5% of reset phases fail a correct

@@ -11,7 +11,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from pulsetread.char import budget, liberty, netlist, settings, sim, tables
+from pulsetread.char import budget, liberty, netlist, seq, settings, sim, tables
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
 
@@ -20,6 +20,8 @@ SETTINGS = settings.load()
 CORNERS = settings.corners()
 TIMED = [c for c in settings.library_cells() if not SETTINGS.cells[c].physical and not SETTINGS.cells[c].constant]
 TIES = [c for c in settings.library_cells() if SETTINGS.cells[c].constant]
+FLOPS = [c for c in TIMED if SETTINGS.cells[c].ff]
+COMBINATIONAL = [c for c in TIMED if c not in FLOPS]
 CLOCK_CELLS = ["pt_ck12__clkinv_1", "pt_ck12__clkbuf_2", "pt_ck12__clkbuf_4"]
 
 
@@ -43,11 +45,23 @@ def _timing(lib, cell):
 # budget, from the log of this run's `make lib`
 
 def test_budget_of_this_run():
+    """One model load per cell and corner, and one a part for a flop; 49 transients for a
+    one-input cell, and for a flop its 49 table points, leakage runs and constraint searches."""
     counts = budget.totals(BUILD / "characterise.log")
     assert budget.over(counts, [c.name for c in CORNERS]) == []
+    per_cell = {}
+    for line in (BUILD / "characterise.log").read_text().splitlines():
+        if " cell=" in line:
+            fields = dict(f.split("=") for f in line.split())
+            per_cell[fields["corner"], fields["cell"]] = (int(fields["model_loads"]), int(fields["transients"]))
+    points = len(SETTINGS.slews_ns) ** 2
     for corner in CORNERS:
-        assert counts[corner.name][0] == len(TIMED) + len(TIES), "one model load per cell and corner"
-        assert counts[corner.name][1] == len(TIMED) * len(SETTINGS.slews_ns) ** 2
+        assert counts[corner.name][0] == len(COMBINATIONAL) + len(TIES) + len(seq.PARTS) * len(FLOPS)
+        for cell in COMBINATIONAL:
+            assert per_cell[corner.name, cell] == (1, points)
+        for cell in FLOPS:
+            loads, transients = per_cell[corner.name, cell]
+            assert loads == len(seq.PARTS) and transients > points + 1
 
 
 def _log(loads, transients, corner="tt"):
@@ -205,7 +219,7 @@ def test_tie_liberty_group(tmp_path):
     corner = CORNERS[0]
     result = tables.LevelResult("pt_ck12__tielo_1", corner, "LO", "0", 0.0, 0.0125, 0, 0.0)
     group = liberty.cell_group("pt_ck12__tielo_1", 5.6304, ["LO", "VGND", "VNB", "VPB", "VPWR"], result)
-    path = liberty.write(tmp_path / corner.lib, corner, liberty.library_group(corner, SETTINGS, [group]), "t")
+    path = liberty.write(tmp_path / corner.lib, corner, liberty.library_group(corner, SETTINGS, [group]), "t", SETTINGS)
     cell = _cell(liberty.read(path), "pt_ck12__tielo_1")
     assert float(cell["cell_leakage_power"]) == 0.0125
     (leak,) = cell.get_groups("leakage_power")
@@ -289,7 +303,7 @@ def test_max_capacitance_second_simulation(libs, tmp_path):
 
 def test_liberty_tables_and_axes(libs):
     for corner in CORNERS:
-        for cell in TIMED:
+        for cell in COMBINATIONAL:
             pin, timing = _timing(libs[corner.name], cell)
             for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
                 table = timing.get_groups(kind)[0]

@@ -1,16 +1,22 @@
 // clock_fabric: the proof block of pt_ck12, built from the library's cells by instance.
-// Each clock passes an inverter, a drive-2 and a drive-4 buffer; the tie cells give the
-// constant outputs.
+// Each clock passes an inverter, a drive-2 and a drive-4 buffer; clock A's buffered copy also
+// feeds a divide-by-2/4/8 chain whose outputs leave through drive-4 buffers; the tie cells give
+// the constant outputs.
 `default_nettype none
 module clock_fabric (
   input  wire CLK_A,
   input  wire CLK_B,
+  input  wire RESET_B,
   output wire CLK_A_OUT,
   output wire CLK_B_OUT,
+  output wire CLK_A_DIV2,
+  output wire CLK_A_DIV4,
+  output wire CLK_A_DIV8,
   output wire TIE_HI,
   output wire TIE_LO
 );
   wire clk_a_n, clk_a_buf, clk_b_n, clk_b_buf;
+  wire div2, div4, div8;
 
   // clock A
   pt_ck12__clkinv_1 u_a_inv (.A(CLK_A), .Y(clk_a_n));
@@ -21,6 +27,14 @@ module clock_fabric (
   pt_ck12__clkinv_1 u_b_inv (.A(CLK_B), .Y(clk_b_n));
   pt_ck12__clkbuf_2 u_b_buf (.A(clk_b_n), .X(clk_b_buf));
   pt_ck12__clkbuf_4 u_b_out (.A(clk_b_buf), .X(CLK_B_OUT));
+
+  // divide-by-2/4/8 of clock A
+  pt_ck12__clkdiv2_1 u_div2 (.CLK(clk_a_buf), .RESET_B(RESET_B), .Q(div2));
+  pt_ck12__clkdiv2_1 u_div4 (.CLK(div2), .RESET_B(RESET_B), .Q(div4));
+  pt_ck12__clkdiv2_1 u_div8 (.CLK(div4), .RESET_B(RESET_B), .Q(div8));
+  pt_ck12__clkbuf_4 u_div2_out (.A(div2), .X(CLK_A_DIV2));
+  pt_ck12__clkbuf_4 u_div4_out (.A(div4), .X(CLK_A_DIV4));
+  pt_ck12__clkbuf_4 u_div8_out (.A(div8), .X(CLK_A_DIV8));
 
   // constants
   pt_ck12__tiehi_1 u_hi (.HI(TIE_HI));

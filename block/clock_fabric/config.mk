@@ -17,6 +17,3 @@ export CORE_AREA = 4.6 4.08 41.4 40.8
 
 # the clock chains are the design: no buffers at the ports
 export DONT_BUFFER_PORTS = 1
-
-# no register yet, and report_clock_skew_metric stops on a clock with no sink
-export REPORT_CLOCK_SKEW = 0

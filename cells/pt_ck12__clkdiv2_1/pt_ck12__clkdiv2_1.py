@@ -50,11 +50,11 @@ def draw(c):
     c.join(nm, ns)
     c.join(pm, ps)
     nn2 = c.mos("n", at=36, w_um=0.84, fingers=2)
-    pn2 = c.mos("p", at=36, w_um=0.84, fingers=2)
+    pn2 = c.mos("p", at=36, w_um=1.05, fingers=2)
     nq = c.mos("n", at=44, w_um=0.42)
     pq = c.mos("p", at=44, w_um=0.64)
     no = c.mos("n", at=48, w_um=0.42)
-    po = c.mos("p", at=48, w_um=1.05)
+    po = c.mos("p", at=48, w_um=0.95)
     c.join(nq, no)
     c.join(pq, po)
 
@@ -191,10 +191,10 @@ def draw(c):
     c.via(c.x(24), up, "y")
 
     # Q: IQ's drains joined on the right edge
-    p105 = c.span(po, "sd1")
+    q_p = c.span(po, "sd1")
     c.li(sd(25) - hw, n42[1], c.x(25) + hw, n42[3])
-    c.li(sd(25) - hw, p105[1], c.x(25) + hw, p105[3])
-    c.li(c.x(25) - hw, n42[1], c.x(25) + hw, p105[3])
+    c.li(sd(25) - hw, q_p[1], c.x(25) + hw, q_p[3])
+    c.li(c.x(25) - hw, n42[1], c.x(25) + hw, q_p[3])
 
     # met1 in the band just clear of the ckp track (sa, sb)
     mid = y(4) + k["met1_width_um"] // 2 + k["met1_space_um"] + hc + k["met1_mcon_enc_um"]

@@ -10,7 +10,7 @@ from pathlib import Path
 from ..layout.build import BuildError, load_source
 from ..rules import ROOT, RuleError
 from ..rules import load as load_rules
-from . import liberty, settings as settings_mod
+from . import liberty, seq, settings as settings_mod
 from .netlist import subckt_ports
 from .settings import CharError
 from .tables import characterise
@@ -42,11 +42,26 @@ def main(argv=None) -> int:
         rules = load_rules()
         ports = {c: subckt_ports(ROOT / "cells" / c / f"{c}.cdl", c) for c in cells}
         areas = {c: area_um2(c, rules) for c in cells}
-        jobs = [(c, k) for k in corners for c in cells if not settings.cells[c].physical]
+        # flops first: their parts are the longest jobs
+        jobs = sorted(((c, k) for k in corners for c in cells if not settings.cells[c].physical),
+                      key=lambda job: settings.cells[job[0]].ff is None)
         with ThreadPoolExecutor(len(os.sched_getaffinity(0))) as pool:
-            futures = {(c, k.name): pool.submit(characterise, c, k, settings, args.out / "runs" / k.name)
-                       for c, k in jobs}
-            results = {key: f.result() for key, f in futures.items()}
+            # a flop's four parts are four sessions, each a job of its own
+            futures = {}
+            for c, k in jobs:
+                work = args.out / "runs" / k.name
+                if settings.cells[c].ff:
+                    futures[c, k.name] = {part: pool.submit(seq.run_part, c, k, settings, work, part)
+                                          for part in seq.PARTS}
+                else:
+                    futures[c, k.name] = pool.submit(characterise, c, k, settings, work)
+            results = {}
+            for (c, name), f in futures.items():
+                if isinstance(f, dict):
+                    corner = next(k for k in corners if k.name == name)
+                    results[c, name] = seq.assemble(c, corner, settings, {p: g.result() for p, g in f.items()})
+                else:
+                    results[c, name] = f.result()
     except (CharError, BuildError, RuleError) as e:
         print(f"char: {e}", file=sys.stderr)
         return 2
@@ -54,14 +69,17 @@ def main(argv=None) -> int:
     rel = settings_mod.SETTINGS.relative_to(ROOT)
     for corner in corners:
         groups = [liberty.cell_group(c, areas[c], ports[c], results.get((c, corner.name))) for c in cells]
-        path = liberty.write(args.out / corner.lib, corner, liberty.library_group(corner, settings, groups), str(rel))
+        path = liberty.write(args.out / corner.lib, corner, liberty.library_group(corner, settings, groups), str(rel),
+                             settings)
         done = [results[c, corner.name] for c in cells if (c, corner.name) in results]
+        loads = {r.cell: getattr(r, "model_loads", 1) for r in done}
         for r in done:
-            log.append(f"corner={corner.name} cell={r.cell} model_loads=1 transients={r.transients} "
+            log.append(f"corner={corner.name} cell={r.cell} model_loads={loads[r.cell]} transients={r.transients} "
                        f"seconds={r.seconds:.1f}")
-        log.append(f"corner={corner.name} total model_loads={len(done)} transients={sum(r.transients for r in done)}")
+        log.append(f"corner={corner.name} total model_loads={sum(loads.values())} "
+                   f"transients={sum(r.transients for r in done)}")
         print(f"char: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path} "
-              f"({len(done)} model loads, {sum(r.transients for r in done)} transients)")
+              f"({sum(loads.values())} model loads, {sum(r.transients for r in done)} transients)")
     (args.out / "characterise.log").write_text("\n".join(log) + "\n")
     return 0
 

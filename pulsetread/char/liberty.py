@@ -8,9 +8,13 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from .settings import SUPPLIES, CharError, Corner, Settings
+from .seq import SeqResult
 from .tables import CellResult, LevelResult
 
 TEMPLATE = "pt_ck12_7x7"
+INPUT_POWER = "pt_ck12_input_7"
+CONSTRAINT = "pt_ck12_constraint_3x3"
+PULSE = "pt_ck12_pulse_3"
 
 
 def _q(text: str) -> EscapedString:
@@ -21,10 +25,17 @@ def _axis(values) -> list[EscapedString]:
     return [_q(", ".join(f"{v:.7g}" for v in values))]
 
 
-def _table(kind: str, template: str, result: CellResult, values) -> Group:
+def _table(kind: str, template: str, result: CellResult | SeqResult, values) -> Group:
+    return _grid(kind, template, values, result.slews_ns, result.loads_pf)
+
+
+def _grid(kind: str, template: str, values, index_1, index_2=None) -> Group:
     g = Group(kind, [template])
-    g.attributes += [Attribute("index_1", _axis(result.slews_ns)), Attribute("index_2", _axis(result.loads_pf))]
-    g.set_array("values", np.asarray(values, dtype=float))
+    g.attributes.append(Attribute("index_1", _axis(index_1)))
+    if index_2 is not None:
+        g.attributes.append(Attribute("index_2", _axis(index_2)))
+    g.set_array("values", np.asarray(values, dtype=float).reshape(-1 if index_2 is None else len(index_1),
+                                                                   *(() if index_2 is None else (len(index_2),))))
     return g
 
 
@@ -58,7 +69,90 @@ def _level_groups(cell: Group, ports: list[str], result: LevelResult) -> Group:
     return cell
 
 
-def cell_group(name: str, area_um2: float, ports: list[str], result: CellResult | LevelResult | None) -> Group:
+def _when(levels: tuple[int, int, int], result: SeqResult) -> str:
+    names = (result.clock, result.clear, result.output)
+    return "&".join(n if v else f"!{n}" for n, v in zip(names, levels))
+
+
+def _input_pin(name: str, caps: tuple[float, float], max_transition: float) -> Group:
+    rise, fall = caps
+    pin = Group("pin", [name])
+    pin.attributes += [Attribute("direction", "input"), Attribute("capacitance", f"{(rise + fall) / 2:.6f}"),
+                       Attribute("rise_capacitance", f"{rise:.6f}"), Attribute("fall_capacitance", f"{fall:.6f}"),
+                       Attribute("max_transition", f"{max_transition:g}"),
+                       Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    return pin
+
+
+def _timing(related: str, kind: str, sense: str | None = None) -> Group:
+    g = Group("timing", [])
+    g.attributes.append(Attribute("related_pin", _q(related)))
+    if sense:
+        g.attributes.append(Attribute("timing_sense", sense))
+    g.attributes.append(Attribute("timing_type", kind))
+    return g
+
+
+def _flop_groups(cell: Group, ports: list[str], r: SeqResult) -> Group:
+    leak = r.leakage_nw
+    cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
+    for levels, value in sorted(leak.items()):
+        g = Group("leakage_power", [])
+        g.attributes += [Attribute("when", _q(_when(levels, r))), Attribute("value", f"{value:.6g}")]
+        cell.groups.append(g)
+    ff = Group("ff", [_q("IQ"), _q("IQN")])
+    ff.attributes += [Attribute("clocked_on", _q(r.clock)), Attribute("next_state", _q("IQN")),
+                      Attribute("clear", _q(f"!{r.clear}"))]
+    cell.groups.append(ff)
+    cell.groups += _pg_pins(ports)
+    axis = r.constraint_slews_ns
+
+    clock = _input_pin(r.clock, r.caps_pf[r.clock], r.slews_ns[-1])
+    clock.attributes.insert(1, Attribute("clock", "true"))
+    power = Group("internal_power", [])
+    power.groups.append(_grid("fall_power", INPUT_POWER, r.input_energy_pj["clock_fall"], r.slews_ns))
+    width = _timing(r.clock, "min_pulse_width")
+    width.groups += [_grid("rise_constraint", PULSE, r.pulse_ns["clock_high"], axis),
+                     _grid("fall_constraint", PULSE, r.pulse_ns["clock_low"], axis)]
+    clock.groups += [power, width]
+
+    clear = _input_pin(r.clear, r.caps_pf[r.clear], r.slews_ns[-1])
+    power = Group("internal_power", [])
+    power.groups.append(_grid("rise_power", INPUT_POWER, r.input_energy_pj["clear_rise"], r.slews_ns))
+    recovery = _timing(r.clock, "recovery_rising")
+    recovery.groups.append(_grid("rise_constraint", CONSTRAINT, r.recovery_ns, axis, axis))
+    removal = _timing(r.clock, "removal_rising")
+    removal.groups.append(_grid("rise_constraint", CONSTRAINT, r.removal_ns, axis, axis))
+    width = _timing(r.clear, "min_pulse_width")
+    width.groups.append(_grid("fall_constraint", PULSE, r.pulse_ns["clear_low"], axis))
+    clear.groups += [power, recovery, removal, width]
+
+    out = Group("pin", [r.output])
+    out.attributes += [Attribute("direction", "output"), Attribute("function", _q("IQ")),
+                       Attribute("max_capacitance", f"{r.max_capacitance_pf:.6f}"),
+                       Attribute("max_transition", f"{r.max_transition_ns:g}"),
+                       Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    edge = _timing(r.clock, "rising_edge", "non_unate")
+    for kind, table in (("cell_rise", "clk_q_rise"), ("rise_transition", "clk_q_rise_transition"),
+                        ("cell_fall", "clk_q_fall"), ("fall_transition", "clk_q_fall_transition")):
+        edge.groups.append(_table(kind, TEMPLATE, r, r.tables[table]))
+    cleared = _timing(r.clear, "clear", "positive_unate")
+    for kind, table in (("cell_fall", "clear_q_fall"), ("fall_transition", "clear_q_fall_transition")):
+        cleared.groups.append(_table(kind, TEMPLATE, r, r.tables[table]))
+    clock_power = Group("internal_power", [])
+    clock_power.attributes.append(Attribute("related_pin", _q(r.clock)))
+    clock_power.groups += [_table("rise_power", TEMPLATE, r, r.tables["clk_q_rise_power"]),
+                           _table("fall_power", TEMPLATE, r, r.tables["clk_q_fall_power"])]
+    clear_power = Group("internal_power", [])
+    clear_power.attributes.append(Attribute("related_pin", _q(r.clear)))
+    clear_power.groups.append(_table("fall_power", TEMPLATE, r, r.tables["clear_q_fall_power"]))
+    out.groups += [edge, cleared, clock_power, clear_power]
+    cell.groups += [clock, clear, out]
+    return cell
+
+
+def cell_group(name: str, area_um2: float, ports: list[str],
+               result: CellResult | LevelResult | SeqResult | None) -> Group:
     cell = Group("cell", [name])
     cell.attributes.append(Attribute("area", f"{area_um2:.4f}"))
     if result is None:
@@ -66,6 +160,8 @@ def cell_group(name: str, area_um2: float, ports: list[str], result: CellResult 
         return cell
     if isinstance(result, LevelResult):
         return _level_groups(cell, ports, result)
+    if isinstance(result, SeqResult):
+        return _flop_groups(cell, ports, result)
     arc = result.arc
     leak = result.leakage_nw
     cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
@@ -134,25 +230,42 @@ def library_group(corner: Corner, settings: Settings, cells: list[Group]) -> Gro
         g.attributes += [Attribute("variable_1", "input_net_transition" if g is template else "input_transition_time"),
                          Attribute("variable_2", "total_output_net_capacitance"),
                          Attribute("index_1", _axis(range(1, n + 1))), Attribute("index_2", _axis(range(1, n + 1)))]
-    lib.groups += [cond, template, power] + cells
+    input_power = Group("power_lut_template", [INPUT_POWER])
+    input_power.attributes += [Attribute("variable_1", "input_transition_time"),
+                               Attribute("index_1", _axis(range(1, n + 1)))]
+    constraint = Group("lu_table_template", [CONSTRAINT])
+    constraint.attributes += [Attribute("variable_1", "related_pin_transition"),
+                              Attribute("variable_2", "constrained_pin_transition"),
+                              Attribute("index_1", _axis(range(1, 4))), Attribute("index_2", _axis(range(1, 4)))]
+    pulse = Group("lu_table_template", [PULSE])
+    pulse.attributes += [Attribute("variable_1", "related_pin_transition"), Attribute("index_1", _axis(range(1, 4)))]
+    lib.groups += [cond, template, power, input_power, constraint, pulse] + cells
     return lib
 
 
-def header(corner: Corner, settings_path: str) -> str:
-    return (f"/* {corner.lib}: pt_ck12 at {corner.process} {corner.temp:g} C {corner.vdd:g} V.\n"
-            f"   Generated by pulsetread.char (make lib) from the netlists of `signoff extract` and the kit's\n"
-            f"   libs.tech/combined/sky130.lib.spice; settings in {settings_path}. Do not edit.\n"
-            f"   Delays at 50% of the swing, transitions 20-80%, input a straight ramp. max_capacitance is the\n"
-            f"   load at which the slower output transition, at the largest input transition, reaches\n"
-            f"   default_max_transition. Internal energy is the supplies' energy less leakage and, for a\n"
-            f"   rising output, less the load's charge times VPWR. A tie cell's leakage is one operating point,\n"
-            f"   where a supply current under ngspice's abstol (1 pA) is given as 0. */\n")
+def header(corner: Corner, settings_path: str, settings: Settings) -> str:
+    lines = [
+        f"{corner.lib}: pt_ck12 at {corner.process} {corner.temp:g} C {corner.vdd:g} V.",
+        "Generated by pulsetread.char (make lib) from the netlists of `signoff extract` and the kit's",
+        f"libs.tech/combined/sky130.lib.spice; settings in {settings_path}. Do not edit.",
+        "Delays at 50% of the swing, transitions 20-80%, input a straight ramp. max_capacitance is the",
+        "load at which the slower output transition, at the largest input transition, reaches",
+        "default_max_transition, or the output pin's own max_transition where it has one.",
+        "Internal energy is the supplies' energy less leakage and, for a rising output, less the",
+        "load's charge times VPWR. A tie cell's leakage is one operating point, where a supply",
+        "current under ngspice's abstol (1 pA) is given as 0.",
+        "Recovery, removal and min_pulse_width are the least values, found by bisection to",
+        f"{settings.search_step_ns * 1000:g} ps from .ic start states, at which a clock edge still counts with",
+        f"clk-to-Q at most {settings.pushout_pct:g}% over its free value (recovery, clock pulses), at which it is",
+        f"ignored with Q moving less than {settings.glitch_pct:g}% of the swing (removal), or at which a clear",
+        "pulse leaves Q cleared with the clock low and with it high (clear pulse)."]
+    return "/* " + "\n   ".join(lines) + " */\n"
 
 
-def write(path: Path, corner: Corner, library: Group, settings_path: str) -> Path:
+def write(path: Path, corner: Corner, library: Group, settings_path: str, settings: Settings) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(header(corner, settings_path) + str(library) + "\n")
+    path.write_text(header(corner, settings_path, settings) + str(library) + "\n")
     return path
 
 

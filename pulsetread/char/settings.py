@@ -38,6 +38,9 @@ class CellSetup:
     function: dict[str, str]    # output pin -> Liberty function
     load_max_ff: float | None
     physical: bool
+    ff: dict[str, str] | None = None                    # clocked_on, next_state, clear
+    max_transition_ns: float | None = None              # the output's own rating, under the library's
+    states: dict[str, dict[str, int]] | None = None     # start state -> net -> 0 or 1
 
     @property
     def constant(self) -> bool:
@@ -53,6 +56,15 @@ class Settings:
     slew_pct: tuple[float, float]
     settle_pct: float
     cells: dict[str, CellSetup]
+    pushout_pct: float = 10.0
+    glitch_pct: float = 10.0
+    search_step_ns: float = 0.001
+
+    @property
+    def constraint_slews_ns(self) -> tuple[float, ...]:
+        """First, middle and last input transition of the table axis."""
+        s = self.slews_ns
+        return s[0], s[len(s) // 2], s[-1]
 
     def loads_ff(self, cell: str) -> tuple[float, ...]:
         top = self.cells[cell].load_max_ff
@@ -103,7 +115,12 @@ def load(path: Path = SETTINGS) -> Settings:
             max_transition_ns=_positive(lib["max_transition_ns"], f"{path}: library.max_transition_ns"),
             delay_pct=_positive(lib["delay_pct"], f"{path}: library.delay_pct"),
             slew_pct=(lower, upper),
-            settle_pct=_positive(lib["settle_pct"], f"{path}: library.settle_pct"))
+            settle_pct=_positive(lib["settle_pct"], f"{path}: library.settle_pct"),
+            pushout_pct=_positive(lib["pushout_pct"], f"{path}: library.pushout_pct"),
+            glitch_pct=_positive(lib["glitch_pct"], f"{path}: library.glitch_pct"),
+            search_step_ns=_positive(lib["search_step_ps"], f"{path}: library.search_step_ps") / 1000)
+        if points % 2 == 0:
+            raise CharError(f"{path}: library.points must be odd, so the constraint tables take the middle slew")
     except (KeyError, TypeError, ValueError) as e:
         raise CharError(f"{path}: [library] is incomplete or garbled ({e!r})") from e
     cells = {}
@@ -120,10 +137,41 @@ def load(path: Path = SETTINGS) -> Settings:
         top = None if physical or constant(function) else _positive(c.get("load_max_ff"), f"{where}.load_max_ff")
         if top is not None and top <= settings["load_min_ff"]:
             raise CharError(f"{where}: load_max_ff {top} is not above load_min_ff")
-        cells[name] = CellSetup(name, dict(function), top, physical)
+        ff, states = c.get("ff"), c.get("states")
+        if ff is not None:
+            ff, states = _flop(ff, states, function, where)
+        elif states is not None:
+            raise CharError(f"{where}: states are given but no ff")
+        rating = c.get("max_transition_ns")
+        if rating is not None:
+            rating = _positive(rating, f"{where}.max_transition_ns")
+            if rating >= settings["max_transition_ns"] or top is None:
+                raise CharError(f"{where}: max_transition_ns rates a timed output under library.max_transition_ns")
+        cells[name] = CellSetup(name, dict(function), top, physical, ff=ff, states=states, max_transition_ns=rating)
     if not cells:
         raise CharError(f"{path}: no [cell.NAME] tables")
     return Settings(cells=cells, **settings)
+
+
+FF_KEYS = ("clocked_on", "next_state", "clear")
+START_STATES = ("q0", "q1", "q1_clock_high", "clear")
+
+
+def _flop(ff, states, function: dict[str, str], where: str):
+    """A toggling flop with an active-low clear: its ff group, and the nets of each start
+    state that the sequential transients take from .ic."""
+    if not isinstance(ff, dict) or sorted(ff) != sorted(FF_KEYS) or not all(isinstance(v, str) for v in ff.values()):
+        raise CharError(f"{where}: ff must give {', '.join(FF_KEYS)} as strings")
+    if ff["next_state"] != "IQN" or not ff["clear"].startswith("!") or list(function.values()) != ["IQ"]:
+        raise CharError(f"{where}: only a toggling flop (next_state IQN, clear active low, output IQ) "
+                        f"is characterised")
+    if not isinstance(states, dict) or sorted(states) != sorted(START_STATES):
+        raise CharError(f"{where}: states must give the nets of {', '.join(START_STATES)}")
+    for state, nets in states.items():
+        if not isinstance(nets, dict) or not nets or not all(v in (0, 1) and not isinstance(v, bool)
+                                                                 for v in nets.values()):
+            raise CharError(f"{where}.states.{state}: want each net at 0 or 1")
+    return dict(ff), {k: dict(v) for k, v in states.items()}
 
 
 def corners(path: Path = LIMITS) -> list[Corner]:

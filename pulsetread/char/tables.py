@@ -99,6 +99,8 @@ def characterise(cell: str, corner: Corner, settings: Settings, workdir: Path,
         raise CharError(f"{where}: rules/char.toml gives no function to characterise")
     if setup.constant:
         return output_level(cell, corner, settings, workdir, folder)
+    if setup.ff:
+        raise CharError(f"{where}: a flop runs as the parts of pulsetread.char.seq")
     netlist, ports = extracted(cell, folder)
     arc, = sim.arcs_of(setup.function)
     grid = sim.plan(settings, cell)

@@ -1,7 +1,8 @@
 """python -m pulsetread.views.verilog OUT.v
 
-signoff's liberty check wants each specify value inside every corner's table, so a typical
-value outside any corner's range stops the writer rather than being clipped."""
+signoff's liberty check wants each specify value inside every corner's table, so each value is
+a typical table entry inside every corner's range, and a table with none stops the writer
+rather than being clipped."""
 from __future__ import annotations
 
 import argparse
@@ -15,18 +16,25 @@ from ..char import liberty, settings as settings_mod
 from ..char.settings import CharError
 from ..rules import ROOT
 
-EDGES = (("cell_rise", "rise"), ("cell_fall", "fall"))
-
 
 def specify_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray]) -> float:
-    """The typical table's middle entry, checked against every corner's table range."""
+    """The typical table's entry nearest its middle that lies inside every corner's table
+    range: the middle itself where it does (every delay here), else the next nearest (a
+    constraint whose typical middle lies under the slow corner's whole table). Index distance
+    decides, and between entries as near as each other the value nearer the middle's."""
+    typical = np.atleast_2d(typical)
     n, m = typical.shape
-    value = float(typical[n // 2, m // 2])
-    for corner, table in corners.items():
-        lo, hi = float(table.min()), float(table.max())
-        if not lo <= value <= hi:
-            raise CharError(f"{name}: typical {value:.6g} ns lies outside {corner}'s table ({lo:.6g} to {hi:.6g} ns)")
-    return value
+    middle = float(typical[n // 2, m // 2])
+    ranges = {corner: (float(np.min(t)), float(np.max(t))) for corner, t in corners.items()}
+    entries = sorted(((abs(i - n // 2) + abs(j - m // 2), abs(float(typical[i, j]) - middle), float(typical[i, j]))
+                      for i in range(n) for j in range(m)))
+    for _, _, value in entries:
+        if all(lo <= value <= hi for lo, hi in ranges.values()):
+            return value
+    outside = next(c for c, (lo, hi) in ranges.items() if not lo <= middle <= hi)
+    lo, hi = ranges[outside]
+    raise CharError(f"{name}: no typical entry lies inside every corner's table; the middle {middle:.6g} ns "
+                    f"lies outside {outside}'s table ({lo:.6g} to {hi:.6g} ns)")
 
 
 def _cell(lib, name: str):
@@ -36,34 +44,70 @@ def _cell(lib, name: str):
     return found[0]
 
 
-def arcs(libs: dict[str, object], typical: str, cell: str) -> list[tuple[str, str, float, float]]:
-    """(input, output, rise ns, fall ns) of each timing arc of a cell."""
-    out = []
-    for pin in _cell(libs[typical], cell).get_groups("pin"):
-        name = pin.args[0]
+def _timings(lib, cell: str) -> dict[tuple[str, str, str], object]:
+    """(pin, related pin, timing_type) -> timing group."""
+    out = {}
+    for pin in _cell(lib, cell).get_groups("pin"):
         for timing in pin.get_groups("timing"):
-            related = str(timing["related_pin"]).strip('"')
-            values = []
-            for table, _ in EDGES:
-                where = f"{cell} {related} -> {name} {table}"
-                others = {}
-                for corner, lib in libs.items():
-                    pins = [p for p in _cell(lib, cell).get_groups("pin") if p.args[0] == name]
-                    groups = [t for p in pins for t in p.get_groups("timing")
-                              if str(t["related_pin"]).strip('"') == related]
-                    if len(groups) != 1 or not groups[0].get_groups(table):
-                        raise CharError(f"{where}: no such table at corner {corner}")
-                    others[corner] = groups[0].get_groups(table)[0].get_array("values")
-                values.append(specify_value(where, others[typical], others))
-            out.append((related, name, values[0], values[1]))
+            kind = str(timing["timing_type"] or "combinational").strip('"')
+            out[pin.args[0], str(timing["related_pin"]).strip('"'), kind] = timing
     return out
 
 
-def with_specify(model: str, cell: str, paths: list[tuple[str, str, float, float]]) -> str:
-    if not paths:
+# timing_type -> the specify line it makes and the tables that fill it
+FORMS = {
+    "combinational": ("({related} => {pin}) = ({0:.3f}, {1:.3f});", ("cell_rise", "cell_fall")),
+    "rising_edge": ("(posedge {related} => ({pin} : {related})) = ({0:.3f}, {1:.3f});", ("cell_rise", "cell_fall")),
+    "clear": ("(negedge {related} => ({pin} +: {related})) = ({0:.3f});", ("cell_fall",)),
+}
+# Pulse widths stay in the Liberty for timing analysis and get no $width: at 1.5 ns slew the
+# clock's low width is 0.5714 ns at tt and 0.5705 ns at ss, one search step apart, so no
+# typical entry lies inside the ss table and the writer would have to stop.
+NOT_IN_MODEL = ("min_pulse_width",)
+
+
+def specify_lines(libs: dict[str, object], typical: str, cell: str) -> list[str]:
+    """The specify lines of a cell: path delays and one $recrem per recovery and removal pair,
+    each value a typical table entry (specify_value)."""
+    per_corner = {corner: _timings(lib, cell) for corner, lib in libs.items()}
+    lines, recrem = [], {}
+    for (pin, related, kind), timing in per_corner[typical].items():
+        if kind in NOT_IN_MODEL:
+            continue
+        tables = FORMS[kind][1] if kind in FORMS else ("rise_constraint",)
+        if kind not in FORMS and kind not in ("recovery_rising", "removal_rising"):
+            raise CharError(f"{cell} {related} -> {pin}: timing_type {kind} has no specify form")
+        values = {}
+        for table in tables:
+            if not timing.get_groups(table):
+                continue
+            where = f"{cell} {related} -> {pin} {kind} {table}"
+            others = {}
+            for corner, timings in per_corner.items():
+                group = timings.get((pin, related, kind))
+                if group is None or not group.get_groups(table):
+                    raise CharError(f"{where}: no such table at corner {corner}")
+                others[corner] = group.get_groups(table)[0].get_array("values")
+            values[table] = specify_value(where, others[typical], others)
+        if kind in ("recovery_rising", "removal_rising"):
+            recrem.setdefault((pin, related), {})[kind] = values["rise_constraint"]
+        else:
+            missing = [t for t in FORMS[kind][1] if t not in values]
+            if missing:
+                raise CharError(f"{cell} {related} -> {pin} {kind}: no {missing[0]} table")
+            lines.append(FORMS[kind][0].format(*values.values(), pin=pin, related=related))
+    for (pin, related), pair in recrem.items():
+        if len(pair) != 2:
+            raise CharError(f"{cell} {pin} against {related}: recovery and removal come as a pair, got {sorted(pair)}")
+        lines.append(f"$recrem(posedge {pin}, posedge {related}, {pair['recovery_rising']:.3f}, "
+                     f"{pair['removal_rising']:.3f});")
+    return lines
+
+
+def with_specify(model: str, cell: str, lines: list[str]) -> str:
+    if not lines:
         return model
-    block = ["  specify"] + [f"    ({a} => {y}) = ({rise:.3f}, {fall:.3f});" for a, y, rise, fall in paths]
-    block.append("  endspecify")
+    block = ["  specify"] + [f"    {line}" for line in lines] + ["  endspecify"]
     text, n = re.subn(r"^endmodule\b", "\n".join(block) + "\nendmodule", model, count=1, flags=re.M)
     if n != 1:
         raise CharError(f"{cell}: its model has no endmodule line")
@@ -90,7 +134,7 @@ def main(argv=None) -> int:
                 model = src.read_text()
             except OSError as e:
                 raise CharError(f"{cell}: cannot read {src} ({e.strerror})") from e
-            parts.append(with_specify(model, cell, arcs(libs, typical[0], cell)))
+            parts.append(with_specify(model, cell, specify_lines(libs, typical[0], cell)))
     except CharError as e:
         print(f"verilog: {e}", file=sys.stderr)
         return 2

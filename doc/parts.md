@@ -1,9 +1,9 @@
 # Parts not built yet
 
-These rules bind the clock mux, the divider, their benches and the sequential part of the
-characteriser, as the plan now describes them. Each rule names the case it answers (DR-n or
-SR-n), which is a row of doc/design_review.rst. Each part has a row in signoff/pending until it
-is built and its case runs.
+These rules bind the clock mux, its bench and its part of the characteriser, as the plan now
+describes them. Each rule names the case it answers (DR-n or SR-n), which is a row of
+doc/design_review.rst. Each part has a row in signoff/pending until it is built and its case
+runs.
 
 ## pt_ck12__clkmux2_1
 
@@ -78,25 +78,10 @@ finished. The bench may split its phases over parallel ngspice processes of one 
 combine their figures. A 20 ps maximum step is used only where it agrees with a 5 ps step within
 2 ps on each figure (SR-9).
 
-## pt_ck12__clkdiv2_1 and bench div2_duty
+## Sequential characterisation of the mux
 
-The divider is a master-slave flop with an asynchronous active-low reset, with QN fed back to D
-inside the cell. Its output stage is sized so that tpLH and tpHL match. Its transmission gates
-use split gates with stacked pads (DR-1), and this cell is the first on which signoff drc checks
-them.
-
-The bench drives a 200 MHz input at 50% duty and reports duty_pct of Q over 8 output periods
-after reset, at the loads and slews given above. The row div2_duty holds at -40, 27 and 125 C at
-each corner (DR-8). A Q that does not toggle gives no duty figure, and the post script fails.
-
-## Sequential characterisation
-
-Clk-to-Q and reset-to-Q tables are 7 x 7. Setup, hold, recovery and removal tables are 3 x 3,
-at input slews of 0.01, 0.12 and 1.5 ns. Each point is found by bisection to 1 ps in a window
-that follows the slope of its neighbour and widens until it brackets the edge (SR-6). The
-pushout criterion is stated in the Liberty header. min_pulse_width is given for the clocks and
-for RESET_B.
-
-Sequential transients start from `.ic` states rather than from a reset and an enabling edge. A
-large cell such as the mux may split its tables over at most 4 processes. One mux transient is
-timed before the mux is characterised, and the library stays within the budget of SR-4.
+The sequential part of the characteriser is built for pt_ck12__clkdiv2_1 (`doc/clkdiv2.md`).
+The mux adds setup and hold of SEL against each clock's falling edge, 3 x 3 tables found by
+the same edge search. A large cell such as the mux may split its tables over at most 4
+processes. One mux transient is timed before the mux is characterised, and the library stays
+within the budget of SR-4.
