@@ -1,13 +1,16 @@
 """The sequential part of the characteriser (pulsetread/char/seq.py): its settings, waveforms,
 pass tests and Liberty groups against stand-in runs, and the flop in this run's Liberty.
 
-ngspice processes started here: one (a session given a deck it cannot read)."""
+ngspice processes started here: two (a session given a deck it cannot read, and the
+max_capacitance check)."""
 from __future__ import annotations
+
+import subprocess
 
 import numpy as np
 import pytest
 
-from pulsetread.char import liberty, seq, session, settings
+from pulsetread.char import liberty, netlist, seq, session, settings, sim
 from pulsetread.char.settings import CharError, Corner
 from pulsetread.rules import ROOT
 
@@ -186,10 +189,6 @@ def test_session_refuses_a_deck_it_cannot_read(tmp_path):
         session.Session("* bad\n.include /nonexistent/nokit.spice\nx1 a b nocell\n.end\n", tmp_path, "bad")
 
 
-def test_session_values_keep_numbers_only():
-    assert session.values("d                   =  1.5e-10 targ= 3e-10\nx = nan_text\nError: no\n") == {"d": 1.5e-10}
-
-
 # the flop in this run's Liberty
 
 @pytest.fixture(scope="module")
@@ -240,3 +239,30 @@ def test_flop_rise_and_fall_agree_at_the_typical_corner(flops):
     rise, fall = (edge.get_groups(k)[0].get_array("values") for k in ("cell_rise", "cell_fall"))
     for i, j in ((3, 3), (3, 1)):
         assert abs(rise[i, j] - fall[i, j]) <= 0.05 * max(rise[i, j], fall[i, j]), (i, j, rise[i, j], fall[i, j])
+
+
+def test_flop_max_capacitance_second_simulation(flops, tmp_path):
+    """At the typical corner: a transient of its own at Q's stated max_capacitance and the
+    largest clock transition; Q's slower transition is its 0.3 ns rating within 5%."""
+    corner = next(c for c in CORNERS if c.process == "tt")
+    q = _pin(flops[corner.name], "Q")
+    cmax, rating = float(q["max_capacitance"]), float(q["max_transition"])
+    assert rating == SETTINGS.cells[FLOP].max_transition_ns
+    ramp = SETTINGS.slews_ns[-1] / 0.6
+    lo, hi = 0.2 * corner.vdd, 0.8 * corner.vdd
+    path, _ = netlist.extracted(FLOP)
+    deck = "\n".join([
+        "* flop max_capacitance check", f".lib {sim.kit_lib()} {corner.process}", f".include {path}",
+        f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd}",
+        f"vck ck 0 pwl(0 0 1n 0 {1 + ramp}n {corner.vdd} 8n {corner.vdd} {8 + ramp}n 0 15n 0 {15 + ramp}n {corner.vdd})",
+        f"vrb rb 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})",
+        f"x1 ck q rb 0 0 vdd vdd {FLOP}", f"c1 q 0 {cmax}p",
+        ".control", "set num_threads=1", "tran 2p 24n 0 5p",
+        f"meas tran tr trig v(q) val={lo} rise=1 targ v(q) val={hi} rise=1",
+        f"meas tran tf trig v(q) val={hi} fall=1 targ v(q) val={lo} fall=1", ".endc", ".end", ""])
+    (tmp_path / "cmax.sp").write_text(deck)
+    out = subprocess.run(["ngspice", "-b", "cmax.sp"], cwd=tmp_path, capture_output=True, text=True,
+                         timeout=600).stdout
+    got = sim.parse(out)
+    assert "tr" in got and "tf" in got, out[-2000:]
+    assert max(got["tr"], got["tf"]) * 1e9 == pytest.approx(rating, rel=0.05), (cmax, got)

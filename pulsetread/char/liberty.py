@@ -34,8 +34,7 @@ def _grid(kind: str, template: str, values, index_1, index_2=None) -> Group:
     g.attributes.append(Attribute("index_1", _axis(index_1)))
     if index_2 is not None:
         g.attributes.append(Attribute("index_2", _axis(index_2)))
-    g.set_array("values", np.asarray(values, dtype=float).reshape(-1 if index_2 is None else len(index_1),
-                                                                   *(() if index_2 is None else (len(index_2),))))
+    g.set_array("values", np.asarray(values, dtype=float))
     return g
 
 
@@ -170,21 +169,13 @@ def cell_group(name: str, area_um2: float, ports: list[str],
         g.attributes += [Attribute("when", _q(when)), Attribute("value", f"{value:.6g}")]
         cell.groups.append(g)
     cell.groups += _pg_pins(ports)
-    pin_in = Group("pin", [arc.input])
-    cap = (result.cap_rise_pf + result.cap_fall_pf) / 2
-    pin_in.attributes += [Attribute("direction", "input"), Attribute("capacitance", f"{cap:.6f}"),
-                          Attribute("rise_capacitance", f"{result.cap_rise_pf:.6f}"),
-                          Attribute("fall_capacitance", f"{result.cap_fall_pf:.6f}"),
-                          Attribute("max_transition", f"{result.slews_ns[-1]:g}"),
-                          Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
+    pin_in = _input_pin(arc.input, (result.cap_rise_pf, result.cap_fall_pf), result.slews_ns[-1])
     pin_out = Group("pin", [arc.output])
     function = arc.input if arc.unate == "positive_unate" else f"!{arc.input}"
     pin_out.attributes += [Attribute("direction", "output"), Attribute("function", _q(f"({function})")),
                            Attribute("max_capacitance", f"{result.max_capacitance_pf:.6f}"),
                            Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
-    timing = Group("timing", [])
-    timing.attributes += [Attribute("related_pin", _q(arc.input)), Attribute("timing_sense", arc.unate),
-                          Attribute("timing_type", "combinational")]
+    timing = _timing(arc.input, "combinational", arc.unate)
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         timing.groups.append(_table(kind, TEMPLATE, result, result.tables[kind]))
     power = Group("internal_power", [])

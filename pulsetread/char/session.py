@@ -10,6 +10,7 @@ import time
 from pathlib import Path
 
 from .settings import CharError
+from .sim import parse
 
 # hang guard only; the budget is counted in model loads and transients
 TIMEOUT_S = 1800
@@ -80,7 +81,7 @@ class Session:
         if re.search(r"aborted|Timestep too small|singular matrix", text, re.I):
             raise CharError(f"{self.name}: a transient stopped; see {self.out_path}")
         text = self.send(*measures, "destroy all")
-        return values(text)
+        return parse(text)
 
     def _save(self, lines: list[str]) -> None:
         self._out.writelines(lines)
@@ -103,13 +104,3 @@ class Session:
     def __exit__(self, *exc):
         self.close()
 
-
-def values(text: str) -> dict[str, float]:
-    """Every 'name = number' line that ngspice printed."""
-    out = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", text, re.M):
-        try:
-            out[m[1]] = float(m[2])
-        except ValueError:
-            continue
-    return out
