@@ -12,6 +12,7 @@ their timing from -40 to 125 C. The project's answers to the design review of it
 | pt_ck12__clkinv_1 | Y = !A | 1.38 x 4.08 um (3 sites) | nfet_01v8 W 0.42, pfet_01v8 W 1.05, L 0.15 |
 | pt_ck12__clkbuf_2 | X = A, two inverters | 2.76 x 4.08 um (6 sites) | stage 1: one finger, nfet W 0.42, pfet W 1.05; stage 2: two fingers, nfet W 0.42, pfet W 0.88; L 0.15 |
 | pt_ck12__clkbuf_4 | X = A, two inverters | 3.68 x 4.08 um (8 sites) | stage 1: one finger, nfet W 0.42, pfet W 1.05; stage 2: four fingers, nfet W 0.42, pfet W 0.84; L 0.15 |
+| pt_ck12__clkdiv2_1 | Q toggles on each CLK rise; RESET_B low clears Q | 11.96 x 4.08 um (26 sites) | master-slave flop of transmission gates, 26 devices (`doc/clkdiv2.md`) |
 | pt_ck12__tiehi_1 | HI = 1 | 1.38 x 4.08 um (3 sites) | nfet_01v8 W 0.42 diode-connected, pfet_01v8 W 0.42 driving HI, L 0.15 |
 | pt_ck12__tielo_1 | LO = 0 | 1.38 x 4.08 um (3 sites) | pfet_01v8 W 0.42 diode-connected, nfet_01v8 W 0.42 driving LO, L 0.15 |
 | pt_ck12__tap_1 | VPWR to n-well, VGND to p-substrate | 0.46 x 4.08 um | none |
@@ -23,13 +24,13 @@ their timing from -40 to 125 C. The project's answers to the design review of it
 - Site `pt_ck12_site`: 0.46 x 4.08 um, 12 met1 tracks of 0.34 um; it does not abut sky130_fd_sc_hd.
 - Views: `lef/pt_ck12.lef`, `lib/pt_ck12__tt_027C_1v80.lib`, `lib/pt_ck12__ss_125C_1v60.lib` and
   `verilog/pt_ck12.v`, each generated and held equal to a fresh build by signoff's rebuilt check.
-- Proof block `clock_fabric`: both clock chains and the tie cells, placed and routed by ORFS on
-  the project's platform `platform/pt_ck12/` (see "The proof block" below and `doc/block.md`).
-- The duty bench of the divider, `benches/div2_duty.py` (see "Bench div2_duty" below). It waits
-  for the divider's layout and Liberty.
-- The rest of the plan (clkdiv2_1, clkmux2_1, dly2_1, dly4_1 and their parts of the block,
-  sequential characterisation, datasheets, the mux bench, the flaring checker and the
-  studies) is not built yet. Each part has a row in `signoff/pending`.
+- Proof block `clock_fabric`: both clock chains, clock A's divide-by-2/4/8 chain and the tie
+  cells, placed and routed by ORFS on the project's platform `platform/pt_ck12/` (see "The proof
+  block" below and `doc/block.md`).
+- The duty bench of the divider, `benches/div2_duty.py` (see "Bench div2_duty" below).
+- The rest of the plan (clkmux2_1, dly2_1, dly4_1 and their parts of the block, setup and hold
+  of the mux's SEL, datasheets, the mux bench, the flaring checker and the studies) is not built
+  yet. Each part has a row in `signoff/pending`.
 
 ## Timing at the middle of the tables
 
@@ -43,6 +44,10 @@ corner. Skew is (rise - fall) / the larger of the two.
 | pt_ck12__clkinv_1 | 118.9 ps | 117.1 ps | +1.5% | 136.4 ps | 174.2 ps | -21.7% | 181 / 123 fF |
 | pt_ck12__clkbuf_2 | 154.7 ps | 153.8 ps | +0.6% | 214.9 ps | 210.8 ps | +2.0% | 325 / 253 fF |
 | pt_ck12__clkbuf_4 | 171.9 ps | 172.0 ps | -0.1% | 246.3 ps | 230.5 ps | +6.4% | 622 / 492 fF |
+
+The divider's CLK to Q at its middle point (input transition 0.1225 ns, load 7.07 fF) is
+360.2 ps rising and 370.0 ps falling at tt, and 535.9 and 566.8 ps at ss (`lib/*.lib` at commit
+2cbd731; `doc/clkdiv2.md`).
 
 The inverter's nfet loses more than its pfet at ss 125 C 1.60 V, so its fall is slower there.
 In the buffers the two stages cancel most of that. At both corners the arcs, pin capacitances,
@@ -104,15 +109,16 @@ in `.ci/run` at commit 4d17c5b).
 - `rules/char.toml` holds the table axes, thresholds and each cell's function and last load.
   The corners are the `[[corner]]` rows of `signoff/pt_ck12.limits.toml`.
 - `pulsetread/char/` reads `build/extracted/NAME.spice` (the netlist of `signoff extract`, never
-  the CDL) and the kit's `libs.tech/combined/sky130.lib.spice`. Each cell and corner is one ngspice
-  process (one thread, seed 1) whose `.control` block steps through the 49 points with `alter` on
-  the input source and the load. One transient per point gives both edges' delay and transition,
-  the supply energy of each edge and the input charge. Two operating points give the leakage.
-  Processes run in a pool of one worker per CPU.
+  the CDL) and the kit's `libs.tech/combined/sky130.lib.spice`. Each inverter or buffer and
+  corner is one ngspice process (one thread, seed 1) whose `.control` block steps through the 49
+  points with `alter` on the input source and the load. One transient per point gives both
+  edges' delay and transition, the supply energy of each edge and the input charge. Two
+  operating points give the leakage. Processes run in a pool of one worker per CPU.
 - Delays are taken at 50%, transitions at 20-80% (`slew_derate_from_library` 1.0), from a straight
   input ramp. Input transitions run from 0.01 to 1.5 ns and loads from 0.5 fF to 250, 500 or 1000 fF
-  (drive 1, 2, 4), both geometric. max_capacitance is the load at which the slower output
-  transition at 1.5 ns input reaches `default_max_transition` (1.5 ns), interpolated in the table.
+  (drive 1, 2, 4) and 100 fF (the divider), both geometric. max_capacitance is the load at which
+  the slower output transition at 1.5 ns input reaches `default_max_transition` (1.5 ns), or the
+  output's own rating, interpolated in the table.
 - Internal energy is the energy drawn from VPWR and VPB less leakage, and for a rising output less
   the load's charge times VPWR. Pin capacitance is the input charge over the swing at the middle
   point.
@@ -122,18 +128,24 @@ in `.ci/run` at commit 4d17c5b).
   round-off of either sign (about 1e-17 A). A current under ngspice's abstol (1 pA) is written as
   0, and a larger current into the supplies stops the run. Their Liberty has one leakage_power
   group with no `when`, and no max_capacitance, because the output never switches.
+- The divider is a flop (an `ff` entry and its `.ic` start states in `rules/char.toml`). It runs
+  as four ngspice sessions a corner in the same pool, one for its 7 x 7 tables and three for its
+  recovery, removal and pulse widths, each point an edge search to 1 ps whose window follows its
+  neighbours (`pulsetread/char/seq.py`, `search.py`; `doc/clkdiv2.md`, "Characterisation").
+  Its Q is rated to a 0.3 ns transition, which sets its max_capacitance.
 - A missing or garbled netlist, an ngspice error, a measurement that does not resolve, an output
-  that has not settled to 2% of its rail, or a max_capacitance outside the table stops the run and
-  names the cell, corner and table.
-- `build/lib/characterise.log` counts the model loads and transients of each corner. A run of the
-  three clock cells and the two tie cells is 5 model loads and 147 transients a corner. The budget
+  that has not settled to 2% of its rail, a start state that does not hold, a search that never
+  brackets its edge, or a max_capacitance outside the table stops the run and names the cell,
+  corner and table.
+- `build/lib/characterise.log` counts the model loads and transients of each corner. The budget
   is 24 and 4,000 (`pulsetread/char/budget.py`; tests/test_char.py reads the log of the run CI has
   just made).
 - The Liberty groups are built and read with liberty-parser. Only the file's header comment is
   plain text, since liberty-parser keeps no comments.
 - `pulsetread/views/verilog.py` writes `verilog/pt_ck12.v`: each cell's model from `cells/NAME/NAME.v`
-  with a specify delay taken from the middle of the typical tables. It fails when that value lies
-  outside the range of the same table at any corner.
+  with specify values from the typical tables, each the entry nearest the table's middle that
+  lies inside the same table's range at every corner. It fails when no entry does. The
+  divider's model has its delays and one `$recrem`, and no `$width`.
 
 ## Template as drawn
 
@@ -149,6 +161,9 @@ in `.ci/run` at commit 4d17c5b).
 - n-well and the nsdm/psdm boundary at well_y = 2.28 um in every cell but the tap, whose implants
   clear well_y by 0.38 um. The tap keeps the logic cells' implants for 0.38 um at each rail, so two
   taps may meet corner to corner in neighbouring rows.
+- A transmission gate is a split gate column: its n gate ends in a lower-row pad and its p gate
+  in an upper-row pad, poly.2 apart (DR-1). The divider's four stand as two isolated pairs.
+  Internal nets that li1 cannot carry across run on met1, which the LEF gives as OBS.
 - In the tie cells one unsplit gate column serves both devices. Its pad sits over the column of
   the diode-connected drain (lower row in tiehi_1, upper row in tielo_1), which reaches it in li1.
 - Pins: li1 at a track crossing with an mcon and a 0.29 um met1 landing in the pin's PORT.
@@ -165,8 +180,13 @@ Delay and energy beside the same kit cells are in `doc/reports/compare.md`.
 | pt_ck12__clkinv_1 | 5.630 um^2 | sky130_fd_sc_hd__clkinv_1 | 3.75 um^2 | 1.50 |
 | pt_ck12__clkbuf_2 | 11.261 um^2 | sky130_fd_sc_hd__clkbuf_2 | 5.00 um^2 | 2.25 |
 | pt_ck12__clkbuf_4 | 15.014 um^2 | sky130_fd_sc_hd__clkbuf_4 | 7.51 um^2 | 2.00 |
+| pt_ck12__clkdiv2_1 | 48.797 um^2 | sky130_fd_sc_hd__dfrtp_1 | 25.02 um^2 | 1.95 |
 
-The buffers pay one site for the join that lets stage 1 have a wider pfet than stage 2.
+The buffers pay one site for the join that lets stage 1 have a wider pfet than stage 2. The
+divider's row is from the whole `signoff run` at commit COMMIT_A (hand check 11.96 x 4.08 =
+48.7968). Its four transmission gates stand as two isolated pairs, since a transmission gate
+fills both pad rows and a neighbour at the 0.46 um pitch then has no room for its own pad;
+`doc/clkdiv2.md` gives the layout.
 
 ## The proof block
 
@@ -181,13 +201,15 @@ its make_tracks.tcl, pdn.tcl and tapcell.tcl are written from the rule table
   14 um), under the kit's latch-up spacing of 15 um. The rule loader refuses a larger distance.
 - Tie and fill cells: pt_ck12__tiehi_1 and __tielo_1 give constants, and pt_ck12__fill_8, _4, _2
   and _1 fill every empty site.
+- Divider chain: three pt_ck12__clkdiv2_1 divide clock A by 2, 4 and 8, each output through a
+  pt_ck12__clkbuf_4, with RESET_B as the chain's clear.
 - Clock tree synthesis is off. The block's clock network is its own RTL of pt_ck12 clock cells,
   and OpenROAD's resizer, which CTS calls, takes no buffer whose name matches CLKBUF, so it stops
   with RSZ-0022 on this library. For the same reason the platform leaves out the resizer's
   repair steps (`doc/block.md`, "Resizer and CTS").
 
-At commit 52b5c6d the block is 46.0 x 44.88 um with a core of 9 rows of 80 sites. It holds 8 RTL
-instances, 11 taps and 118 fillers (137 instances), and its cells fill 7% of the core. The
+At commit 2cbd731 the block is 46.0 x 44.88 um with a core of 9 rows of 80 sites. It holds 14
+RTL instances, 11 taps and 101 fillers (126 instances), and its cells fill 21% of the core. The
 detailed router reports no violation. In `signoff run` the routed check finds every row cell in
 the block as now drawn, with no DRC fault in Magic or the kit's KLayout deck and LVS matching.
 
@@ -212,6 +234,10 @@ by 2, stops the command with a message and no figure.
 | duty_2ff_pct | duty of Q at 2 fF |
 | duty_max_pct | duty of Q at load_max_ff |
 | duty_pct | the one of the two farther from 50% (on a tie, the lower), judged by the row div2_duty |
+
+In the `signoff run` of `.ci/run` at commit 2cbd731 duty_pct is 50.10% at tt 27 C and 50.57% at
+ss 125 C, and lies from 49.60% (ss -40 C) to 50.57% over all six runs; every run meets the row's
+49 to 51%. `doc/clkdiv2.md` gives each load's duty and why Q is rated to a 0.3 ns transition.
 
 ## References
 

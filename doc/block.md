@@ -11,15 +11,19 @@ taps and fillers, route on the kit's metal stack and pass DRC and LVS as one lay
 |---|---|---|
 | CLK_A | input | clock A, 200 MHz in the SDC |
 | CLK_B | input | clock B, 161.8 MHz in the SDC, asynchronous to clock A |
+| RESET_B | input | active-low clear of the divider chain |
 | CLK_A_OUT | output | clock A through pt_ck12__clkinv_1, __clkbuf_2 and __clkbuf_4 |
 | CLK_B_OUT | output | clock B through the same three cells |
+| CLK_A_DIV2, CLK_A_DIV4, CLK_A_DIV8 | output | clock A divided by 2, 4 and 8, each through pt_ck12__clkbuf_4 |
 | TIE_HI | output | pt_ck12__tiehi_1 |
 | TIE_LO | output | pt_ck12__tielo_1 |
 
-The RTL (`block/clock_fabric/clock_fabric.v`) instantiates each cell by name. The flow adds
-pt_ck12__tap_1 in a checkerboard and fills every empty site with pt_ck12__fill_8, _4, _2 and _1.
-The glitch-free mux, the divide-by-2/4/8 chain and the tapped delay line of the plan are added
-as their cells are built. Until then each has a row in `signoff/pending`.
+The RTL (`block/clock_fabric/clock_fabric.v`) instantiates each cell by name. The divide-by-2/4/8
+chain is three pt_ck12__clkdiv2_1 in series, the first clocked by clock A after its clkbuf_2 and
+each next one by the previous Q. The SDC declares each Q a generated clock of its source. The
+flow adds pt_ck12__tap_1 in a checkerboard and fills every empty site with pt_ck12__fill_8, _4,
+_2 and _1. The glitch-free mux and the tapped delay line of the plan are added as their cells
+are built. Until then each has a row in `signoff/pending`.
 
 A PRE_FLOORPLAN_TCL hook (`block/clock_fabric/dont_touch.tcl`) puts `set_dont_touch` on every
 pt_ck12 instance, so the flow can neither remove nor resize the clock buffers (DR-3). The hook
@@ -86,8 +90,9 @@ Clock tree synthesis is off. The block's clock network is its own RTL of pt_ck12
 and a tree built by the flow would add instances that the RTL does not have. The master count
 below would then fail.
 
-`report_clock_skew_metric` stops on a clock with no sink, so the block sets
-`REPORT_CLOCK_SKEW = 0` until the divider chain gives the clocks registers.
+With the divider chain the clocks have sinks, and ORFS's clock skew report runs (the block
+sets no `REPORT_CLOCK_SKEW`). It finds no launch and capture pair, since each divider's D is
+inside the cell.
 
 ## Master count
 
@@ -99,27 +104,28 @@ exits 2. `make block` runs it after the flow. tests/test_block.py runs it on the
 small databases that the test writes from `tests/cases/block_count/` (one instance fewer and
 one more than their RTL).
 
-Without the dont_touch hook the floorplan's remove_buffers takes out all four clock buffers
-(RSZ-0026, "Removed 4 buffers"), and the count names clkbuf_2 and clkbuf_4 as missing. The test
+Without the dont_touch hook the floorplan's remove_buffers takes out all seven clock buffers
+(RSZ-0026, "Removed 7 buffers" in a run at commit 2cbd731), and the count names clkbuf_2 and
+clkbuf_4 as missing. The test
 `test_block_without_dont_touch_loses_its_buffers` applies `tests/faults/block_no_dont_touch.patch`
 to a copy of the block, runs ORFS up to the floorplan and requires that failure.
 
 ## Result
 
-From `make block` at commit 52b5c6d (`.venv/bin/python -m pulsetread.blockcount` and the
+From `make block` at commit 2cbd731 (`.venv/bin/python -m pulsetread.blockcount` and the
 flow's `6_report` log):
 
 | figure | value |
 |---|---|
-| RTL instances | 8 (2 each of clkinv_1, clkbuf_2, clkbuf_4; tiehi_1, tielo_1) |
+| RTL instances | 14 (2 clkinv_1, 2 clkbuf_2, 5 clkbuf_4, 3 clkdiv2_1, tiehi_1, tielo_1) |
 | taps | 11 pt_ck12__tap_1 |
-| fillers | 71 fill_8, 13 fill_4, 15 fill_2, 19 fill_1 |
-| instances in 6_final.odb | 137 |
-| cell area | 96 um^2 with taps (75.1 um^2 of RTL cells) |
-| utilisation | 7% of the 1351 um^2 core |
+| fillers | 60 fill_8, 10 fill_4, 16 fill_2, 15 fill_1 |
+| instances in 6_final.odb | 126 |
+| cell area | 287 um^2 with taps |
+| utilisation | 21% of the 1351 um^2 core |
 | detailed route | 0 violations |
 
 `signoff run signoff/pt_ck12.toml` judges `build/block/6_final.odb` and `.gds` in its `routed`
-check. In the same run every row cell was found in the block as now drawn, and Magic's DRC,
-the kit's KLayout DRC and LVS found no fault. Timing, antennas and density of the block are not
-checked there.
+check. In the run of commit 2cbd731 every row cell was found in the block as now drawn, and
+Magic's DRC, the kit's KLayout DRC and LVS found no fault. Timing, antennas and density of the
+block are not checked there.

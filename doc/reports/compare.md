@@ -1,6 +1,8 @@
 # Clock cells beside sky130_fd_sc_hd
 
-The pt_ck12 clock inverter and buffers are simulated beside the nearest cells of sky130_fd_sc_hd, each from the netlist that `signoff extract signoff/pt_ck12.toml CELL` writes to `build/extracted/CELL.spice`. Each cell is driven by a straight ramp of 122.47 ps (20 to 80%, 204.12 ps from 0 to 100%) that rises at 0.5 ns and falls 4 ns later, and drives a capacitor of 10 fF (drive 1 and 2) or 20 fF (drive 4). All cells and figures of a corner come from one ngspice process (one thread, seed 1), and the two corners run in parallel. The figures were made by `.venv/bin/python benches/compare.py --report doc/reports/compare.md` at commit 4d17c5b in 12 s. `make compare` extracts the six cells and then writes this report. Every cell simulated at both corners, the kit's cells with their sky130_fd_pr__pfet_01v8_hvt devices included. The bench is a comparison, not a pass mark.
+The pt_ck12 clock inverter, buffers and divider are simulated beside the nearest cells of sky130_fd_sc_hd, each from the netlist that `signoff extract signoff/pt_ck12.toml CELL` writes to `build/extracted/CELL.spice`. Each inverter and buffer is driven by a straight ramp of 122.47 ps (20 to 80%, 204.12 ps from 0 to 100%) that rises at 0.5 ns and falls 4 ns later, and drives a capacitor of 10 fF (drive 1 and 2) or 20 fF (drive 4). All cells and figures of a corner come from one ngspice process (one thread, seed 1), and the two corners run in parallel. The figures were made by `.venv/bin/python benches/compare.py --report doc/reports/compare.md` at commit 2cbd731 in 14 s. `make compare` extracts the cells and then writes this report. Every cell simulated at both corners, the kit's cells with their sky130_fd_pr__pfet_01v8_hvt devices included. The bench is a comparison, not a pass mark.
+
+The divider pt_ck12__clkdiv2_1 is compared with sky130_fd_sc_hd__dfrtp_1 wired as a divide-by-2, its Q driving the A input of a sky130_fd_sc_hd__clkinv_1 whose Y drives D. Both dividers run in the same ngspice process as the buffers, as a second group of instances with a stimulus of their own. Each has a CLK of 200 MHz with 50% duty and the buffers' ramp, first rising at 0.5 ns. RESET_B is low from the start and rises with the same ramp at 4 ns, in a low phase of CLK. Q drives 10 fF in both dividers, and the kit's Q also drives its sky130_fd_sc_hd__clkinv_1. The figures come from the two CLK cycles from 10.5 to 20.5 ns, in which Q falls after the first CLK rise and rises after the second. Q must be within 1% of the supply at 10.5 and 20.5 ns and of ground at 15.5 ns, and each Q edge must follow its own CLK rise within half a period. A divider that misses any of these gets no figure, and the run fails.
 
 | figure | measured as |
 |---|---|
@@ -10,6 +12,9 @@ The pt_ck12 clock inverter and buffers are simulated beside the nearest cells of
 | input C rise, input C fall | charge of the input source over each half period, divided by the supply |
 | area | SIZE in `lef/pt_ck12.lef`, and in the kit's `sky130_fd_sc_hd.lef` for its cells |
 | ratio | our cell's figure divided by the kit cell's |
+| CLK to Q rise, CLK to Q fall | CLK 50% to Q 50%, from the CLK rise that the rising or falling Q edge follows |
+| energy a CLK cycle | VPWR times the current of VPWR and VPB, integrated over the two CLK cycles and halved. Each CLK cycle then holds one Q edge, two CLK edges and half of the load's C V^2. The kit's supplies feed its flop and its inverter |
+| area of the kit's divider | SIZE of sky130_fd_sc_hd__dfrtp_1 plus SIZE of sky130_fd_sc_hd__clkinv_1 |
 
 ## Corner tt (27 C, 1.80 V)
 
@@ -28,6 +33,15 @@ The pt_ck12 clock inverter and buffers are simulated beside the nearest cells of
 | pt_ck12__clkbuf_2 | sky130_fd_sc_hd__clkbuf_2 | 0.95 | 0.85 | 1.02 | 2.25 |
 | pt_ck12__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 0.96 | 0.83 | 1.00 | 2.00 |
 
+| cell | load (fF) | CLK to Q rise (ps) | CLK to Q fall (ps) | energy a CLK cycle (fJ) | area (um^2) |
+|---|---|---|---|---|---|
+| pt_ck12__clkdiv2_1 | 10 | 378.0 | 386.8 | 123.98 | 48.797 |
+| sky130_fd_sc_hd__dfrtp_1 + sky130_fd_sc_hd__clkinv_1 | 10 | 447.2 | 456.6 | 109.06 | 28.778 |
+
+| cell | kit cell | CLK to Q rise | CLK to Q fall | energy a CLK cycle | area |
+|---|---|---|---|---|---|
+| pt_ck12__clkdiv2_1 | sky130_fd_sc_hd__dfrtp_1 + sky130_fd_sc_hd__clkinv_1 | 0.85 | 0.85 | 1.14 | 1.70 |
+
 ## Corner ss (125 C, 1.60 V)
 
 | cell | load (fF) | delay rise (ps) | delay fall (ps) | transition rise (ps) | transition fall (ps) | energy a cycle (fJ) | input C rise (fF) | input C fall (fF) | area (um^2) |
@@ -44,3 +58,12 @@ The pt_ck12 clock inverter and buffers are simulated beside the nearest cells of
 | pt_ck12__clkinv_1 | sky130_fd_sc_hd__clkinv_1 | 0.96 | 0.98 | 0.98 | 1.50 |
 | pt_ck12__clkbuf_2 | sky130_fd_sc_hd__clkbuf_2 | 0.93 | 0.84 | 1.02 | 2.25 |
 | pt_ck12__clkbuf_4 | sky130_fd_sc_hd__clkbuf_4 | 0.93 | 0.80 | 1.01 | 2.00 |
+
+| cell | load (fF) | CLK to Q rise (ps) | CLK to Q fall (ps) | energy a CLK cycle (fJ) | area (um^2) |
+|---|---|---|---|---|---|
+| pt_ck12__clkdiv2_1 | 10 | 558.7 | 594.7 | 99.77 | 48.797 |
+| sky130_fd_sc_hd__dfrtp_1 + sky130_fd_sc_hd__clkinv_1 | 10 | 712.2 | 746.0 | 86.47 | 28.778 |
+
+| cell | kit cell | CLK to Q rise | CLK to Q fall | energy a CLK cycle | area |
+|---|---|---|---|---|---|
+| pt_ck12__clkdiv2_1 | sky130_fd_sc_hd__dfrtp_1 + sky130_fd_sc_hd__clkinv_1 | 0.78 | 0.80 | 1.15 | 1.70 |
