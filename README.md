@@ -65,7 +65,9 @@ in `.ci/run` at commit 4d17c5b).
   `build/block/flow.log`.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
-  SIGNOFF FAIL or a failed test.
+  SIGNOFF FAIL or a failed test. In `.ci/run` at commit 2cbd731 signoff's last line was
+  `SIGNOFF OPEN pt_ck12 (not signed off): 12 passed; open: spec; not applicable: goals, faults`,
+  the open spec items being the mux rows of `signoff/pending`, and pytest passed 319 tests.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
   __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
