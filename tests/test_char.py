@@ -6,7 +6,6 @@ tests read what `make lib` wrote under build/lib in the same CI run.
 from __future__ import annotations
 
 import re
-import subprocess
 
 import numpy as np
 import pytest
@@ -14,6 +13,7 @@ import pytest
 from pulsetread.char import budget, liberty, netlist, seq, settings, sim, tables
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
+from transitions import slower_transition_ns
 
 BUILD = ROOT / "build" / "lib"
 SETTINGS = settings.load()
@@ -279,24 +279,12 @@ def test_max_capacitance_second_simulation(libs, tmp_path):
     cell, corner = "pt_ck12__clkinv_1", next(c for c in CORNERS if c.process == "ss")
     pin, _ = _timing(libs[corner.name], cell)
     cmax = float(pin["max_capacitance"])
-    slew = SETTINGS.slews_ns[-1]
-    ramp = slew / 0.6
-    lo, hi = 0.2 * corner.vdd, 0.8 * corner.vdd
-    path, _ = netlist.extracted(cell)
-    deck = "\n".join([
-        "* max_capacitance check", f".lib {sim.kit_lib()} {corner.process}", f".include {path}",
-        f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd}",
-        f"va a 0 pwl(0 0 1n 0 {1 + ramp}n {corner.vdd} 20n {corner.vdd} {20 + ramp}n 0)",
-        f"x1 a 0 0 vdd vdd y {cell}", f"c1 y 0 {cmax}p",
-        ".control", "set num_threads=1", "tran 2p 40n",
-        f"meas tran tf trig v(y) val={hi} fall=1 targ v(y) val={lo} fall=1",
-        f"meas tran tr trig v(y) val={lo} rise=1 targ v(y) val={hi} rise=1", ".endc", ".end", ""])
-    (tmp_path / "cmax.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "cmax.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=600).stdout
-    got = sim.parse(out)
-    slower = max(got["tr"], got["tf"]) * 1e9
-    assert slower == pytest.approx(SETTINGS.max_transition_ns, rel=0.05), (cmax, got)
+    ramp = SETTINGS.slews_ns[-1] / 0.6
+    v = corner.vdd
+    slower = slower_transition_ns(tmp_path, corner, cell,
+                                  [f"va a 0 pwl(0 0 1n 0 {1 + ramp}n {v} 20n {v} {20 + ramp}n 0)",
+                                   f"c1 y 0 {cmax}p"], f"x1 a 0 0 vdd vdd y {cell}", "y", "tran 2p 40n")
+    assert slower == pytest.approx(SETTINGS.max_transition_ns, rel=0.05), cmax
 
 
 # the Liberty that this run wrote

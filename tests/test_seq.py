@@ -5,14 +5,13 @@ ngspice processes started here: two (a session given a deck it cannot read, and 
 max_capacitance check)."""
 from __future__ import annotations
 
-import subprocess
-
 import numpy as np
 import pytest
 
-from pulsetread.char import liberty, netlist, seq, session, settings, sim
+from pulsetread.char import liberty, seq, session, settings
 from pulsetread.char.settings import CharError, Corner
 from pulsetread.rules import ROOT
+from transitions import slower_transition_ns
 
 SETTINGS = settings.load()
 CORNERS = settings.corners()
@@ -249,20 +248,10 @@ def test_flop_max_capacitance_second_simulation(flops, tmp_path):
     cmax, rating = float(q["max_capacitance"]), float(q["max_transition"])
     assert rating == SETTINGS.cells[FLOP].max_transition_ns
     ramp = SETTINGS.slews_ns[-1] / 0.6
-    lo, hi = 0.2 * corner.vdd, 0.8 * corner.vdd
-    path, _ = netlist.extracted(FLOP)
-    deck = "\n".join([
-        "* flop max_capacitance check", f".lib {sim.kit_lib()} {corner.process}", f".include {path}",
-        f".temp {corner.temp:g}", f"vdd vdd 0 {corner.vdd}",
-        f"vck ck 0 pwl(0 0 1n 0 {1 + ramp}n {corner.vdd} 8n {corner.vdd} {8 + ramp}n 0 15n 0 {15 + ramp}n {corner.vdd})",
-        f"vrb rb 0 pwl(0 0 0.5n 0 0.6n {corner.vdd})",
-        f"x1 ck q rb 0 0 vdd vdd {FLOP}", f"c1 q 0 {cmax}p",
-        ".control", "set num_threads=1", "tran 2p 24n 0 5p",
-        f"meas tran tr trig v(q) val={lo} rise=1 targ v(q) val={hi} rise=1",
-        f"meas tran tf trig v(q) val={hi} fall=1 targ v(q) val={lo} fall=1", ".endc", ".end", ""])
-    (tmp_path / "cmax.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "cmax.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=600).stdout
-    got = sim.parse(out)
-    assert "tr" in got and "tf" in got, out[-2000:]
-    assert max(got["tr"], got["tf"]) * 1e9 == pytest.approx(rating, rel=0.05), (cmax, got)
+    v = corner.vdd
+    slower = slower_transition_ns(
+        tmp_path, corner, FLOP,
+        [f"vck ck 0 pwl(0 0 1n 0 {1 + ramp}n {v} 8n {v} {8 + ramp}n 0 15n 0 {15 + ramp}n {v})",
+         f"vrb rb 0 pwl(0 0 0.5n 0 0.6n {v})", f"c1 q 0 {cmax}p"],
+        f"x1 ck q rb 0 0 vdd vdd {FLOP}", "q", "tran 2p 24n 0 5p")
+    assert slower == pytest.approx(rating, rel=0.05), cmax
