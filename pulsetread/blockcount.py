@@ -1,9 +1,3 @@
-"""python -m pulsetread.blockcount ODB RTL
-
-Counts each pt_ck12 master in a placed database against the instances that the RTL writes
-(DR-3). Masters that the flow adds on its own, the tap and fill cells (`physical = true` in
-rules/char.toml), are listed but not compared. Exit 0 when every count agrees, 1 when one
-differs, 2 when the database or the RTL cannot be read."""
 from __future__ import annotations
 
 import argparse

@@ -1,9 +1,3 @@
-"""python -m pulsetread.platform OUTDIR
-
-Writes the ORFS platform's make_tracks.tcl, global_connect.tcl, pdn.tcl and tapcell.tcl from
-the rule table.
-platform/pt_ck12/ holds the committed copies, which signoff's rebuilt check holds equal to
-build/platform/pt_ck12/."""
 from __future__ import annotations
 
 import argparse
@@ -21,8 +15,8 @@ def um(nm: int) -> str:
 
 def make_tracks(r: Rules) -> str:
     g = r.nm["grid"]
-    grid = (f"-x_offset {um(g['track_x0_um'])} -x_pitch {um(g['track_pitch_x_um'])} "
-            f"-y_offset {um(g['track_y0_um'])} -y_pitch {um(g['track_pitch_y_um'])}")
+    grid = (f"-x_offset {um(g['track_x0_nm'])} -x_pitch {um(g['track_pitch_x_nm'])} "
+            f"-y_offset {um(g['track_y0_nm'])} -y_pitch {um(g['track_pitch_y_nm'])}")
     lines = [HEADER,
              f"# li1 and met1 on the cells' pin grid: {r.raw['site']['tracks']} met1 tracks a row,",
              "# and a met1 crossing over every pin's landing",
@@ -48,9 +42,9 @@ global_connect
 
 def pdn(r: Rules) -> str:
     p = r.nm["platform"]
-    rail = um(r.nm["rails"]["met1_width_um"])
-    row_pair = um(2 * r.nm["site"]["height_um"])
-    strap = um(p["strap_width_um"])
+    rail = um(r.nm["rails"]["met1_width_nm"])
+    row_pair = um(2 * r.nm["site"]["height_nm"])
+    strap = um(p["strap_width_nm"])
     return HEADER + f"""
 source $::env(PLATFORM_DIR)/global_connect.tcl
 
@@ -59,15 +53,15 @@ set_voltage_domain -name {{CORE}} -power {{VPWR}} -ground {{VGND}}
 # met1 rails over the cells' half-rails, met4 and met5 straps above
 define_pdn_grid -name {{grid}} -voltage_domains {{CORE}} -pins {{met5}}
 add_pdn_stripe -grid {{grid}} -layer {{met1}} -width {{{rail}}} -pitch {{{row_pair}}} -offset {{0}} -followpins
-add_pdn_stripe -grid {{grid}} -layer {{met4}} -width {{{strap}}} -pitch {{{um(p['met4_pitch_um'])}}} -offset {{{um(p['met4_offset_um'])}}}
-add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{{strap}}} -pitch {{{um(p['met5_pitch_um'])}}} -offset {{{um(p['met5_offset_um'])}}}
+add_pdn_stripe -grid {{grid}} -layer {{met4}} -width {{{strap}}} -pitch {{{um(p['met4_pitch_nm'])}}} -offset {{{um(p['met4_offset_nm'])}}}
+add_pdn_stripe -grid {{grid}} -layer {{met5}} -width {{{strap}}} -pitch {{{um(p['met5_pitch_nm'])}}} -offset {{{um(p['met5_offset_nm'])}}}
 add_pdn_connect -grid {{grid}} -layers {{met1 met4}}
 add_pdn_connect -grid {{grid}} -layers {{met4 met5}}
 """
 
 
 def tapcell(r: Rules) -> str:
-    d = um(r.nm["platform"]["tapcell_distance_um"])
+    d = um(r.nm["platform"]["tapcell_distance_nm"])
     return HEADER + f"""
 # pt_ck12 cells hold no taps; tapcell places TAP_CELL_NAME in a checkerboard
 tapcell -distance {d} -tapcell_master "$::env(TAP_CELL_NAME)"

@@ -1,8 +1,3 @@
-"""The rule table (rules/template.toml): load, check, and give every dimension in nm.
-
-Every template dimension is read from the table; nothing here writes one.
-A missing key, a wrong type or a garbled file raises RuleError naming the file and the key.
-"""
 from __future__ import annotations
 
 import tomllib
@@ -12,8 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "rules" / "template.toml"
 
-# section -> key -> kind: "um" (a length), "int", "str", "list_um" (two lengths),
-# "list_str", "layer" ([layer, datatype])
+# kinds: "um" a length, "list_um" two lengths, "layer" [layer, datatype]
 SCHEMA: dict[str, dict[str, str]] = {
     "site": {"name": "str", "width_um": "um", "height_um": "um", "tracks": "int",
              "max_cell_width_um": "um", "tap_distance_um": "um"},
@@ -41,6 +35,7 @@ SCHEMA: dict[str, dict[str, str]] = {
         "psdm", "li1", "li1_label", "mcon", "met1", "met1_label", "areaid_sc", "boundary")},
 }
 
+
 class RuleError(ValueError):
     """The rule table, or a value checked against it, is wrong."""
 
@@ -56,46 +51,48 @@ def _nm(value: float, where: str, grid_nm: int = 1) -> int:
 
 @dataclass(frozen=True)
 class Rules:
-    """The table as read, plus each length in integer nm (`nm[section][key]`)."""
+    """The table as read (`raw`, um), and each length in integer nm under the key with its
+    `_um` ending turned to `_nm` (`nm["site"]["width_nm"]`)."""
     path: Path
     raw: dict
     nm: dict
 
     @property
     def grid(self) -> int:
-        return self.nm["grid"]["manufacturing_um"]
+        return self.nm["grid"]["manufacturing_nm"]
 
     def pad_rows(self) -> dict[str, tuple[int, int]]:
         """y spans of the poly pads: lower and upper rows (pad_x wide, pad_y high, d from
         diffusion) and the middle position (turned: pad_y wide, pad_x high, centred on the
         track nearest the band's middle)."""
-        b0, b1 = self.nm["floorplan"]["band_y_um"]
-        d = self.nm["flare"]["flare_d_um"]
-        py = self.nm["poly"]["pad_y_um"]
-        px = self.nm["poly"]["pad_x_um"]
+        b0, b1 = self.nm["floorplan"]["band_y_nm"]
+        d = self.nm["flare"]["flare_d_nm"]
+        py = self.nm["poly"]["pad_y_nm"]
+        px = self.nm["poly"]["pad_x_nm"]
         mid = (b0 + b1) // 2
         g = self.nm["grid"]
-        j = round((mid - g["track_y0_um"]) / g["track_pitch_y_um"])
-        mid = g["track_y0_um"] + j * g["track_pitch_y_um"]
+        j = round((mid - g["track_y0_nm"]) / g["track_pitch_y_nm"])
+        mid = g["track_y0_nm"] + j * g["track_pitch_y_nm"]
         return {"lower": (b0 + d, b0 + d + py), "upper": (b1 - d - py, b1 - d),
                 "middle": (mid - px // 2, mid + px // 2)}
 
     def track_x(self, i: int) -> int:
-        return self.nm["grid"]["track_x0_um"] + i * self.nm["grid"]["track_pitch_x_um"]
+        return self.nm["grid"]["track_x0_nm"] + i * self.nm["grid"]["track_pitch_x_nm"]
 
     def track_y(self, j: int) -> int:
-        return self.nm["grid"]["track_y0_um"] + j * self.nm["grid"]["track_pitch_y_um"]
+        return self.nm["grid"]["track_y0_nm"] + j * self.nm["grid"]["track_pitch_y_nm"]
 
 
 def check_device(rules: Rules, model: str, w_um: float, l_um: float) -> None:
     """Refuse a device the template does not allow: unknown model, L or W below minimum."""
     if model not in rules.raw["devices"]["allowed"]:
         raise RuleError(f"{rules.path}: devices.allowed has no {model}")
-    if l_um * 1000 < rules.nm["devices"]["min_l_um"] - 1e-6:
+    if l_um * 1000 < rules.nm["devices"]["min_l_nm"] - 1e-6:
         raise RuleError(f"{model}: L {l_um} um is under devices.min_l_um")
-    if w_um * 1000 < rules.nm["devices"]["min_w_um"] - 1e-6:
+    if w_um * 1000 < rules.nm["devices"]["min_w_nm"] - 1e-6:
         raise RuleError(f"{model}: W {w_um} um is under devices.min_w_um "
-                        f"({rules.raw['devices']['min_w_um']} um; DR-7)")
+                        f"({rules.raw['devices']['min_w_um']} um), below which an nfet extracts as "
+                        "sky130_fd_pr__special_nfet_01v8")
 
 
 def load(path: str | Path = DEFAULT) -> Rules:
@@ -121,17 +118,18 @@ def load(path: str | Path = DEFAULT) -> Rules:
             if key not in raw[sec]:
                 raise RuleError(f"{where} is missing")
             v = raw[sec][key]
+            nm_key = key.removesuffix("_um") + "_nm"
             g = grid_nm if (kind in ("um", "list_um") and key != "manufacturing_um") else 1
             if kind == "um":
                 if isinstance(v, bool) or not isinstance(v, (int, float)) or v < 0:
                     raise RuleError(f"{where}: want a length in um, got {v!r}")
-                nm[sec][key] = _nm(v, where, g)
+                nm[sec][nm_key] = _nm(v, where, g)
             elif kind == "list_um":
                 if (not isinstance(v, list) or len(v) != 2
                         or not all(isinstance(x, (int, float)) and not isinstance(x, bool) for x in v)
                         or v[0] >= v[1]):
                     raise RuleError(f"{where}: want [low, high] in um, got {v!r}")
-                nm[sec][key] = tuple(_nm(x, where, g) for x in v)
+                nm[sec][nm_key] = tuple(_nm(x, where, g) for x in v)
             elif kind == "int":
                 if isinstance(v, bool) or not isinstance(v, int) or v <= 0:
                     raise RuleError(f"{where}: want a positive whole number, got {v!r}")
@@ -151,30 +149,32 @@ def load(path: str | Path = DEFAULT) -> Rules:
 
 
 def _consistent(r: Rules) -> None:
-    """Relations the architecture fixes between entries of the table."""
+    """Relations that must hold between entries of the table."""
     p = r.path
-    s, g, f, fl, k = r.nm["site"], r.nm["grid"], r.nm["floorplan"], r.nm["flare"], r.nm["kit"]
-    if s["height_um"] != r.raw["site"]["tracks"] * g["track_pitch_y_um"]:
+    site, grid, floorplan, kit = r.nm["site"], r.nm["grid"], r.nm["floorplan"], r.nm["kit"]
+    if site["height_nm"] != r.raw["site"]["tracks"] * grid["track_pitch_y_nm"]:
         raise RuleError(f"{p}: site.height_um is not site.tracks x grid.track_pitch_y_um")
-    if s["width_um"] != g["track_pitch_x_um"]:
+    if site["width_nm"] != grid["track_pitch_x_nm"]:
         raise RuleError(f"{p}: site.width_um differs from grid.track_pitch_x_um")
-    if r.nm["devices"]["min_w_um"] < k["special_nfet_below_um"]:
+    if r.nm["devices"]["min_w_nm"] < kit["special_nfet_below_nm"]:
         raise RuleError(f"{p}: devices.min_w_um under 0.42 um: an nfet there extracts as "
-                        "sky130_fd_pr__special_nfet_01v8 (DR-7)")
-    b0, b1 = f["band_y_um"]
-    want = 2 * fl["flare_d_um"] + 2 * r.nm["poly"]["pad_y_um"] + k["poly_space_um"]
+                        "sky130_fd_pr__special_nfet_01v8")
+    b0, b1 = floorplan["band_y_nm"]
+    want = 2 * r.nm["flare"]["flare_d_nm"] + 2 * r.nm["poly"]["pad_y_nm"] + kit["poly_space_nm"]
     if b1 - b0 != want:
         raise RuleError(f"{p}: floorplan.band_y_um is {b1 - b0} nm high; 2 d + 2 pad_y + poly_space "
-                        f"= {want} nm (DR-1)")
-    if f["ndiff_y_um"][1] != b0 or f["pdiff_y_um"][0] != b1:
+                        f"= {want} nm, the height of two pad rows")
+    if floorplan["ndiff_y_nm"][1] != b0 or floorplan["pdiff_y_nm"][0] != b1:
         raise RuleError(f"{p}: floorplan.band_y_um must run from the n-diffusion top to the p-diffusion bottom")
-    if r.nm["poly"]["pad_y_um"] != k["licon_um"] + 2 * k["poly_licon_enc_um"]:
+    if r.nm["poly"]["pad_y_nm"] != kit["licon_nm"] + 2 * kit["poly_licon_enc_nm"]:
         raise RuleError(f"{p}: poly.pad_y_um is not licon + 2 x poly_licon_enc (licon.8)")
-    if r.nm["pins"]["landing_um"] != k["mcon_um"] + 2 * k["met1_mcon_enc_um"]:
+    if r.nm["pins"]["landing_nm"] != kit["mcon_nm"] + 2 * kit["met1_mcon_enc_nm"]:
         raise RuleError(f"{p}: pins.landing_um is not mcon + 2 x met1_mcon_enc (m1.5)")
-    if r.nm["platform"]["tapcell_distance_um"] > s["tap_distance_um"]:
+    if r.nm["platform"]["tapcell_distance_nm"] > site["tap_distance_nm"]:
         raise RuleError(f"{p}: platform.tapcell_distance_um is over site.tap_distance_um, the kit's latch-up spacing")
-    wy = r.nm["well"]["well_y_um"]
-    if not (f["ndiff_y_um"][1] + k["nwell_ndiff_space_um"] <= wy <= f["pdiff_y_um"][0] - k["nwell_pdiff_enc_um"]):
+    wy = r.nm["well"]["well_y_nm"]
+    low = floorplan["ndiff_y_nm"][1] + kit["nwell_ndiff_space_nm"]
+    high = floorplan["pdiff_y_nm"][0] - kit["nwell_pdiff_enc_nm"]
+    if not low <= wy <= high:
         raise RuleError(f"{p}: well.well_y_um must lie >= kit.nwell_ndiff_space_um above n-diffusion "
                         "and >= kit.nwell_pdiff_enc_um below p-diffusion")

@@ -1,8 +1,3 @@
-"""The proof block: each pt_ck12 master in build/block/6_final.odb against the RTL (DR-3); the
-block without its dont_touch hook (tests/faults/block_no_dont_touch.patch on a copy) through
-ORFS's floorplan, where the count must fail; and the counter itself on small databases written
-here from tests/cases/block_count, with one instance fewer and one more than their RTL, a
-missing file and a file that is no database."""
 import os
 import shutil
 import subprocess

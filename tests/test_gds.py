@@ -1,5 +1,3 @@
-"""The GDS writer: one rectangle per layer, read back with klayout.db, same layer, datatype
-and coordinates to the nm; labels land on their label layers."""
 import klayout.db as db
 from laygo2.object.database import Design
 from laygo2.object.physical import Text

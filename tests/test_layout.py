@@ -1,6 +1,3 @@
-"""Layout build from source: a missing source fails naming the cell; every cell keeps the
-template (site multiple, grid, pins on track crossings with mcon and met1, one well_y,
-tap implants clear of well_y: DR-6); the LEF writer's pins and its errors."""
 import shutil
 
 import klayout.db as db
@@ -32,7 +29,7 @@ def region(ly, cell, lname):
     return db.Region() if i is None else db.Region(cell.begin_shapes_rec(i)).merged()
 
 
-def test_cells_of_the_issue_are_there():
+def test_library_cells_are_there():
     assert {"pt_ck12__tap_1", "pt_ck12__fill_1", "pt_ck12__clkinv_1", "pt_ck12__clkbuf_2",
             "pt_ck12__tiehi_1", "pt_ck12__tielo_1", "pt_ck12__fill_2", "pt_ck12__fill_4",
             "pt_ck12__fill_8"} <= set(CELLS)
@@ -59,9 +56,9 @@ def test_source_without_draw_fails(tmp_path):
 def test_template(built, name):
     c, ly, cell, _ = built[name]
     bnd = region(ly, cell, "boundary").bbox()
-    assert (bnd.left, bnd.bottom, bnd.top) == (0, 0, R.nm["site"]["height_um"])
-    assert bnd.right % R.nm["site"]["width_um"] == 0
-    assert bnd.right <= R.nm["site"]["max_cell_width_um"]
+    assert (bnd.left, bnd.bottom, bnd.top) == (0, 0, R.nm["site"]["height_nm"])
+    assert bnd.right % R.nm["site"]["width_nm"] == 0
+    assert bnd.right <= R.nm["site"]["max_cell_width_nm"]
     assert region(ly, cell, "areaid_sc").bbox() == bnd
     g = R.grid
     for li in ly.layer_indexes():
@@ -69,18 +66,18 @@ def test_template(built, name):
             pts = [s.text_trans.disp] if s.is_text() else list(s.polygon.each_point_hull())
             assert all(p.x % g == 0 and p.y % g == 0 for p in pts), (name, s)
     nw = region(ly, cell, "nwell")
-    assert nw.bbox().bottom == R.nm["well"]["well_y_um"]
+    assert nw.bbox().bottom == R.nm["well"]["well_y_nm"]
 
 
 @pytest.mark.parametrize("name", CELLS)
 def test_implants(built, name):
     c, ly, cell, _ = built[name]
-    wy, clear = R.nm["well"]["well_y_um"], R.nm["well"]["tap_implant_clear_um"]
+    wy, clear = R.nm["well"]["well_y_nm"], R.nm["well"]["tap_implant_clear_nm"]
     n, p = region(ly, cell, "nsdm"), region(ly, cell, "psdm")
-    if c.kind == "tap":           # DR-6: the tap's implants clear well_y by 0.38 um
-        H = R.nm["site"]["height_um"]
-        assert _y_spans(p) == [(clear, wy - clear), (H - clear, H)]
-        assert _y_spans(n) == [(0, clear), (wy + clear, H - clear)]
+    if c.kind == "tap":           # implants reversed, each clear of well_y
+        height = R.nm["site"]["height_nm"]
+        assert _y_spans(p) == [(clear, wy - clear), (height - clear, height)]
+        assert _y_spans(n) == [(0, clear), (wy + clear, height - clear)]
     else:
         assert (n.bbox().top, p.bbox().bottom) == (wy, wy)
 
@@ -93,10 +90,10 @@ def _y_spans(reg):
 def test_pins_on_track_crossings(built, name):
     c, ly, cell, _ = built[name]
     li, mc, m1 = (region(ly, cell, x) for x in ("li1", "mcon", "met1"))
-    gx, gy = R.nm["grid"]["track_pitch_x_um"], R.nm["grid"]["track_pitch_y_um"]
+    gx, gy = R.nm["grid"]["track_pitch_x_nm"], R.nm["grid"]["track_pitch_y_nm"]
     for p in c.pins:
         x, y = p.xy
-        assert (x - R.nm["grid"]["track_x0_um"]) % gx == 0 and (y - R.nm["grid"]["track_y0_um"]) % gy == 0
+        assert (x - R.nm["grid"]["track_x0_nm"]) % gx == 0 and (y - R.nm["grid"]["track_y0_nm"]) % gy == 0
         pt = db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
         assert not (li & pt).is_empty() and not (mc & pt).is_empty() and not (m1 & pt).is_empty(), p
 
@@ -127,14 +124,14 @@ def test_lef_errors(built, tmp_path):
 def test_wider_than_max_refused():
     from pulsetread.layout.cell import Cell
     from pulsetread.rules import RuleError
-    sites = R.nm["site"]["max_cell_width_um"] // R.nm["site"]["width_um"]
+    sites = R.nm["site"]["max_cell_width_nm"] // R.nm["site"]["width_nm"]
     Cell(name="pt_ck12__nokit_w", sites=sites, rules=R)           # 59 sites = 27.14 um
     with pytest.raises(RuleError, match="max_cell_width_um"):
         Cell(name="pt_ck12__nokit_w", sites=sites + 1, rules=R)   # 60 sites = 27.60 um
 
 
 def test_split_gate_has_stacked_pads_poly2_apart(tmp_path):
-    """A transmission-gate column: n and p gates on different nets, stacked pads (DR-1)."""
+    """A transmission-gate column: n and p gates on different nets, stacked pads."""
     from pulsetread.layout.cell import Cell
     from pulsetread.rules import RuleError
     c = Cell(name="pt_ck12__nokit_tg", sites=3, rules=R)
@@ -147,7 +144,7 @@ def test_split_gate_has_stacked_pads_poly2_apart(tmp_path):
     poly = region(ly, ly.cell(c.name), "poly")
     assert poly.count() == 2
     lower, upper = sorted((p.bbox() for p in poly.each()), key=lambda b: b.bottom)
-    assert upper.bottom - lower.top == R.nm["kit"]["poly_space_um"]
+    assert upper.bottom - lower.top == R.nm["kit"]["poly_space_nm"]
     with pytest.raises(RuleError, match="one lower and one upper pad"):
         Cell(name="pt_ck12__nokit_tg2", sites=3, rules=R).gate(at=3, pads=[("middle", 0.0)], split=True)
 
@@ -187,21 +184,22 @@ def test_edge_margins_let_cells_abut(built, name):
     """Half of each kit spacing stays inside the cell's left and right edges, so any two
     cells abut in any order and flip (signoff's abutment check runs the pairs)."""
     c, ly, cell, _ = built[name]
-    W = c.width
+    width = c.width
     k = R.nm["kit"]
-    lw = R.nm["rails"]["li1_width_um"] // 2
-    H = R.nm["site"]["height_um"]
-    for lname, half in (("diff", k["diff_space_um"] // 2), ("tap", k["diff_space_um"] // 2),
-                        ("poly", k["poly_space_um"] // 2), ("li1", k["li1_space_um"] // 2)):
+    half_rail = R.nm["rails"]["li1_width_nm"] // 2
+    height = R.nm["site"]["height_nm"]
+    for lname, half in (("diff", k["diff_space_nm"] // 2), ("tap", k["diff_space_nm"] // 2),
+                        ("poly", k["poly_space_nm"] // 2), ("li1", k["li1_space_nm"] // 2)):
         reg = region(ly, cell, lname)
         if lname == "li1":                            # the li1 rails run across the edges
-            reg -= db.Region(db.Box(-W, -lw, 2 * W, lw)) + db.Region(db.Box(-W, H - lw, 2 * W, H + lw))
+            reg -= (db.Region(db.Box(-width, -half_rail, 2 * width, half_rail))
+                    + db.Region(db.Box(-width, height - half_rail, 2 * width, height + half_rail)))
         for poly in reg.each():
             b = poly.bbox()
-            assert b.left >= half and b.right <= W - half, (name, lname, b)
+            assert b.left >= half and b.right <= width - half, (name, lname, b)
     for poly in region(ly, cell, "poly").each():
         b = poly.bbox()
-        assert b.bottom >= k["poly_space_um"] // 2 and b.top <= H - k["poly_space_um"] // 2
+        assert b.bottom >= k["poly_space_nm"] // 2 and b.top <= height - k["poly_space_nm"] // 2
 
 
 def test_finger_row_limits():
@@ -211,7 +209,7 @@ def test_finger_row_limits():
     c.mos("n", at=2, w_um=0.84)                      # the whole n row
     with pytest.raises(RuleError, match="wider than the floorplan row"):
         c.mos("n", at=2, w_um=0.845)
-    with pytest.raises(RuleError, match="DR-7"):
+    with pytest.raises(RuleError, match="special_nfet"):
         c.mos("n", at=2, w_um=0.415)
     with pytest.raises(RuleError, match="0 fingers"):
         c.mos("p", at=2, w_um=0.84, fingers=0)
@@ -219,13 +217,13 @@ def test_finger_row_limits():
 
 @pytest.mark.parametrize("side", [-1, 1])
 def test_joined_rows_jog_keeps_flare_d(tmp_path, side):
-    """Rows of two widths joined one site apart: a jog corner exactly flare_d_um from a gate
+    """Rows of two widths joined one site apart: a jog corner exactly flare_d from a gate
     is drawn there; 5 nm nearer is refused; no gate may sit on the joined diffusion."""
     from pulsetread.layout.cell import Cell
     from pulsetread.layout.templates import sd_pitch
     from pulsetread.rules import RuleError
-    d = R.nm["flare"]["flare_d_um"]
-    middle = R.nm["site"]["width_um"] // 2 + sd_pitch(R) - R.nm["poly"]["gate_l_um"] // 2
+    d = R.nm["flare"]["flare_d_nm"]
+    middle = R.nm["site"]["width_nm"] // 2 + sd_pitch(R) - R.nm["poly"]["gate_l_nm"] // 2
     slack = side * (middle - d)                          # jog offset that puts a corner at d
 
     c = Cell(name="pt_ck12__nokit_jog", sites=6, rules=R)
@@ -266,9 +264,9 @@ def test_via_landing_and_wire_follow_the_rule_table():
     from pulsetread.layout.cell import Cell
     from pulsetread.rules import RuleError
     k = R.nm["kit"]
-    m = k["mcon_um"] // 2
-    end, side = m + k["met1_mcon_enc_um"], m + k["met1_mcon_enc_side_um"]
-    h = k["met1_width_um"] // 2
+    m = k["mcon_nm"] // 2
+    end, side = m + k["met1_mcon_enc_nm"], m + k["met1_mcon_enc_side_nm"]
+    h = k["met1_width_nm"] // 2
     c = Cell(name="pt_ck12__nokit_m1", sites=4, rules=R)
     before = len(gds.shapes(c.design)[0])
     c.via(690, 1530)
@@ -294,7 +292,7 @@ def _gate_columns_of(poly, columns):
 
 def _poly_reach(name, built, extra=None):
     c, ly, cell, _ = built[name]
-    half = R.nm["site"]["width_um"] // 2
+    half = R.nm["site"]["width_nm"] // 2
     columns = sorted(g * half for g in c.gate_columns)
     poly = region(ly, cell, "poly")
     if extra is not None:

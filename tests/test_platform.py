@@ -1,5 +1,3 @@
-"""The ORFS platform's Tcl: written from the rule table, equal to the committed copies, taps at
-or under the kit's latch-up spacing, and a rule table one grid step past that spacing refused."""
 import re
 from pathlib import Path
 
@@ -25,7 +23,7 @@ def test_tapcell_distance_is_the_rule_tables_and_within_latch_up():
     m = re.search(r"^tapcell -distance (\S+) ", (COMMITTED / "tapcell.tcl").read_text(), re.M)
     assert m, "tapcell.tcl has no tapcell -distance"
     distance = float(m[1])
-    assert round(distance * 1000) == r.nm["platform"]["tapcell_distance_um"]
+    assert round(distance * 1000) == r.nm["platform"]["tapcell_distance_nm"]
     assert r.raw["site"]["tap_distance_um"] == KIT_LATCH_UP_UM
     assert distance <= KIT_LATCH_UP_UM
 
@@ -37,7 +35,7 @@ def test_rule_table_refuses_taps_past_latch_up(tmp_path, distance, ok):
     path = tmp_path / "template.toml"
     path.write_text(text)
     if ok:
-        assert rules.load(path).nm["platform"]["tapcell_distance_um"] == 15000
+        assert rules.load(path).nm["platform"]["tapcell_distance_nm"] == 15000
     else:
         with pytest.raises(RuleError, match="tapcell_distance_um is over site.tap_distance_um"):
             rules.load(path)
@@ -49,8 +47,8 @@ def test_rows_hold_twelve_met1_tracks_on_the_pin_grid():
     m = re.search(r"^make_tracks met1 -x_offset (\S+) -x_pitch (\S+) -y_offset (\S+) -y_pitch (\S+)$", text, re.M)
     assert m
     x0, px, y0, py = (round(float(v) * 1000) for v in m.groups())
-    assert (x0, px) == (r.track_x(0), r.nm["grid"]["track_pitch_x_um"])
-    height = r.nm["site"]["height_um"]
+    assert (x0, px) == (r.track_x(0), r.nm["grid"]["track_pitch_x_nm"])
+    height = r.nm["site"]["height_nm"]
     assert len(range(y0, height, py)) == 12 == r.raw["site"]["tracks"]
 
 
@@ -58,5 +56,5 @@ def test_pdn_rails_are_the_cells_half_rails():
     r = rules.load()
     m = re.search(r"-layer \{met1\} -width \{(\S+)\} -pitch \{(\S+)\}", platform.pdn(r))
     assert m
-    assert round(float(m[1]) * 1000) == r.nm["rails"]["met1_width_um"] == 480
-    assert round(float(m[2]) * 1000) == 2 * r.nm["site"]["height_um"]
+    assert round(float(m[1]) * 1000) == r.nm["rails"]["met1_width_nm"] == 480
+    assert round(float(m[2]) * 1000) == 2 * r.nm["site"]["height_nm"]

@@ -1,5 +1,3 @@
-"""The rule table: loads; a missing key, a wrong value or a garbled file fails naming file and key;
-DR-7 (minimum W) and DR-1 (band height) hold, and a table one grid step past either fails."""
 import re
 from pathlib import Path
 
@@ -19,7 +17,7 @@ def write(tmp_path: Path, text: str) -> Path:
 
 def test_loads():
     r = rules.load()
-    assert r.nm["site"]["height_um"] == 4080 and r.nm["site"]["width_um"] == 460
+    assert r.nm["site"]["height_nm"] == 4080 and r.nm["site"]["width_nm"] == 460
     assert r.raw["site"]["name"] == "pt_ck12_site"
 
 
@@ -50,7 +48,7 @@ def test_missing_file(tmp_path):
 def test_w_036_to_0415_refused(w_nm):
     r = rules.load()
     for model in ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"):
-        with pytest.raises(RuleError, match="DR-7"):
+        with pytest.raises(RuleError, match="special_nfet"):
             rules.check_device(r, model, w_nm / 1000, 0.15)
 
 
@@ -65,23 +63,23 @@ def test_w_042_accepted_and_l_limit():
 
 def test_table_min_w_under_042_refused(tmp_path):
     p = write(tmp_path, TEXT.replace("min_w_um = 0.42", "min_w_um = 0.415"))
-    with pytest.raises(RuleError, match="DR-7"):
+    with pytest.raises(RuleError, match="special_nfet"):
         rules.load(p)
 
 
 def test_band_is_2d_plus_two_pads_plus_poly_space():
     r = rules.load()
-    b0, b1 = r.nm["floorplan"]["band_y_um"]
-    assert b1 - b0 == 2 * 300 + 2 * 270 + 210 == 1350          # DR-1: 1.35 um
-    assert r.nm["flare"]["flare_d_um"] == 300 and r.nm["poly"]["pad_y_um"] == 270
-    assert r.nm["kit"]["poly_space_um"] == 210
+    b0, b1 = r.nm["floorplan"]["band_y_nm"]
+    assert b1 - b0 == 2 * 300 + 2 * 270 + 210 == 1350          # 1.35 um
+    assert r.nm["flare"]["flare_d_nm"] == 300 and r.nm["poly"]["pad_y_nm"] == 270
+    assert r.nm["kit"]["poly_space_nm"] == 210
 
 
 @pytest.mark.parametrize("band", ["[1.14, 2.485]", "[1.14, 2.495]"])
 def test_band_one_step_off_refused(tmp_path, band):
     t = TEXT.replace("band_y_um = [1.14, 2.49]", f"band_y_um = {band}")
     p = write(tmp_path, t)
-    with pytest.raises(RuleError, match="DR-1"):
+    with pytest.raises(RuleError, match="two pad rows"):
         rules.load(p)
 
 
@@ -89,7 +87,7 @@ def test_band_one_step_off_refused(tmp_path, band):
 def test_well_y_limits(tmp_path, wy, ok):
     p = write(tmp_path, TEXT.replace("well_y_um = 2.28", f"well_y_um = {wy}"))
     if ok:
-        assert rules.load(p).nm["well"]["well_y_um"] == round(wy * 1000)
+        assert rules.load(p).nm["well"]["well_y_nm"] == round(wy * 1000)
     else:
         with pytest.raises(RuleError, match="well_y_um"):
             rules.load(p)
@@ -98,10 +96,10 @@ def test_well_y_limits(tmp_path, wy, ok):
 def test_pad_rows_keep_d_from_diffusion():
     r = rules.load()
     rows = r.pad_rows()
-    d = r.nm["flare"]["flare_d_um"]
-    assert rows["lower"][0] - r.nm["floorplan"]["ndiff_y_um"][1] == d
-    assert r.nm["floorplan"]["pdiff_y_um"][0] - rows["upper"][1] == d
-    assert rows["upper"][0] - rows["lower"][1] == r.nm["kit"]["poly_space_um"]
+    d = r.nm["flare"]["flare_d_nm"]
+    assert rows["lower"][0] - r.nm["floorplan"]["ndiff_y_nm"][1] == d
+    assert r.nm["floorplan"]["pdiff_y_nm"][0] - rows["upper"][1] == d
+    assert rows["upper"][0] - rows["lower"][1] == r.nm["kit"]["poly_space_nm"]
 
 
 def test_every_cdl_device_is_allowed():

@@ -1,4 +1,4 @@
-# Keep every pt_ck12 instance as the RTL placed it (DR-3). The flow removes and resizes
+# Keep every pt_ck12 instance as the RTL placed it. The flow removes and resizes
 # buffers, and the clock buffers are buffers to it. The supplies are joined first, because
 # global_connect leaves dont_touch instances unconnected.
 source $::env(PLATFORM_DIR)/global_connect.tcl

@@ -1,4 +1,3 @@
-"""pt_ck12__fill_1 layout: rails, n-well and implants continuous; no devices; 1 site."""
 SITES = 1
 
 

@@ -2,7 +2,7 @@ SITES = 3
 
 
 def draw(c):
-    hw = c.hw
+    half_li1 = c.half_li1
     n = c.mos("n", at=2, w_um=0.42)
     p = c.mos("p", at=2, w_um=0.42)
     g = c.gate(at=3, pads=[("lower", 0.23)])
@@ -16,5 +16,5 @@ def draw(c):
 
     # HI: p drain widened to track 2, down to the pin's track
     x0, _, _, y1 = c.span(p, "sd1")
-    c.li(x0, c.y(9) - hw, c.x(2) + hw, y1)
+    c.li(x0, c.y(9) - half_li1, c.x(2) + half_li1, y1)
     c.pin("HI", 2, 9, "OUTPUT")

@@ -2,7 +2,7 @@ SITES = 3
 
 
 def draw(c):
-    hw = c.hw
+    half_li1 = c.half_li1
     n = c.mos("n", at=2, w_um=0.42)
     p = c.mos("p", at=2, w_um=0.42)
     g = c.gate(at=3, pads=[("upper", 0.23)])
@@ -16,5 +16,5 @@ def draw(c):
 
     # LO: n drain widened to track 2, up to the pin's track
     x0, y0, _, _ = c.span(n, "sd1")
-    c.li(x0, y0, c.x(2) + hw, c.y(2) + hw)
+    c.li(x0, y0, c.x(2) + half_li1, c.y(2) + half_li1)
     c.pin("LO", 2, 2, "OUTPUT")

@@ -18,7 +18,7 @@ from .tables import characterise
 
 def area_um2(cell: str, rules) -> float:
     sites = load_source(cell).SITES
-    return sites * rules.nm["site"]["width_um"] * rules.nm["site"]["height_um"] / 1e6
+    return sites * rules.nm["site"]["width_nm"] * rules.nm["site"]["height_nm"] / 1e6
 
 
 def main(argv=None) -> int:

@@ -1,11 +1,3 @@
-"""Build cell layouts from source: cells/NAME/NAME.py -> build/gds/NAME.gds.
-
-    python -m pulsetread.layout.build [NAME ...]     (no NAME: every cell under cells/)
-
-A cell source defines SITES (its width in sites), optionally KIND ("logic" or "tap"),
-and draw(c) with c a pulsetread.layout.cell.Cell. A missing or broken source is an
-error naming the cell (exit 2), never a skipped cell.
-"""
 from __future__ import annotations
 
 import importlib.util
@@ -57,7 +49,7 @@ def main(argv=None) -> int:
         for name in names:
             c = build_cell(name, rules)
             out = gds.write(name, c.design, rules, ROOT / "build" / "gds" / f"{name}.gds")
-            print(f"{name}: {c.width / 1000:.2f} x {rules.nm['site']['height_um'] / 1000:.2f} um -> {out.relative_to(ROOT)}")
+            print(f"{name}: {c.width / 1000:.2f} x {rules.nm['site']['height_nm'] / 1000:.2f} um -> {out.relative_to(ROOT)}")
     except (BuildError, RuleError) as e:
         print(f"layout: {e}", file=sys.stderr)
         return 2

@@ -1,4 +1,3 @@
-"""Placement x is in half sites: S/D columns at even indices, gate columns at odd ones."""
 from __future__ import annotations
 
 from dataclasses import dataclass, field
@@ -8,7 +7,7 @@ from laygo2.object.database import Design
 from laygo2.object.physical import Text
 
 from ..rules import Rules, RuleError
-from . import grids, templates as T
+from . import grids, templates
 
 
 @dataclass
@@ -28,29 +27,33 @@ class Cell:
 
     def __post_init__(self):
         r = self.rules
-        self.width = self.sites * r.nm["site"]["width_um"]
-        if self.width > r.nm["site"]["max_cell_width_um"]:
+        self.width = self.sites * r.nm["site"]["width_nm"]
+        if self.width > r.nm["site"]["max_cell_width_nm"]:
             raise RuleError(f"{self.name}: {self.width} nm is wider than site.max_cell_width_um")
-        self.design = Design(name=self.name, libname=T.LIB)
-        self.pgrid = grids.placement(r)
-        self.tgrid = grids.tracks(r)
-        self.t = {"frame": T.frame_template(r), "mos": T.mos_template(r), "join": T.join_template(r),
-                  "gate": T.gate_template(r), "welltap": T.welltap_template(r)}
-        self._n = 0
+        self.design = Design(name=self.name, libname=templates.LIB)
+
+        # placement x in half sites: S/D columns at even indices, gate columns at odd ones
+        self.placement_grid = grids.placement(r)
+        self.track_grid = grids.tracks(r)
+        self.templates = {"frame": templates.frame_template(r), "mos": templates.mos_template(r),
+                          "join": templates.join_template(r), "gate": templates.gate_template(r),
+                          "welltap": templates.welltap_template(r)}
+        self._placed = 0
         self._place("frame", 0, {"sites": self.sites, "kind": self.kind})
         self.gate_columns: list[int] = []
         self.joined: list[tuple[int, int]] = []
-        H = r.nm["site"]["height_um"]
-        x0 = r.track_x(0)
-        self.labels = [("met1_label", "VGND", (x0, 0)), ("met1_label", "VPWR", (x0, H))]
-        if self.kind == "logic":
-            self.labels += [("nwell_label", "VPB", (x0, H - r.nm["grid"]["track_y0_um"])),
-                            ("pwell_label", "VNB", (x0, r.nm["grid"]["track_y0_um"]))]
 
-    def _place(self, tname, at, params):
-        self._n += 1
-        inst = self.t[tname].generate(name=f"I{tname}{self._n}", params=params)
-        self.design.place(inst=inst, grid=self.pgrid, mn=[at, 0])
+        height = r.nm["site"]["height_nm"]
+        x0 = r.track_x(0)
+        self.labels = [("met1_label", "VGND", (x0, 0)), ("met1_label", "VPWR", (x0, height))]
+        if self.kind == "logic":
+            self.labels += [("nwell_label", "VPB", (x0, height - r.nm["grid"]["track_y0_nm"])),
+                            ("pwell_label", "VNB", (x0, r.nm["grid"]["track_y0_nm"]))]
+
+    def _place(self, template, at, params):
+        self._placed += 1
+        inst = self.templates[template].generate(name=f"I{template}{self._placed}", params=params)
+        self.design.place(inst=inst, grid=self.placement_grid, mn=[at, 0])
         return inst
 
     def mos(self, kind: str, at: int, w_um: float, fingers: int = 1):
@@ -75,7 +78,7 @@ class Cell:
         a, b = left.params, right.params
         if a["kind"] != b["kind"]:
             raise RuleError(f"{self.name}: a join runs within one kind of row, got {a['kind']} and {b['kind']}")
-        half = self.rules.nm["site"]["width_um"] // 2
+        half = self.rules.nm["site"]["width_nm"] // 2
         last = int(left.xy[0]) // half + 2 * a["fingers"]
         first = int(right.xy[0]) // half
         if first <= last:
@@ -94,49 +97,49 @@ class Cell:
         return int(xy[0][0]), int(xy[0][1]), int(xy[1][0]), int(xy[1][1])
 
     def li(self, x0: int, y0: int, x1: int, y1: int):
-        self.design.append(T.box("li1", x0, y0, x1, y1))
+        self.design.append(templates.box("li1", x0, y0, x1, y1))
 
     def m1(self, x0: int, y0: int, x1: int, y1: int):
-        self.design.append(T.box("met1", x0, y0, x1, y1))
+        self.design.append(templates.box("met1", x0, y0, x1, y1))
 
     def via(self, x: int, y: int, along: str = "x"):
         """An mcon at (x, y) on li1, with a met1 landing long along x or y: m1.5 on those two
         ends, m1.4 on the other two."""
-        k = self.rules.nm["kit"]
-        m = k["mcon_um"] // 2
-        end, side = m + k["met1_mcon_enc_um"], m + k["met1_mcon_enc_side_um"]
+        kit = self.rules.nm["kit"]
+        half_mcon = kit["mcon_nm"] // 2
+        end, side = half_mcon + kit["met1_mcon_enc_nm"], half_mcon + kit["met1_mcon_enc_side_nm"]
         if along not in ("x", "y"):
             raise RuleError(f"{self.name}: a landing runs along x or y, got {along!r}")
         ex, ey = (end, side) if along == "x" else (side, end)
-        self.design.append(T.box("mcon", x - m, y - m, x + m, y + m))
+        self.design.append(templates.box("mcon", x - half_mcon, y - half_mcon, x + half_mcon, y + half_mcon))
         self.m1(x - ex, y - ey, x + ex, y + ey)
 
     def wire(self, *points: tuple[int, int]):
         """A met1 wire of the kit's minimum width along Manhattan points, square at its ends."""
-        h = self.rules.nm["kit"]["met1_width_um"] // 2
+        half_width = self.rules.nm["kit"]["met1_width_nm"] // 2
         for (x0, y0), (x1, y1) in zip(points, points[1:]):
             if x0 != x1 and y0 != y1:
                 raise RuleError(f"{self.name}: met1 wire segment ({x0}, {y0})-({x1}, {y1}) is not Manhattan")
-            self.m1(min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+            self.m1(min(x0, x1) - half_width, min(y0, y1) - half_width,
+                    max(x0, x1) + half_width, max(y0, y1) + half_width)
 
     def to_rail(self, inst, pin: str):
         """Run an S/D column's li1 into the rail it lies nearest to."""
         x0, y0, x1, y1 = self.span(inst, pin)
-        H = self.rules.nm["site"]["height_um"]
-        lw = self.rules.nm["rails"]["li1_width_um"] // 2
-        if y1 < H // 2:
-            self.li(x0, -lw, x1, y1)
+        height = self.rules.nm["site"]["height_nm"]
+        half_li1_rail = self.rules.nm["rails"]["li1_width_nm"] // 2
+        if y1 < height // 2:
+            self.li(x0, -half_li1_rail, x1, y1)
         else:
-            self.li(x0, y0, x1, H + lw)
+            self.li(x0, y0, x1, height + half_li1_rail)
 
     @property
     def has_gates(self) -> bool:
         return bool(self.gate_columns)
 
     @property
-    def hw(self) -> int:
-        """Half the li1 width, nm."""
-        return self.rules.nm["kit"]["li1_width_um"] // 2
+    def half_li1(self) -> int:
+        return self.rules.nm["kit"]["li1_width_nm"] // 2
 
     def x(self, i: int) -> int:
         return self.track(i, 0)[0]
@@ -145,20 +148,21 @@ class Cell:
         return self.track(0, j)[1]
 
     def track(self, i: int, j: int) -> tuple[int, int]:
-        x, y = self.tgrid[i, j]
+        x, y = self.track_grid[i, j]
         return int(x), int(y)
 
     def pin(self, name: str, i: int, j: int, direction: str, join: list[tuple[int, int]] = ()):
         """A signal pin at track crossing (i, j): mcon, met1 landing, li1 label.
         `join`: more crossings of the same pin, each with an mcon; one met1 landing spans all."""
-        m = self.rules.nm["kit"]["mcon_um"] // 2
-        land = self.rules.nm["pins"]["landing_um"] // 2
-        pts = [self.track(i, j)] + [self.track(a, b) for a, b in join]
-        for x, y in pts:
-            self.design.append(T.box("mcon", x - m, y - m, x + m, y + m))
-        xs, ys = [p[0] for p in pts], [p[1] for p in pts]
-        self.design.append(T.box("met1", min(xs) - land, min(ys) - land, max(xs) + land, max(ys) + land))
-        x, y = pts[0]
+        half_mcon = self.rules.nm["kit"]["mcon_nm"] // 2
+        land = self.rules.nm["pins"]["landing_nm"] // 2
+        points = [self.track(i, j)] + [self.track(a, b) for a, b in join]
+        for x, y in points:
+            self.design.append(templates.box("mcon", x - half_mcon, y - half_mcon,
+                                             x + half_mcon, y + half_mcon))
+        xs, ys = [p[0] for p in points], [p[1] for p in points]
+        self.design.append(templates.box("met1", min(xs) - land, min(ys) - land, max(xs) + land, max(ys) + land))
+        x, y = points[0]
         self.labels.append(("li1_label", name, (x, y)))
         self.pins.append(PinSpec(name, direction, (x, y)))
 
@@ -169,7 +173,7 @@ class Cell:
                 raise RuleError(f"{self.name}: gate column {inside[0]} lies on the diffusion joined "
                                 f"from column {last} to {first}")
         if self.has_gates:
-            self.design.append(T.npc_strip(self.rules, self.width))
+            self.design.append(templates.npc_strip(self.rules, self.width))
         for layer, text, (x, y) in self.labels:
             self.design.append(Text(xy=[x, y], layer=[layer, "drawing"], text=text))
         return self

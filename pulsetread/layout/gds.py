@@ -1,9 +1,3 @@
-"""GDS writer: a laygo2 Design of the project's own templates to gdstk, on the kit's layers.
-
-Rects of the design and of its VirtualInstances become rectangles; Texts become labels.
-Layer names map to (layer, datatype) through rules/template.toml [layers]. Coordinates are
-nm; the library unit is 1 um with a 1 nm database unit.
-"""
 from __future__ import annotations
 
 from pathlib import Path
@@ -14,6 +8,7 @@ from laygo2.object.physical import Rect, Text, VirtualInstance
 
 from ..rules import Rules, RuleError
 
+# 1 um library unit, 1 nm database unit; design coordinates are nm
 UNIT, PRECISION = 1e-6, 1e-9
 
 

@@ -1,17 +1,3 @@
-"""LEF writer of the project's own: site and cell abstracts from the GDS and the rule table.
-
-    python -m pulsetread.layout.lef OUT.lef NAME ...      (GDS from build/gds/NAME.gds)
-
-Per cell (architecture section 3, DR-2):
-- a signal pin is the li1 polygon under its label, with every mcon on it and the met1 over
-  those mcons (the landing) in one PORT;
-- VPWR and VGND are the met1 rails under their labels, USE POWER / GROUND, SHAPE ABUTMENT;
-- VPB is the n-well (USE POWER), VNB the p-well side of the cell below the n-well (USE GROUND),
-  for cells whose layout labels them;
-- OBS: all other li1 and met1.
-Directions come from the cell source's pins. A label with no metal under it, a cell with
-no boundary, or a missing GDS is an error.
-"""
 from __future__ import annotations
 
 import sys
@@ -139,7 +125,8 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
         elif net == "VPB":
             lname, reg = "nwell", nwell.interacting(pt)
         else:
-            wy = r.nm["well"]["well_y_um"]
+            # no p-well is drawn, so VNB is the part of the cell below the n-well
+            wy = r.nm["well"]["well_y_nm"]
             lname, reg = "pwell", db.Region(db.Box(bnd.left, bnd.bottom, bnd.right, wy))
         if reg.is_empty():
             raise LefError(f"{name}: label {net} has no {lname} under it")
@@ -175,7 +162,7 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
 def site(r: Rules) -> str:
     s = r.nm["site"]
     return (f"SITE {r.raw['site']['name']}\n  SYMMETRY Y ;\n  CLASS CORE ;\n"
-            f"  SIZE {_f(s['width_um'])} BY {_f(s['height_um'])} ;\nEND {r.raw['site']['name']}\n")
+            f"  SIZE {_f(s['width_nm'])} BY {_f(s['height_nm'])} ;\nEND {r.raw['site']['name']}\n")
 
 
 def library(names: list[str], root: Path = rules_mod.ROOT) -> str:
