@@ -1,23 +1,21 @@
-# pt_ck12 build.
-#   make            build the library: every cell's GDS from source, the LEF
-#   make lib        extract and characterise: build/lib/*.lib, then build/verilog/pt_ck12.v
-#   make block      the proof block through ORFS on platform/pt_ck12: build/block/6_final.odb and .gds
-#   make test       what CI runs: build, extract, characterise, the block, signoff run (whole), pytest,
-#                   the pending list
-#   make views      copy the built LEF, Liberty, Verilog and platform Tcl over the committed ones
-#                   (signoff's rebuilt check)
-#   make compare    our clock cells beside the kit's (doc/reports/compare.md)
-#   make corners    (not built yet: see signoff/pending)
-#   make flare-study (not built yet: see signoff/pending)
+.DEFAULT_GOAL := all
 
 VENV    ?= .venv
 PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/pt_ck12.toml
+LIMITS  := signoff/pt_ck12.limits.toml
 CELLS   := $(sort $(notdir $(wildcard cells/*)))
 GDS     := $(CELLS:%=build/gds/%.gds)
 SOURCES := rules/template.toml $(wildcard pulsetread/*.py pulsetread/layout/*.py)
-LIBS    := build/lib/pt_ck12__tt_027C_1v80.lib build/lib/pt_ck12__ss_125C_1v60.lib
+
+# the Liberty file names, one per corner of the limits (PT_LIBS); the platform reads the same file
+build/corners.mk: $(LIMITS) pulsetread/ngspice.py
+	python3 -m pulsetread.ngspice --make $@
+ifeq ($(filter clean venv,$(MAKECMDGOALS)),)
+include build/corners.mk
+endif
+LIBS    := $(PT_LIBS:%=build/lib/%)
 
 BLOCK      := clock_fabric
 BLOCK_WORK := build/block/work
@@ -37,12 +35,12 @@ $(VENV)/.done: requirements.txt
 
 CELL_SOURCES := $(foreach c,$(CELLS),cells/$(c)/$(c).py)
 
-$(GDS) &: $(CELL_SOURCES) $(SOURCES)
+$(GDS) &: $(CELL_SOURCES) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m pulsetread.layout.build $(CELLS)
 
 gds: $(GDS)
 
-build/lef/pt_ck12.lef: $(GDS) $(SOURCES)
+build/lef/pt_ck12.lef: $(GDS) $(SOURCES) | $(VENV)/.done
 	$(PYTHON) -m pulsetread.layout.lef $@ $(CELLS)
 
 lef: build/lef/pt_ck12.lef
@@ -54,7 +52,7 @@ views: build/lef/pt_ck12.lef lib platform
 	cp $(PLATFORM_TCL:%=build/platform/pt_ck12/%) platform/pt_ck12/
 
 # the platform's Tcl from the rule table; the flow reads the committed copies in platform/pt_ck12
-platform:
+platform: | $(VENV)/.done
 	$(PYTHON) -m pulsetread.platform build/platform/pt_ck12
 
 # ORFS's own make, kept apart from this one's flags; the log stays in build/block/flow.log
@@ -76,7 +74,7 @@ extract: gds
 	$(SIGNOFF) extract $(CONFIG) $(KIT_CELLS)
 
 # one ngspice process per cell and corner, counted in build/lib/characterise.log
-lib: extract
+lib: lef extract | $(VENV)/.done
 	$(PYTHON) -m pulsetread.char --out build/lib
 	$(PYTHON) -m pulsetread.views.verilog build/verilog/pt_ck12.v
 
@@ -96,7 +94,7 @@ test: lef lib platform block
 	$(PYTHON) -m pytest -q tests || rc=1; \
 	exit $$rc
 
-compare: extract
+compare: extract | $(VENV)/.done
 	$(PYTHON) benches/compare.py --report doc/reports/compare.md
 
 corners flare-study:

@@ -15,9 +15,10 @@ from typing import NamedTuple
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
-from pulsetread import models  # noqa: E402
+from pulsetread import ngspice  # noqa: E402
 from pulsetread.char.netlist import subckt_ports  # noqa: E402
 from pulsetread.char.settings import CharError  # noqa: E402
+from pulsetread.ngspice import SimError  # noqa: E402
 
 NETLISTS = ROOT / "build" / "extracted"
 OWN_LEF = ROOT / "lef" / "pt_ck12.lef"
@@ -75,10 +76,7 @@ OWN_CELLS = {pair.own for pair in (*PAIRS, DIVIDER)}
 LOAD_FF = {name: pair.load_ff for pair in (*PAIRS, DIVIDER) for name in (pair.own, pair.kit)}
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR")
 
-CORNERS = {
-    "tt": next(c for c in models.CORNERS if c.name == "tt_027C_1v80"),
-    "ss": next(c for c in models.CORNERS if c.name == "ss_125C_1v60"),
-}
+CORNERS = {c.name: c for c in ngspice.corners()}
 
 # simulated figures of the report: key, heading, format
 COLUMNS = (("delay_rise_ps", "delay rise (ps)", ".1f"), ("delay_fall_ps", "delay fall (ps)", ".1f"),
@@ -120,7 +118,7 @@ class Cell(NamedTuple):
 
 
 def kit_lef() -> Path:
-    return models.kit_lib().parents[2] / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    return ngspice.kit_lib().parents[2] / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
 def lef_areas(path: Path) -> dict[str, float]:
@@ -212,20 +210,16 @@ def _connect(ports: tuple[str, ...], nets: dict[str, str]) -> str:
     return " ".join(nets[port] for port in ports)
 
 
-def deck(cells: list[Cell], corner: models.Corner) -> str:
-    vdd = corner.vdd_v
+def deck(cells: list[Cell], corner: ngspice.Corner) -> str:
+    vdd = corner.vdd
     ramp = (f"pwl(0 0 {RISE_NS:g}n 0 {RISE_NS + RAMP_NS:.7g}n {vdd:g} "
             f"{FALL_NS:g}n {vdd:g} {FALL_NS + RAMP_NS:.7g}n 0)")
     clock = (f"pulse(0 {vdd:g} {RISE_NS:g}n {RAMP_NS:.7g}n {RAMP_NS:.7g}n "
              f"{CLK_PERIOD_NS / 2 - RAMP_NS:.7g}n {CLK_PERIOD_NS:g}n)")
     release = f"pwl(0 0 {RELEASE_NS:g}n 0 {RELEASE_NS + RAMP_NS:.7g}n {vdd:g})"
-    lines = [f"* pt_ck12 compare, {corner.name}",
-             f".lib {models.kit_lib()} {corner.process}",
-             f".temp {corner.temp_c}",
-             ".option seed=1"]
     netlists = [cell.netlist for cell in cells]
     netlists += [cell.feedback.netlist for cell in cells if cell.feedback]
-    lines += [f".include {path}" for path in dict.fromkeys(netlists)]
+    lines = ngspice.preamble(f"pt_ck12 compare, {corner.label}", corner, dict.fromkeys(netlists))
     for i, cell in enumerate(cells):
         lines += [f"* {cell.name}",
                   f"vpwr{i} vpwr{i} 0 {vdd:g}",
@@ -244,7 +238,7 @@ def deck(cells: list[Cell], corner: models.Corner) -> str:
                 lines.append(f"xf{i} {_connect(cell.feedback.ports, nets)} {cell.feedback.name}")
         lines.append(f"cl{i} y{i} 0 {LOAD_FF[cell.name]:g}f")
     end_ns = WINDOW_END_NS if any(cell.divider for cell in cells) else END_NS
-    lines += [".control", "set num_threads=1", f"tran 1p {end_ns:g}n 0 {MAX_STEP_PS}p"]
+    lines += [".control", "set num_threads=1", ngspice.tran(0.001, end_ns, MAX_STEP_PS / 1000)]
     for i, cell in enumerate(cells):
         # power drawn from VPWR and VPB (ngspice's i(v) flows into a source's + node)
         lines.append(f"let p{i} = -(i(vpwr{i}) + i(vpb{i})) * v(vpwr{i})")
@@ -290,20 +284,16 @@ class _ModelCheck(Exception):
         self.cell, self.reason = cell, reason
 
 
-def _run(cells: list[Cell], corner: models.Corner) -> str:
+def _run(cells: list[Cell], corner: ngspice.Corner) -> str:
     """One ngspice process for cells: its output, or _ModelCheck naming the cell that stopped it."""
-    rc, output = models._ngspice(deck(cells, corner))
-    names = ", ".join(cell.name for cell in cells)
-    if rc is None:
-        raise CompareError(f"{names}: every figure: ngspice timeout after {models.TIMEOUT_S} s")
-    fatal = _fatal_instance(output)
-    if fatal is not None:
-        raise _ModelCheck(cells[fatal[0]], fatal[1])
-    errors = [s.strip() for s in output.splitlines()
-              if re.search(r"error|fatal|abort", s, re.I) and not s.startswith("Error: measure")]
-    if rc or errors:
-        raise CompareError(f"{names}: every figure: ngspice exit {rc}: " + "; ".join(errors[:6]))
-    return output
+    try:
+        return ngspice.run(deck(cells, corner), name="compare").output
+    except SimError as e:
+        fatal = _fatal_instance(e.output)
+        if fatal is not None:
+            raise _ModelCheck(cells[fatal[0]], fatal[1]) from e
+        names = ", ".join(cell.name for cell in cells)
+        raise CompareError(f"{names}: every figure: {e}") from e
 
 
 def figures(i: int, cell: Cell, values: dict[str, float], vdd: float) -> dict[str, float]:
@@ -382,7 +372,7 @@ def run_corner(corner_key: str, names=CELLS, netlists: Path = NETLISTS) -> dict[
     A cell whose LEF has no SIZE yet is simulated, and its area_missing says why it has no
     area; main fails such a run after printing its figures."""
     corner = CORNERS[corner_key]
-    vdd = corner.vdd_v
+    vdd = corner.vdd
     try:
         areas = lef_areas(OWN_LEF) | lef_areas(kit_lef())
     except OSError as e:
@@ -420,7 +410,7 @@ def run_corner(corner_key: str, names=CELLS, netlists: Path = NETLISTS) -> dict[
             if e.cell.name in OWN_CELLS:
                 raise CompareError(f"{corner_key}: {e.cell.name}: every figure: "
                                    f"ngspice stops at {e.reason}") from None
-            result[e.cell.name]["not_simulated"] = (f"does not simulate at {corner.name}, "
+            result[e.cell.name]["not_simulated"] = (f"does not simulate at {corner.label}, "
                                                     f"ngspice stops at {e.reason}")
             running.remove(e.cell)
         except CompareError as e:
@@ -484,7 +474,7 @@ def _table(result: dict[str, dict], pairs, columns, ratios, ratio_headings) -> l
 def format_table(corner_key: str, result: dict[str, dict]) -> list[str]:
     """Markdown tables of one corner: figures, then ratios ours/kit, for the buffers and the divider."""
     corner = CORNERS[corner_key]
-    lines = [f"## Corner {corner_key} ({corner.temp_c:g} C, {corner.vdd_v:.2f} V)", ""]
+    lines = [f"## Corner {corner_key} ({corner.temp:g} C, {corner.vdd:.2f} V)", ""]
     if any(name in result for pair in PAIRS for name in (pair.own, pair.kit)):
         lines += _table(result, PAIRS, COLUMNS, RATIOS,
                         ["delay rise", "delay fall", "energy a cycle", "area"])

@@ -4,18 +4,17 @@ from __future__ import annotations
 import argparse
 import math
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
-from pulsetread.char import liberty, settings  # noqa: E402
+from pulsetread import ngspice  # noqa: E402
+from pulsetread.char import liberty  # noqa: E402
 from pulsetread.char.netlist import subckt_ports  # noqa: E402
 from pulsetread.char.settings import CharError  # noqa: E402
-from pulsetread.models import kit_lib  # noqa: E402
+from pulsetread.ngspice import Corner, SimError  # noqa: E402
 
 CELL = "pt_ck12__clkdiv2_1"
 OUTPUT = "Q"
@@ -29,17 +28,12 @@ PERIODS = 8
 PERIOD_TOLERANCE = 0.01         # of the output period
 MAX_STEP_PS = 10                # 2 ps moved the duty by under 0.003 points
 LIGHT_LOAD_FF = 2.0
-TIMEOUT_S = 1800                # hang guard only
 WAVES = "div2_duty.waves"
 
 # instance -> (output node, load name)
 LOADS = {"x0": ("q0", "2ff"), "x1": ("q1", "max")}
 
-NGSPICE_ERROR = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                           r"unable to open|no such command|undefined parameter")
-
-
-class DutyError(RuntimeError):
+class DutyError(SimError):
     """No duty figure: the message says which load and why."""
 
 
@@ -150,10 +144,10 @@ def max_capacitance_ff(path: Path, cell: str = CELL, pin: str = OUTPUT) -> float
 
 
 def corner_liberty(corner: str, lib_dir: Path) -> Path:
-    for row in settings.corners():
+    for row in ngspice.corners():
         if row.name == corner:
-            return Path(lib_dir) / row.lib
-    raise CharError(f"corner {corner!r} is not a [[corner]] of {settings.LIMITS}")
+            return Path(lib_dir) / row.liberty
+    raise CharError(f"corner {corner!r} is not a [[corner]] of {ngspice.LIMITS}")
 
 
 def deck(header: Path, netlist: Path, vdd: float, max_load_ff: float) -> str:
@@ -177,7 +171,7 @@ def deck(header: Path, netlist: Path, vdd: float, max_load_ff: float) -> str:
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              f"tran 1p {end_ns():.6g}n 0 {MAX_STEP_PS}p",
+              ngspice.tran(0.001, end_ns(), MAX_STEP_PS / 1000),
               f"wrdata {WAVES} {' '.join(f'v({node})' for node, _ in LOADS.values())}",
               ".endc",
               ".end",
@@ -190,26 +184,15 @@ def simulate(header: Path, netlist: Path, vdd: float, max_load_ff: float, workdi
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / WAVES).unlink(missing_ok=True)
-    (workdir / "div2_duty.sp").write_text(deck(header, netlist, vdd, max_load_ff))
-    try:
-        done = subprocess.run(["ngspice", "-b", "div2_duty.sp"], cwd=workdir, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
-    except FileNotFoundError as e:
-        raise DutyError("ngspice is not on PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise DutyError(f"ngspice ran past the {TIMEOUT_S} s hang guard") from e
-    log = workdir / "div2_duty.out"
-    log.write_text(done.stdout + done.stderr)
-    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if NGSPICE_ERROR.search(line)]
-    if done.returncode or errors:
-        raise DutyError(f"ngspice exit {done.returncode}: {'; '.join(errors[:2]) or 'no message'}; see {log}")
+    ngspice.run(deck(header, netlist, vdd, max_load_ff), workdir, "div2_duty")
     times, waves = read_waves(workdir / WAVES, [node for node, _ in LOADS.values()])
     return {load: duty_pct(times, waves[node], vdd, release_ns(), load) for node, load in LOADS.values()}
 
 
-def kit_header(process: str, temp: float, vdd: float) -> str:
+def kit_header(corner: Corner) -> str:
     """The models and conditions that signoff's $SIGNOFF_HEADER gives, for runs outside signoff."""
-    return "\n".join([f".lib {kit_lib()} {process}", ".option seed=1", f".temp {temp:g}", f".param vdd={vdd:g}", ""])
+    lines = ngspice.preamble(f"div2_duty at {corner.label}", corner)
+    return "\n".join(lines[1:] + [f".param vdd={corner.vdd:g}", ""])
 
 
 def _given(value: str | None, what: str) -> str:
@@ -238,7 +221,7 @@ def main(argv=None) -> int:
         max_load_ff = max_capacitance_ff(corner_liberty(corner, args.lib_dir))
         duties = simulate(header, netlist, vdd, max_load_ff, folder)
         load, value = worse(duties)
-    except (DutyError, CharError) as e:
+    except SimError as e:
         print(f"div2_duty: {e}", file=sys.stderr)
         return 1
     print(f"load_max_ff = {max_load_ff:.6g}")

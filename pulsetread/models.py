@@ -1,46 +1,20 @@
-"""Model bins: every (device, W, L) that a CDL uses must simulate at all seven corners.
-
-Architecture section 1; design review DR-11 (pfet_01v8_hvt W 0.42 L 0.5 stops ngspice at ss).
-`python -m pulsetread.models` prints a device x corner table.
-Exit 0: every bin simulates. Exit 1: a bin fails. Exit 2: ngspice, the kit or a CDL is missing.
-"""
 from __future__ import annotations
 
 import math
 import os
 import re
 import shutil
-import subprocess
 import sys
-import tempfile
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from typing import NamedTuple
+
+from . import ngspice
+from .ngspice import Corner, SimError, kit_lib
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# Guard only: one run with the combined library takes about 8 s here.
-TIMEOUT_S = 600
-# An on device passes with a drain current between 100 nA and 100 mA.
+# an on device passes with a drain current between 100 nA and 100 mA
 I_MIN_A, I_MAX_A = 1e-7, 1e-1
-
-
-class Corner(NamedTuple):
-    name: str
-    process: str  # section of sky130.lib.spice: tt, ss, ff
-    temp_c: float
-    vdd_v: float
-
-
-CORNERS = (
-    Corner("tt_027C_1v80", "tt", 27, 1.80),
-    Corner("ss_125C_1v60", "ss", 125, 1.60),
-    Corner("ss_n40C_1v60", "ss", -40, 1.60),
-    Corner("tt_n40C_1v80", "tt", -40, 1.80),
-    Corner("tt_125C_1v80", "tt", 125, 1.80),
-    Corner("ff_n40C_1v95", "ff", -40, 1.95),
-    Corner("ff_125C_1v95", "ff", 125, 1.95),
-)
 
 Device = tuple[str, float, float]  # (model, w_um, l_um)
 
@@ -107,17 +81,10 @@ def devices(paths) -> list[Device]:
     return sorted(found)
 
 
-def kit_lib() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-
-
 def _deck(devs: list[Device], corner: Corner, lib: Path) -> str:
     """One op point; each device on, its drain current through 0 V source vmI (positive)."""
-    lines = [f"* pt_ck12 model bins, {corner.name}",
-             f".lib {lib} {corner.process}",
-             f".temp {corner.temp_c}",
-             ".option seed=1",  # tt, ss, ff set MC_MM_SWITCH=0 and MC_PR_SWITCH=0: no randomness
-             f"vdd vdd 0 {corner.vdd_v}"]
+    lines = ngspice.preamble(f"pt_ck12 model bins, {corner.label}", corner, lib=lib)
+    lines.append(f"vdd vdd 0 {corner.vdd:g}")
     for i, (model, w, l) in enumerate(devs):
         # nfet: drain and gate at vdd, source and body at 0; pfet: source and body at vdd, gate and drain at 0
         pins = f"0 0 n{i} vdd" if "pfet" in model else f"n{i} vdd 0 0"
@@ -128,31 +95,15 @@ def _deck(devs: list[Device], corner: Corner, lib: Path) -> str:
     return "\n".join(lines)
 
 
-def _ngspice(deck: str) -> tuple[int | None, str]:
-    """One ngspice -b process in a temporary folder: (exit code or None on timeout, output)."""
-    with tempfile.TemporaryDirectory(prefix="pt_bins_") as tmp:
-        (Path(tmp) / "bins.sp").write_text(deck)
-        try:
-            p = subprocess.run(["ngspice", "-b", "bins.sp"], cwd=tmp, capture_output=True,
-                               text=True, timeout=TIMEOUT_S)
-        except subprocess.TimeoutExpired as e:
-            return None, f"{e.stdout or ''}{e.stderr or ''}"
-        return p.returncode, p.stdout + p.stderr
-
-
 def _run(devs: list[Device], corner: Corner, lib: Path) -> tuple[bool, dict[Device, bool | str]]:
     """One process for devs: (run was clean, per-device result from what it printed)."""
-    rc, out = _ngspice(_deck(devs, corner, lib))
+    try:
+        out, why = ngspice.run(_deck(devs, corner, lib), name="bins").output, ""
+    except SimError as e:
+        out, why = e.output, str(e)
     printed = {int(m[1]): m[2] for m in re.finditer(r"^i\(vm(\d+)\)\s*=\s*(\S+)", out, re.M)}
-    fatal = [s.strip() for s in out.splitlines() if re.search(r"fatal|error", s, re.I)]
-    clean = rc == 0 and not fatal and len(printed) == len(devs)
-    if rc is None:
-        why = f"timeout after {TIMEOUT_S} s"
-    elif rc:
-        why = f"ngspice exit {rc}"
-    else:
-        why = "ngspice run not clean"
-    why = "; ".join([why] + fatal[:4])
+    if not why and len(printed) != len(devs):
+        why = f"ngspice printed {len(printed)} of {len(devs)} drain currents"
     results: dict[Device, bool | str] = {}
     for i, dev in enumerate(devs):
         try:
@@ -163,8 +114,8 @@ def _run(devs: list[Device], corner: Corner, lib: Path) -> tuple[bool, dict[Devi
         if not (math.isfinite(amps) and I_MIN_A <= amps <= I_MAX_A):
             results[dev] = f"drain current {printed[i]} A outside {I_MIN_A:g} to {I_MAX_A:g} A"
         else:
-            results[dev] = True if clean else f"{amps:g} A printed, but {why}"
-    return clean, results
+            results[dev] = True if not why else f"{amps:g} A printed, but {why}"
+    return not why, results
 
 
 def simulate(devs, corner: Corner, lib: Path | None = None) -> dict[Device, bool | str]:
@@ -192,8 +143,9 @@ def simulate(devs, corner: Corner, lib: Path | None = None) -> dict[Device, bool
     return a.result() | b.result()
 
 
-def simulate_corners(devs, corners=CORNERS, workers: int | None = None) -> dict[str, dict[Device, bool | str]]:
+def simulate_corners(devs, corners=None, workers: int | None = None) -> dict[str, dict[Device, bool | str]]:
     """simulate() at each corner, corners in parallel (one worker per CPU, at most one per corner)."""
+    corners = corners or ngspice.model_corners()
     workers = workers or min(len(corners), os.cpu_count() or 1)
     with ThreadPoolExecutor(workers) as pool:
         futures = {c.name: pool.submit(simulate, devs, c) for c in corners}
@@ -208,11 +160,12 @@ def main(argv: list[str] | None = None) -> int:
         devs = devices(paths)
         if not devs:
             raise CdlError("no sky130_fd_pr device in the CDLs")
-        table = simulate_corners(devs)
-    except (OSError, CdlError) as e:
+        corners = ngspice.model_corners()
+        table = simulate_corners(devs, corners)
+    except (OSError, CdlError, SimError) as e:
         print(f"error: {e}", file=sys.stderr)
         return 2
-    names = [c.name for c in CORNERS]
+    names = [c.name for c in corners]
     print("device".ljust(44) + " ".join(n.ljust(12) for n in names))
     failures = []
     for dev in devs:

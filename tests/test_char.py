@@ -1,8 +1,3 @@
-"""The characteriser, its Liberty and its budget.
-
-ngspice processes started here: one (the max_capacitance check). The budget and Liberty
-tests read what `make lib` wrote under build/lib in the same CI run.
-"""
 from __future__ import annotations
 
 import re
@@ -10,14 +5,15 @@ import re
 import numpy as np
 import pytest
 
-from pulsetread.char import budget, liberty, netlist, seq, settings, sim, tables
+from pulsetread import ngspice
+from pulsetread.char import budget, combinational, flop, liberty, netlist, settings, tables
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
 from transitions import slower_transition_ns
 
 BUILD = ROOT / "build" / "lib"
 SETTINGS = settings.load()
-CORNERS = settings.corners()
+CORNERS = ngspice.corners()
 TIMED = [c for c in settings.library_cells() if not SETTINGS.cells[c].physical and not SETTINGS.cells[c].constant]
 TIES = [c for c in settings.library_cells() if SETTINGS.cells[c].constant]
 FLOPS = [c for c in TIMED if SETTINGS.cells[c].ff]
@@ -27,7 +23,7 @@ CLOCK_CELLS = ["pt_ck12__clkinv_1", "pt_ck12__clkbuf_2", "pt_ck12__clkbuf_4"]
 
 @pytest.fixture(scope="module")
 def libs():
-    return {c.name: liberty.read(BUILD / c.lib) for c in CORNERS}
+    return {c.name: liberty.read(BUILD / c.liberty) for c in CORNERS}
 
 
 def _cell(lib, name):
@@ -56,12 +52,12 @@ def test_budget_of_this_run():
             per_cell[fields["corner"], fields["cell"]] = (int(fields["model_loads"]), int(fields["transients"]))
     points = len(SETTINGS.slews_ns) ** 2
     for corner in CORNERS:
-        assert counts[corner.name][0] == len(COMBINATIONAL) + len(TIES) + len(seq.PARTS) * len(FLOPS)
+        assert counts[corner.name][0] == len(COMBINATIONAL) + len(TIES) + len(flop.PARTS) * len(FLOPS)
         for cell in COMBINATIONAL:
             assert per_cell[corner.name, cell] == (1, points)
         for cell in FLOPS:
             loads, transients = per_cell[corner.name, cell]
-            assert loads == len(seq.PARTS) and transients > points + 1
+            assert loads == len(flop.PARTS) and transients > points + 1
 
 
 def _log(loads, transients, corner="tt"):
@@ -120,12 +116,12 @@ def _fake_values(deck: str, vdd: float, slew_ns: float) -> dict[str, float]:
 def _fake_run(monkeypatch, corner, drop=(), slew_ns=1.0):
     cell = "pt_ck12__clkinv_1"
     path, ports = netlist.extracted(cell)
-    arc, = sim.arcs_of(SETTINGS.cells[cell].function)
-    deck = sim.deck(cell, path, ports, arc, corner, SETTINGS)
+    arc, = combinational.arcs_of(SETTINGS.cells[cell].function)
+    deck = combinational.deck(cell, path, ports, arc, corner, SETTINGS)
     values = _fake_values(deck, corner.vdd, slew_ns)
     for key in drop:
         del values[key]
-    monkeypatch.setattr(sim, "run", lambda *a: sim.Run(values, 49, 0.0, ""))
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(values, 49, 0.0, ""))
 
 
 def test_unresolved_measurement_names_cell_and_table(monkeypatch, tmp_path):
@@ -144,18 +140,18 @@ def test_output_never_reaching_max_transition_fails(monkeypatch, tmp_path):
 def test_unsettled_output_fails(monkeypatch, tmp_path):
     cell = "pt_ck12__clkinv_1"
     path, ports = netlist.extracted(cell)
-    arc, = sim.arcs_of(SETTINGS.cells[cell].function)
+    arc, = combinational.arcs_of(SETTINGS.cells[cell].function)
     corner = CORNERS[0]
-    values = _fake_values(sim.deck(cell, path, ports, arc, corner, SETTINGS), corner.vdd, 1.0)
+    values = _fake_values(combinational.deck(cell, path, ports, arc, corner, SETTINGS), corner.vdd, 1.0)
     values["vb_6_6"] = corner.vdd * 0.97
-    monkeypatch.setattr(sim, "run", lambda *a: sim.Run(values, 49, 0.0, ""))
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(values, 49, 0.0, ""))
     with pytest.raises(CharError, match="ends a half-period at"):
         tables.characterise(cell, corner, SETTINGS, tmp_path)
 
 
 def test_parse_keeps_numbers_only():
     text = "drise_0_0            =  2.2e-11 targ= 1e-10\nbad = nan?\nleak0 = -1.5e-12\n"
-    assert sim.parse(text) == {"drise_0_0": 2.2e-11, "leak0": -1.5e-12}
+    assert ngspice.parse(text) == {"drise_0_0": 2.2e-11, "leak0": -1.5e-12}
 
 
 # constant-output cells: one operating point, read from ngspice text
@@ -164,12 +160,12 @@ TIE_CASES = [("pt_ck12__tiehi_1", "HI", 1.0), ("pt_ck12__tielo_1", "LO", 0.0)]
 
 
 def _level_run(monkeypatch, text):
-    monkeypatch.setattr(sim, "run", lambda *a: sim.Run(sim.parse(text), 0, 0.0, text))
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(ngspice.parse(text), 0, 0.0, text))
 
 
 def test_tie_deck_is_one_operating_point():
     path, ports = netlist.extracted("pt_ck12__tiehi_1")
-    lines = sim.level_deck("pt_ck12__tiehi_1", path, ports, "HI", CORNERS[0]).splitlines()
+    lines = combinational.level_deck("pt_ck12__tiehi_1", path, ports, "HI", CORNERS[0]).splitlines()
     assert lines.count("op") == 1 and not any(line.startswith("tran") for line in lines)
     assert "set num_threads=1" in lines and ".option seed=1" in lines
     assert "xdut out 0 0 vpb vpwr pt_ck12__tiehi_1" in lines
@@ -219,7 +215,7 @@ def test_tie_liberty_group(tmp_path):
     corner = CORNERS[0]
     result = tables.LevelResult("pt_ck12__tielo_1", corner, "LO", "0", 0.0, 0.0125, 0, 0.0)
     group = liberty.cell_group("pt_ck12__tielo_1", 5.6304, ["LO", "VGND", "VNB", "VPB", "VPWR"], result)
-    path = liberty.write(tmp_path / corner.lib, corner, liberty.library_group(corner, SETTINGS, [group]), "t", SETTINGS)
+    path = liberty.write(tmp_path / corner.liberty, corner, liberty.library_group(corner, SETTINGS, [group]), "t", SETTINGS)
     cell = _cell(liberty.read(path), "pt_ck12__tielo_1")
     assert float(cell["cell_leakage_power"]) == 0.0125
     (leak,) = cell.get_groups("leakage_power")
@@ -250,7 +246,7 @@ def test_tie_leakage_against_hand_calculation(libs):
     # and every junction sits at zero bias. The leakage is 0 W, which the Liberty must give to
     # within abstol x VPWR.
     for corner in CORNERS:
-        bound_nw = sim.ABSTOL_A * corner.vdd * 1e9
+        bound_nw = combinational.ABSTOL_A * corner.vdd * 1e9
         for cell in TIES:
             assert float(_cell(libs[corner.name], cell)["cell_leakage_power"]) <= bound_nw
 
@@ -283,7 +279,7 @@ def test_max_capacitance_second_simulation(libs, tmp_path):
     v = corner.vdd
     slower = slower_transition_ns(tmp_path, corner, cell,
                                   [f"va a 0 pwl(0 0 1n 0 {1 + ramp}n {v} 20n {v} {20 + ramp}n 0)",
-                                   f"c1 y 0 {cmax}p"], f"x1 a 0 0 vdd vdd y {cell}", "y", "tran 2p 40n")
+                                   f"c1 y 0 {cmax}p"], f"x1 a 0 0 vdd vdd y {cell}", "y", 40, 0.002)
     assert slower == pytest.approx(SETTINGS.max_transition_ns, rel=0.05), cmax
 
 
@@ -339,7 +335,7 @@ def test_axes_run_from_end_to_end():
 
 
 def test_only_one_input_cells_are_characterised_yet():
-    assert sim.arcs_of({"Y": "!A"}) == [sim.Arc("A", "Y", "negative_unate")]
-    assert sim.arcs_of({"X": "(A)"}) == [sim.Arc("A", "X", "positive_unate")]
+    assert combinational.arcs_of({"Y": "!A"}) == [combinational.Arc("A", "Y", "negative_unate")]
+    assert combinational.arcs_of({"X": "(A)"}) == [combinational.Arc("A", "X", "positive_unate")]
     with pytest.raises(CharError, match="one-input"):
-        sim.arcs_of({"X": "A & B"})
+        combinational.arcs_of({"X": "A & B"})

@@ -7,7 +7,7 @@ import pytest
 import numpy as np
 
 from benches import compare
-from pulsetread import models
+from pulsetread import ngspice
 from pulsetread.char import liberty, settings
 from pulsetread.rules import ROOT
 
@@ -22,17 +22,17 @@ def runs():
     fifth), and our divider at ss: the three ngspice processes of this file, two at a time.
     A run that fails fails only the tests that read it."""
     started = []
-    real = models._ngspice
+    real = ngspice.batch
 
-    def counted(deck):
+    def counted(deck, workdir, name):
         started.append(deck)
-        return real(deck)
+        return real(deck, workdir, name)
 
     jobs = {"tt": ("tt", ["pt_ck12__clkbuf_2", "sky130_fd_sc_hd__dfrtp_1"]),
             "ss": ("ss", ["pt_ck12__clkinv_1"]),
             "ss_divider": ("ss", ["pt_ck12__clkdiv2_1"])}
     with pytest.MonkeyPatch.context() as mp, ThreadPoolExecutor(2) as pool:
-        mp.setattr(models, "_ngspice", counted)
+        mp.setattr(ngspice, "batch", counted)
         futures = {key: pool.submit(compare.run_corner, *job) for key, job in jobs.items()}
         result = {}
         for key, future in futures.items():
@@ -67,8 +67,8 @@ def _lookup(group, slew_ns: float, load_pf: float) -> float:
 
 
 def _liberty_arc(corner_name: str, cell: str):
-    corner = next(c for c in settings.corners() if c.name == corner_name)
-    lib = liberty.read(ROOT / "build" / "lib" / corner.lib)
+    corner = next(c for c in ngspice.corners() if c.name == corner_name)
+    lib = liberty.read(ROOT / "build" / "lib" / corner.liberty)
     pin = [p for p in lib.get_groups("cell", cell)[0].get_groups("pin") if p.get_groups("timing")][0]
     return corner, pin.get_groups("timing")[0], pin.get_groups("internal_power")[0]
 
@@ -97,7 +97,7 @@ def test_parser_refuses_a_value_that_is_not_a_number(raw):
 def test_missing_netlist_fails_naming_the_cell(tmp_path, monkeypatch, capsys):
     (tmp_path / "pt_ck12__clkinv_1.spice").write_text(
         ".subckt pt_ck12__clkinv_1 A VGND VNB VPB VPWR Y\n.ends\n")
-    monkeypatch.setattr(models, "_ngspice", lambda deck: pytest.fail("ngspice started"))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: pytest.fail("ngspice started"))
     argv = ["--corner", "tt", "--cells", "pt_ck12__clkinv_1", "pt_ck12__clkbuf_2",
             "--netlists", str(tmp_path)]
     assert compare.main(argv) == 1
@@ -115,7 +115,7 @@ def test_kit_cell_that_stops_ngspice_is_reported(monkeypatch):
     values = {"dr0": 1.2e-10, "df0": 1.1e-10, "tr0": 1.1e-10, "tf0": 8e-11, "e0": 3.0e-14,
               "qr0": -3.6e-15, "qf0": 3.6e-15, "vr0": 0.0, "vf0": 1.6}
     answers = iter([(1, stop), (0, "".join(f"{k} = {v:e}\n" for k, v in values.items()))])
-    monkeypatch.setattr(models, "_ngspice", lambda deck: next(answers))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: next(answers))
     result = compare.run_corner("ss", ["pt_ck12__clkinv_1", "sky130_fd_sc_hd__clkinv_1"])
     kit = result["sky130_fd_sc_hd__clkinv_1"]
     assert kit["not_simulated"].startswith("does not simulate at ss_125C_1v60")
@@ -128,7 +128,7 @@ def test_kit_cell_that_stops_ngspice_is_reported(monkeypatch):
 
 def test_own_cell_that_stops_ngspice_fails(monkeypatch):
     stop = "    model x0.x0:phighvt_model.46 of device instance m.x0.x0.msky130_fd_pr__pfet_01v8_hvt\n"
-    monkeypatch.setattr(models, "_ngspice", lambda deck: (1, stop))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: (1, stop))
     with pytest.raises(compare.CompareError, match="ss: pt_ck12__clkinv_1: every figure: ngspice stops"):
         compare.run_corner("ss", ["pt_ck12__clkinv_1", "sky130_fd_sc_hd__clkinv_1"])
 
@@ -154,8 +154,8 @@ def test_delays_agree_with_liberty(runs, corner, cell):
 def test_input_capacitance_agrees_with_liberty(runs, corner, cell):
     """The bench's input charge over swing (10 fF load) against the Liberty's pin capacitance
     (taken at the table's middle load), within 5% on each edge."""
-    corner_row = next(c for c in settings.corners() if c.name == corner)
-    lib = liberty.read(ROOT / "build" / "lib" / corner_row.lib)
+    corner_row = next(c for c in ngspice.corners() if c.name == corner)
+    lib = liberty.read(ROOT / "build" / "lib" / corner_row.liberty)
     pin = lib.get_groups("cell", cell)[0].get_groups("pin", "A")[0]
     got = _run_of(runs, corner, cell)
     for edge in ("rise", "fall"):
@@ -177,7 +177,7 @@ def test_divider_toggles_and_holds_its_load(runs, corner, cell):
     """Each Q edge within half a CLK period of its rise, and a CLK cycle's energy more than
     the half of the load's C V^2 that falls to it (Q moves once a CLK cycle)."""
     got = _run_of(runs, corner, cell)
-    vdd = compare.CORNERS[corner[:2]].vdd_v
+    vdd = compare.CORNERS[corner[:2]].vdd
     for edge in ("rise", "fall"):
         assert 0 < got[f"clk_to_q_{edge}_ps"] < compare.CLK_PERIOD_NS / 2 * 1e3
     assert got["load_fF"] * vdd ** 2 / 2 < got["energy_clk_cycle_fJ"] < 10 * got["load_fF"] * vdd ** 2
@@ -244,7 +244,7 @@ def test_divider_figures_and_kit_area(tmp_path, monkeypatch):
     netlists = _netlists(tmp_path)
     decks = []
     printout = _divider_printout(0, 15.752, 10.802) + _divider_printout(1, 15.902, 10.952)
-    monkeypatch.setattr(models, "_ngspice", lambda deck: decks.append(deck) or (0, printout))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: decks.append(deck) or (0, printout))
     result = compare.run_corner("tt", ["pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1"], netlists)
     own, kit = result["pt_ck12__clkdiv2_1"], result["sky130_fd_sc_hd__dfrtp_1"]
     assert (own["clk_to_q_rise_ps"], own["clk_to_q_fall_ps"]) == pytest.approx((150, 200))
@@ -261,7 +261,7 @@ def test_divider_figures_and_kit_area(tmp_path, monkeypatch):
 def test_divider_ports_are_wired_by_name(tmp_path, monkeypatch):
     netlists = _netlists(tmp_path, ports={"pt_ck12__clkdiv2_1": "VPWR Q VGND RESET_B VNB CLK VPB"})
     decks = []
-    monkeypatch.setattr(models, "_ngspice", lambda deck: decks.append(deck) or (0, _divider_printout(0, 10.8, 15.8)))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: decks.append(deck) or (0, _divider_printout(0, 10.8, 15.8)))
     compare.run_corner("tt", ["pt_ck12__clkdiv2_1"], netlists)
     assert "x0 vpwr0 y0 0 r0 0 a0 vpb0 pt_ck12__clkdiv2_1" in decks[0]
 
@@ -274,7 +274,7 @@ def test_divider_ports_are_wired_by_name(tmp_path, monkeypatch):
 def test_divider_that_does_not_toggle_fails(tmp_path, monkeypatch, capsys, q_rise_ns, q_fall_ns, levels, says):
     """Q stuck low, Q following CLK, and Q half way at the window's middle: no figure, and the run fails."""
     netlists = _netlists(tmp_path, cells=["pt_ck12__clkdiv2_1"])
-    monkeypatch.setattr(models, "_ngspice", lambda deck: (0, _divider_printout(0, q_rise_ns, q_fall_ns, levels)))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: (0, _divider_printout(0, q_rise_ns, q_fall_ns, levels)))
     argv = ["--corner", "tt", "--cells", "pt_ck12__clkdiv2_1", "--netlists", str(netlists)]
     assert compare.main(argv) == 1
     out, err = capsys.readouterr()
@@ -290,7 +290,7 @@ def test_divider_that_does_not_toggle_fails(tmp_path, monkeypatch, capsys, q_ris
 ])
 def test_missing_divider_netlist_fails_naming_the_cell(tmp_path, monkeypatch, capsys, present, says):
     netlists = _netlists(tmp_path, cells=present)
-    monkeypatch.setattr(models, "_ngspice", lambda deck: pytest.fail("ngspice started"))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: pytest.fail("ngspice started"))
     argv = ["--corner", "tt", "--cells", "pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1",
             "--netlists", str(netlists)]
     assert compare.main(argv) == 1
@@ -299,7 +299,7 @@ def test_missing_divider_netlist_fails_naming_the_cell(tmp_path, monkeypatch, ca
 
 def test_divider_without_reset_fails_naming_the_cell(tmp_path, monkeypatch):
     netlists = _netlists(tmp_path, ports={"pt_ck12__clkdiv2_1": "CLK Q VGND VNB VPB VPWR"})
-    monkeypatch.setattr(models, "_ngspice", lambda deck: pytest.fail("ngspice started"))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: pytest.fail("ngspice started"))
     with pytest.raises(compare.CompareError, match="tt: pt_ck12__clkdiv2_1: every figure: ports CLK Q VGND"):
         compare.run_corner("tt", ["pt_ck12__clkdiv2_1"], netlists)
 
@@ -313,7 +313,7 @@ def test_missing_area_is_reported_and_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(compare, "JSON_DIR", tmp_path / "json")
     monkeypatch.setattr(compare, "commit", lambda: "0000000")
     printout = _divider_printout(0, 15.752, 10.802) + _divider_printout(1, 15.902, 10.952)
-    monkeypatch.setattr(models, "_ngspice", lambda deck: (0, printout))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: (0, printout))
     cells = ["--cells", "pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1", "--netlists", str(netlists)]
 
     assert compare.main(["--corner", "tt", *cells]) == 1
@@ -324,7 +324,7 @@ def test_missing_area_is_reported_and_fails(tmp_path, monkeypatch, capsys):
     assert "area_ratio" not in out
 
     report = tmp_path / "compare.md"
-    monkeypatch.setattr(models, "_ngspice", lambda deck: (0, printout if " tt\n" in deck else
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: (0, printout if " tt\n" in deck else
                                                            printout.replace("1.800000e+00", "1.600000e+00")))
     assert compare.main(["--report", str(report), *cells]) == 1
     assert "no report written" in capsys.readouterr().err and not report.exists()
@@ -335,7 +335,7 @@ def test_kit_divider_whose_inverter_stops_ngspice_is_reported(tmp_path, monkeypa
     netlists = _netlists(tmp_path)
     stop = "    model xf1.x0:phighvt_model.46 of device instance m.xf1.x0.msky130_fd_pr__pfet_01v8_hvt\n"
     answers = iter([(1, stop), (0, _divider_printout(0, 15.752, 10.802))])
-    monkeypatch.setattr(models, "_ngspice", lambda deck: next(answers))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: next(answers))
     result = compare.run_corner("tt", ["pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1"], netlists)
     assert result["sky130_fd_sc_hd__dfrtp_1"]["not_simulated"].startswith("does not simulate at tt_027C_1v80")
     assert result["pt_ck12__clkdiv2_1"]["clk_to_q_fall_ps"] == pytest.approx(200)

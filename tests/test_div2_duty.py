@@ -8,7 +8,8 @@ import pytest
 
 from benches import div2_duty
 from benches.div2_duty import DutyError
-from pulsetread.char import liberty, settings
+from pulsetread import ngspice
+from pulsetread.char import liberty
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
 
@@ -210,7 +211,7 @@ def test_deck_stimulus_loads_and_step(tmp_path):
     (tmp_path / "h.spice").write_text("* header\n")
     text = div2_duty.deck(tmp_path / "h.spice", _cell(tmp_path, "VPWR Q CLK RESET_B VNB VGND VPB"), 1.6, 123.0)
     assert "set num_threads=1" in text.split(".control")[1]
-    assert re.search(r"(?m)^tran 1p \S+n 0 10p$", text)
+    assert re.search(r"(?m)^tran 0\.001n \S+n 0 0\.01n$", text)
     assert re.search(r"(?m)^cl0 q0 0 2f$", text) and re.search(r"(?m)^cl1 q1 0 123f$", text)
     assert re.search(r"(?m)^x0 vpwr q0 clk rb 0 0 vpwr pt_ck12__clkdiv2_1$", text)
     assert re.search(r"(?m)^x1 vpwr q1 clk rb 0 0 vpwr pt_ck12__clkdiv2_1$", text)
@@ -319,8 +320,8 @@ def clk_to_q_ns(lib, slew_ns: float, load_pf: float) -> tuple[float, float]:
 
 
 def test_duty_hand_calculation(tmp_path):
-    corner = next(c for c in settings.corners() if c.name == "tt")
-    lib_path = ROOT / "build" / "lib" / corner.lib
+    corner = next(c for c in ngspice.corners() if c.name == "tt")
+    lib_path = ROOT / "build" / "lib" / corner.liberty
     netlist = ROOT / "build" / "extracted" / f"{div2_duty.CELL}.spice"
     assert lib_path.is_file(), f"no Liberty {lib_path} (make lib)"
     assert netlist.is_file(), f"no extracted netlist {netlist} (make extract)"
@@ -329,7 +330,7 @@ def test_duty_hand_calculation(tmp_path):
     rise_ns, fall_ns = clk_to_q_ns(liberty.read(lib_path), div2_duty.SLEW_NS, div2_duty.LIGHT_LOAD_FF / 1000)
     hand = 50.0 + (fall_ns - rise_ns) / (2 * div2_duty.CLK_PERIOD_NS) * 100.0
 
-    (tmp_path / "header.spice").write_text(div2_duty.kit_header(corner.process, corner.temp, corner.vdd))
+    (tmp_path / "header.spice").write_text(div2_duty.kit_header(corner))
     duties = div2_duty.simulate(tmp_path / "header.spice", netlist, corner.vdd,
                                 div2_duty.max_capacitance_ff(lib_path), tmp_path)
     assert duties["2ff"] == pytest.approx(hand, abs=0.1), (

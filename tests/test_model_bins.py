@@ -1,12 +1,3 @@
-"""Every (device, W, L) that a CDL uses simulates at all seven corners (architecture section 1, DR-11).
-
-ngspice processes per test run: 14, all started by the `runs` fixture.
-- 7: the CDLs' bins, one process per corner, when every bin passes.
-- 3 + 3: nfet_01v8 W 0.42 L 0.15 with pfet_01v8_hvt W 0.42 L 0.5 at ss 125 C and ss -40 C:
-  the pair fails, then each half runs alone.
-- 1: the same pair at tt 27 C, which passes in one run.
-About 8 s a process here; up to one process per CPU at once.
-"""
 from __future__ import annotations
 
 import os
@@ -14,11 +5,12 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from pulsetread import models
+from pulsetread import models, ngspice
 
 NFET = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
 HVT = ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.5)
-CORNER = {c.name: c for c in models.CORNERS}
+MODEL_CORNERS = ngspice.model_corners()
+CORNER = {c.name: c for c in MODEL_CORNERS}
 HVT_CORNERS = ("ss_125C_1v60", "ss_n40C_1v60", "tt_027C_1v80")
 NGSPICE_RUNS = 7 + 3 + 3 + 1
 
@@ -27,17 +19,17 @@ NGSPICE_RUNS = 7 + 3 + 3 + 1
 def runs():
     """All simulations of this file, corners in parallel; counts ngspice processes."""
     started = []
-    real = models._ngspice
+    real = ngspice.batch
 
-    def counted(deck):
+    def counted(deck, workdir, name):
         started.append(1)
-        return real(deck)
+        return real(deck, workdir, name)
 
     cdl = models.devices(models.cdl_paths())
     assert cdl, "no sky130_fd_pr device in cells/*/*.cdl"
     with pytest.MonkeyPatch.context() as mp, ThreadPoolExecutor(os.cpu_count() or 1) as pool:
-        mp.setattr(models, "_ngspice", counted)
-        jobs = {("cdl", c.name): pool.submit(models.simulate, cdl, c) for c in models.CORNERS}
+        mp.setattr(ngspice, "batch", counted)
+        jobs = {("cdl", c.name): pool.submit(models.simulate, cdl, c) for c in MODEL_CORNERS}
         jobs |= {("hvt", n): pool.submit(models.simulate, [NFET, HVT], CORNER[n]) for n in HVT_CORNERS}
         results = {k: f.result() for k, f in jobs.items()}
     return cdl, results, len(started)
@@ -46,7 +38,7 @@ def runs():
 def test_cdl_bins_simulate_at_all_seven_corners(runs):
     cdl, results, _ = runs
     bad = [f"{d} at {c.name}: {results['cdl', c.name][d]}"
-           for c in models.CORNERS for d in cdl if results["cdl", c.name][d] is not True]
+           for c in MODEL_CORNERS for d in cdl if results["cdl", c.name][d] is not True]
     assert not bad, "\n".join(bad)
 
 
@@ -68,13 +60,15 @@ def test_ngspice_process_count(runs):
 
 
 def test_corners():
-    assert [(c.process, c.temp_c, c.vdd_v) for c in models.CORNERS] == [
+    assert [(c.process, c.temp, c.vdd) for c in MODEL_CORNERS] == [
         ("tt", 27, 1.80), ("ss", 125, 1.60), ("ss", -40, 1.60), ("tt", -40, 1.80),
         ("tt", 125, 1.80), ("ff", -40, 1.95), ("ff", 125, 1.95)]
+    assert [c.name for c in MODEL_CORNERS] == [
+        "tt_027C_1v80", "ss_125C_1v60", "ss_n40C_1v60", "tt_n40C_1v80", "tt_125C_1v80", "ff_n40C_1v95", "ff_125C_1v95"]
 
 
 def test_deck_is_one_op_with_one_thread():
-    deck = models._deck([NFET, HVT], CORNER["ss_125C_1v60"], models.kit_lib())
+    deck = models._deck([NFET, HVT], CORNER["ss_125C_1v60"], ngspice.kit_lib())
     assert "sky130.lib.spice ss\n" in deck and ".temp 125\n" in deck and "vdd vdd 0 1.6\n" in deck
     assert "set num_threads=1" in deck and deck.count("\nop\n") == 1
     assert "x1 0 0 n1 vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5" in deck
@@ -119,8 +113,8 @@ def test_parser_missing_file_raises(tmp_path):
     (None, ""),                               # timeout
 ])
 def test_bad_output_is_a_failure(monkeypatch, rc, out):
-    """No ngspice run: _ngspice is replaced by a fixed answer."""
-    monkeypatch.setattr(models, "_ngspice", lambda deck: (rc, out))
+    """No ngspice run: the batch process is replaced by a fixed answer."""
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: (rc, out))
     got = models.simulate([NFET], CORNER["tt_027C_1v80"])
     assert isinstance(got[NFET], str), got
 

@@ -1,4 +1,3 @@
-"""The constraint edge search (pulsetread/char/search.py) against stand-in pass tests."""
 from __future__ import annotations
 
 import pytest

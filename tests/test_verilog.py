@@ -1,4 +1,3 @@
-"""The Verilog view's specify delays: from the typical Liberty, inside every corner's table (DR-5)."""
 from __future__ import annotations
 
 import re
@@ -6,6 +5,7 @@ import re
 import numpy as np
 import pytest
 
+from pulsetread import ngspice
 from pulsetread.char import liberty, settings
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
@@ -60,8 +60,8 @@ def test_built_specify_equals_typical_mid_point():
     removal are the typical entries that specify_value picks (the middle where it lies inside
     every corner's table), inside every corner's table, and it has no $width."""
     text = (ROOT / "build" / "verilog" / "pt_ck12.v").read_text()
-    corner = next(c for c in settings.corners() if c.process == "tt")
-    libs = {c.name: liberty.read(ROOT / "build" / "lib" / c.lib) for c in settings.corners()}
+    corner = ngspice.typical(ngspice.corners())
+    libs = {c.name: liberty.read(ROOT / "build" / "lib" / c.liberty) for c in ngspice.corners()}
     lib = libs[corner.name]
     setups = settings.load().cells
     for cell in settings.library_cells():

@@ -6,10 +6,13 @@ export PROCESS = 130
 PT_ROOT := $(abspath $(PLATFORM_DIR)/../..)
 KIT_PLATFORM := $(FLOW_HOME)/platforms/sky130hd
 
+# PT_LIB_TYPICAL: the typical corner's Liberty, named from the limits file by `make`
+include $(PT_ROOT)/build/corners.mk
+
 # technology and cells
 export TECH_LEF = $(KIT_PLATFORM)/lef/sky130_fd_sc_hd.tlef
 export SC_LEF = $(PT_ROOT)/build/lef/pt_ck12.lef
-export LIB_FILES = $(PT_ROOT)/build/lib/pt_ck12__tt_027C_1v80.lib $(ADDITIONAL_LIBS)
+export LIB_FILES = $(PT_ROOT)/build/lib/$(PT_LIB_TYPICAL) $(ADDITIONAL_LIBS)
 export GDS_FILES = $(sort $(wildcard $(PT_ROOT)/build/gds/pt_ck12__*.gds)) $(ADDITIONAL_GDS)
 export DONT_USE_CELLS =
 

@@ -1,4 +1,3 @@
-"""python -m pulsetread.char [--out build/lib] [--corner NAME ...] [CELL ...]"""
 from __future__ import annotations
 
 import argparse
@@ -7,10 +6,12 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import ngspice
 from ..layout.build import BuildError, load_source
+from ..ngspice import SimError
 from ..rules import ROOT, RuleError
 from ..rules import load as load_rules
-from . import liberty, seq, settings as settings_mod
+from . import flop, liberty, settings as settings_mod
 from .netlist import subckt_ports
 from .settings import CharError
 from .tables import characterise
@@ -29,11 +30,11 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     try:
         settings = settings_mod.load()
-        corners = settings_mod.corners()
+        corners = ngspice.corners()
         if args.corner:
             unknown = set(args.corner) - {c.name for c in corners}
             if unknown:
-                raise CharError(f"no corner {sorted(unknown)} in {settings_mod.LIMITS}")
+                raise CharError(f"no corner {sorted(unknown)} in {ngspice.LIMITS}")
             corners = [c for c in corners if c.name in args.corner]
         cells = args.cells or settings_mod.library_cells()
         missing = [c for c in cells if c not in settings.cells]
@@ -51,25 +52,25 @@ def main(argv=None) -> int:
             for c, k in jobs:
                 work = args.out / "runs" / k.name
                 if settings.cells[c].ff:
-                    futures[c, k.name] = {part: pool.submit(seq.run_part, c, k, settings, work, part)
-                                          for part in seq.PARTS}
+                    futures[c, k.name] = {part: pool.submit(flop.run_part, c, k, settings, work, part)
+                                          for part in flop.PARTS}
                 else:
                     futures[c, k.name] = pool.submit(characterise, c, k, settings, work)
             results = {}
             for (c, name), f in futures.items():
                 if isinstance(f, dict):
                     corner = next(k for k in corners if k.name == name)
-                    results[c, name] = seq.assemble(c, corner, settings, {p: g.result() for p, g in f.items()})
+                    results[c, name] = flop.assemble(c, corner, settings, {p: g.result() for p, g in f.items()})
                 else:
                     results[c, name] = f.result()
-    except (CharError, BuildError, RuleError) as e:
+    except (SimError, BuildError, RuleError) as e:
         print(f"char: {e}", file=sys.stderr)
         return 2
     log = []
     rel = settings_mod.SETTINGS.relative_to(ROOT)
     for corner in corners:
         groups = [liberty.cell_group(c, areas[c], ports[c], results.get((c, corner.name))) for c in cells]
-        path = liberty.write(args.out / corner.lib, corner, liberty.library_group(corner, settings, groups), str(rel),
+        path = liberty.write(args.out / corner.liberty, corner, liberty.library_group(corner, settings, groups), str(rel),
                              settings)
         done = [results[c, corner.name] for c in cells if (c, corner.name) in results]
         loads = {r.cell: getattr(r, "model_loads", 1) for r in done}

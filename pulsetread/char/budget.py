@@ -1,4 +1,3 @@
-"""The characterisation budget, counted from characterise.log: model loads and transients a corner."""
 from __future__ import annotations
 
 import re

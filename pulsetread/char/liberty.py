@@ -1,4 +1,3 @@
-"""Liberty groups of the characterised cells, built and read with liberty-parser."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -7,8 +6,9 @@ import numpy as np
 from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
-from .settings import SUPPLIES, CharError, Corner, Settings
-from .seq import SeqResult
+from ..ngspice import Corner
+from .flop import SeqResult
+from .settings import SUPPLIES, CharError, Settings
 from .tables import CellResult, LevelResult
 
 TEMPLATE = "pt_ck12_7x7"
@@ -17,12 +17,12 @@ CONSTRAINT = "pt_ck12_constraint_3x3"
 PULSE = "pt_ck12_pulse_3"
 
 
-def _q(text: str) -> EscapedString:
+def quoted(text: str) -> EscapedString:
     return EscapedString(text)
 
 
 def _axis(values) -> list[EscapedString]:
-    return [_q(", ".join(f"{v:.7g}" for v in values))]
+    return [quoted(", ".join(f"{v:.7g}" for v in values))]
 
 
 def _table(kind: str, template: str, result: CellResult | SeqResult, values) -> Group:
@@ -62,7 +62,7 @@ def _level_groups(cell: Group, ports: list[str], result: LevelResult) -> Group:
     cell.groups.append(leak)
     cell.groups += _pg_pins(ports)
     pin = Group("pin", [result.output])
-    pin.attributes += [Attribute("direction", "output"), Attribute("function", _q(result.function)),
+    pin.attributes += [Attribute("direction", "output"), Attribute("function", quoted(result.function)),
                        Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
     cell.groups.append(pin)
     return cell
@@ -85,7 +85,7 @@ def _input_pin(name: str, caps: tuple[float, float], max_transition: float) -> G
 
 def _timing(related: str, kind: str, sense: str | None = None) -> Group:
     g = Group("timing", [])
-    g.attributes.append(Attribute("related_pin", _q(related)))
+    g.attributes.append(Attribute("related_pin", quoted(related)))
     if sense:
         g.attributes.append(Attribute("timing_sense", sense))
     g.attributes.append(Attribute("timing_type", kind))
@@ -97,11 +97,11 @@ def _flop_groups(cell: Group, ports: list[str], r: SeqResult) -> Group:
     cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
     for levels, value in sorted(leak.items()):
         g = Group("leakage_power", [])
-        g.attributes += [Attribute("when", _q(_when(levels, r))), Attribute("value", f"{value:.6g}")]
+        g.attributes += [Attribute("when", quoted(_when(levels, r))), Attribute("value", f"{value:.6g}")]
         cell.groups.append(g)
-    ff = Group("ff", [_q("IQ"), _q("IQN")])
-    ff.attributes += [Attribute("clocked_on", _q(r.clock)), Attribute("next_state", _q("IQN")),
-                      Attribute("clear", _q(f"!{r.clear}"))]
+    ff = Group("ff", [quoted("IQ"), quoted("IQN")])
+    ff.attributes += [Attribute("clocked_on", quoted(r.clock)), Attribute("next_state", quoted("IQN")),
+                      Attribute("clear", quoted(f"!{r.clear}"))]
     cell.groups.append(ff)
     cell.groups += _pg_pins(ports)
     axis = r.constraint_slews_ns
@@ -127,7 +127,7 @@ def _flop_groups(cell: Group, ports: list[str], r: SeqResult) -> Group:
     clear.groups += [power, recovery, removal, width]
 
     out = Group("pin", [r.output])
-    out.attributes += [Attribute("direction", "output"), Attribute("function", _q("IQ")),
+    out.attributes += [Attribute("direction", "output"), Attribute("function", quoted("IQ")),
                        Attribute("max_capacitance", f"{r.max_capacitance_pf:.6f}"),
                        Attribute("max_transition", f"{r.max_transition_ns:g}"),
                        Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
@@ -139,11 +139,11 @@ def _flop_groups(cell: Group, ports: list[str], r: SeqResult) -> Group:
     for kind, table in (("cell_fall", "clear_q_fall"), ("fall_transition", "clear_q_fall_transition")):
         cleared.groups.append(_table(kind, TEMPLATE, r, r.tables[table]))
     clock_power = Group("internal_power", [])
-    clock_power.attributes.append(Attribute("related_pin", _q(r.clock)))
+    clock_power.attributes.append(Attribute("related_pin", quoted(r.clock)))
     clock_power.groups += [_table("rise_power", TEMPLATE, r, r.tables["clk_q_rise_power"]),
                            _table("fall_power", TEMPLATE, r, r.tables["clk_q_fall_power"])]
     clear_power = Group("internal_power", [])
-    clear_power.attributes.append(Attribute("related_pin", _q(r.clear)))
+    clear_power.attributes.append(Attribute("related_pin", quoted(r.clear)))
     clear_power.groups.append(_table("fall_power", TEMPLATE, r, r.tables["clear_q_fall_power"]))
     out.groups += [edge, cleared, clock_power, clear_power]
     cell.groups += [clock, clear, out]
@@ -166,20 +166,20 @@ def cell_group(name: str, area_um2: float, ports: list[str],
     cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
     for when, value in sorted(leak.items()):
         g = Group("leakage_power", [])
-        g.attributes += [Attribute("when", _q(when)), Attribute("value", f"{value:.6g}")]
+        g.attributes += [Attribute("when", quoted(when)), Attribute("value", f"{value:.6g}")]
         cell.groups.append(g)
     cell.groups += _pg_pins(ports)
     pin_in = _input_pin(arc.input, (result.cap_rise_pf, result.cap_fall_pf), result.slews_ns[-1])
     pin_out = Group("pin", [arc.output])
     function = arc.input if arc.unate == "positive_unate" else f"!{arc.input}"
-    pin_out.attributes += [Attribute("direction", "output"), Attribute("function", _q(f"({function})")),
+    pin_out.attributes += [Attribute("direction", "output"), Attribute("function", quoted(f"({function})")),
                            Attribute("max_capacitance", f"{result.max_capacitance_pf:.6f}"),
                            Attribute("related_power_pin", "VPWR"), Attribute("related_ground_pin", "VGND")]
     timing = _timing(arc.input, "combinational", arc.unate)
     for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
         timing.groups.append(_table(kind, TEMPLATE, result, result.tables[kind]))
     power = Group("internal_power", [])
-    power.attributes.append(Attribute("related_pin", _q(arc.input)))
+    power.attributes.append(Attribute("related_pin", quoted(arc.input)))
     for kind in ("rise_power", "fall_power"):
         power.groups.append(_table(kind, TEMPLATE, result, result.tables[kind]))
     pin_out.groups += [timing, power]
@@ -190,15 +190,15 @@ def cell_group(name: str, area_um2: float, ports: list[str],
 def library_group(corner: Corner, settings: Settings, cells: list[Group]) -> Group:
     n = len(settings.slews_ns)
     lo, hi = settings.slew_pct
-    lib = Group("library", [corner.lib.removesuffix(".lib")])
+    lib = Group("library", [corner.liberty.removesuffix(".lib")])
     a = lib.attributes
     a += [Attribute("technology", ["cmos"]), Attribute("delay_model", "table_lookup"),
-          Attribute("time_unit", _q("1ns")), Attribute("voltage_unit", _q("1V")),
-          Attribute("current_unit", _q("1mA")), Attribute("leakage_power_unit", _q("1nW")),
-          Attribute("pulling_resistance_unit", _q("1kohm")), Attribute("capacitive_load_unit", [1, "pf"]),
+          Attribute("time_unit", quoted("1ns")), Attribute("voltage_unit", quoted("1V")),
+          Attribute("current_unit", quoted("1mA")), Attribute("leakage_power_unit", quoted("1nW")),
+          Attribute("pulling_resistance_unit", quoted("1kohm")), Attribute("capacitive_load_unit", [1, "pf"]),
           Attribute("nom_process", "1"), Attribute("nom_temperature", f"{corner.temp:g}"),
           Attribute("nom_voltage", f"{corner.vdd:g}"),
-          Attribute("default_operating_conditions", _q(corner.label)),
+          Attribute("default_operating_conditions", quoted(corner.label)),
           Attribute("default_max_transition", f"{settings.max_transition_ns:g}"),
           Attribute("default_cell_leakage_power", "0"), Attribute("default_fanout_load", "1"),
           Attribute("default_inout_pin_cap", "0"), Attribute("default_input_pin_cap", "0"),
@@ -212,7 +212,7 @@ def library_group(corner: Corner, settings: Settings, cells: list[Group]) -> Gro
     for supply in SUPPLIES:
         level = corner.vdd if supply in ("VPWR", "VPB") else 0
         a.append(Attribute("voltage_map", [supply, f"{level:g}"]))
-    cond = Group("operating_conditions", [_q(corner.label)])
+    cond = Group("operating_conditions", [quoted(corner.label)])
     cond.attributes += [Attribute("process", "1"), Attribute("temperature", f"{corner.temp:g}"),
                         Attribute("voltage", f"{corner.vdd:g}")]
     template = Group("lu_table_template", [TEMPLATE])
@@ -236,7 +236,7 @@ def library_group(corner: Corner, settings: Settings, cells: list[Group]) -> Gro
 
 def header(corner: Corner, settings_path: str, settings: Settings) -> str:
     lines = [
-        f"{corner.lib}: pt_ck12 at {corner.process} {corner.temp:g} C {corner.vdd:g} V.",
+        f"{corner.liberty}: pt_ck12 at {corner.process} {corner.temp:g} C {corner.vdd:g} V.",
         "Generated by pulsetread.char (make lib) from the netlists of `signoff extract` and the kit's",
         f"libs.tech/combined/sky130.lib.spice; settings in {settings_path}. Do not edit.",
         "Delays at 50% of the swing, transitions 20-80%, input a straight ramp. max_capacitance is the",

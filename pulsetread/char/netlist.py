@@ -1,4 +1,3 @@
-"""Ports of a cell's netlists: the hand-written CDL and the one that `signoff extract` writes."""
 from __future__ import annotations
 
 import re

@@ -1,8 +1,3 @@
-"""Edge search of a timing constraint: the least value at which a cell still works.
-
-Every constraint here (recovery, removal, pulse width) passes above its edge and fails below
-it. The search starts from a window around a guess, widens it until it holds a failing value
-below a passing one, then halves it down to the step. Each call of `passes` is one transient."""
 from __future__ import annotations
 
 from typing import Callable
@@ -13,7 +8,10 @@ MAX_WIDENINGS = 8
 
 
 def edge(passes: Callable[[float], bool], guess: float, window: float, step: float, where: str) -> float:
-    """The least passing value, to within step (the passing end of the last interval)."""
+    """The least passing value, to within step (the passing end of the last interval). The
+    constraint must pass above its edge and fail below it. The window around the guess widens
+    until it holds a failing value below a passing one, then halves down to the step; each
+    call of `passes` is one transient."""
     if not (window > 0 and step > 0):
         raise CharError(f"{where}: window {window} and step {step} must be positive")
     lo, hi = guess - window / 2, guess + window / 2

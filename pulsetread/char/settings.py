@@ -1,4 +1,3 @@
-"""Characterisation settings (rules/char.toml) and the signed-off corners (signoff/pt_ck12.limits.toml)."""
 from __future__ import annotations
 
 import math
@@ -6,30 +5,17 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..ngspice import SimError
 from ..rules import ROOT
 
 SETTINGS = ROOT / "rules" / "char.toml"
-LIMITS = ROOT / "signoff" / "pt_ck12.limits.toml"
 CONFIG = ROOT / "signoff" / "pt_ck12.toml"
 SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
 LEVELS = ("0", "1")
 
 
-class CharError(RuntimeError):
+class CharError(SimError):
     """Characterisation cannot go on: the message names the cell, corner and table."""
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str       # signoff's corner name (tt, ss)
-    process: str    # section of the kit's sky130.lib.spice
-    vdd: float
-    temp: float
-    lib: str        # Liberty file name, e.g. pt_ck12__tt_027C_1v80.lib
-
-    @property
-    def label(self) -> str:
-        return Path(self.lib).stem.split("__", 1)[1]
 
 
 @dataclass(frozen=True)
@@ -172,24 +158,6 @@ def _flop(ff, states, function: dict[str, str], where: str):
                                                                  for v in nets.values()):
             raise CharError(f"{where}.states.{state}: want each net at 0 or 1")
     return dict(ff), {k: dict(v) for k, v in states.items()}
-
-
-def corners(path: Path = LIMITS) -> list[Corner]:
-    """The [[corner]] rows of the locked limits: the corners that CI characterises."""
-    out = []
-    for i, c in enumerate(_toml(path).get("corner") or []):
-        try:
-            libs = c["lib"]
-            if len(libs) != 1:
-                raise CharError(f"{path}: corner {c.get('name')} names {len(libs)} Liberty files, want one")
-            out.append(Corner(name=str(c["name"]), process=str(c["process"]),
-                              vdd=_positive(c["vdd"], f"{path}: corner {i} vdd"),
-                              temp=float(c["temp"]), lib=Path(libs[0]).name))
-        except (KeyError, TypeError) as e:
-            raise CharError(f"{path}: corner {i} is incomplete ({e!r})") from e
-    if not out:
-        raise CharError(f"{path}: no [[corner]]")
-    return out
 
 
 def library_cells(path: Path = CONFIG) -> list[str]:

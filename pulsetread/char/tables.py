@@ -1,13 +1,13 @@
-"""A cell's Liberty figures at one corner, from one ngspice run (sim.py): the tables of a
-one-input cell, or the level and leakage of a constant-output cell."""
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import sim
+from .. import ngspice
+from ..ngspice import Corner
+from . import combinational
 from .netlist import EXTRACTED, extracted
-from .settings import CharError, Corner, Settings
+from .settings import CharError, Settings
 
 TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")
 
@@ -16,7 +16,7 @@ TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_
 class CellResult:
     cell: str
     corner: Corner
-    arc: sim.Arc
+    arc: combinational.Arc
     slews_ns: tuple[float, ...]
     loads_pf: tuple[float, ...]
     tables: dict[str, list[list[float]]]    # ns for delays and transitions, pJ for energies
@@ -72,7 +72,7 @@ def output_level(cell: str, corner: Corner, settings: Settings, workdir: Path,
     (output, level), = function.items()
     netlist, ports = extracted(cell, folder)
     name = f"{cell}.{corner.name}"
-    run = sim.run(sim.level_deck(cell, netlist, ports, output, corner), workdir, name)
+    run = ngspice.run(combinational.level_deck(cell, netlist, ports, output, corner), workdir, name)
     vdd = corner.vdd
 
     def get(key: str, what: str) -> float:
@@ -85,7 +85,7 @@ def output_level(cell: str, corner: Corner, settings: Settings, workdir: Path,
     amps = get("leak", "leakage")
     # a current under abstol counts as zero: every device here has zero Vds and unbiased
     # junctions, so ngspice prints round-off of either sign (about 1e-17 A)
-    watts = -vdd * amps if abs(amps) >= sim.ABSTOL_A else 0.0
+    watts = -vdd * amps if abs(amps) >= combinational.ABSTOL_A else 0.0
     if watts < 0:
         raise CharError(f"{where}: leakage comes out negative ({watts:.3g} W)")
     return LevelResult(cell, corner, output, level, volts, watts * 1e9, run.transients, run.seconds)
@@ -100,11 +100,11 @@ def characterise(cell: str, corner: Corner, settings: Settings, workdir: Path,
     if setup.constant:
         return output_level(cell, corner, settings, workdir, folder)
     if setup.ff:
-        raise CharError(f"{where}: a flop runs as the parts of pulsetread.char.seq")
+        raise CharError(f"{where}: a flop runs as the parts of pulsetread.char.flop")
     netlist, ports = extracted(cell, folder)
-    arc, = sim.arcs_of(setup.function)
-    grid = sim.plan(settings, cell)
-    run = sim.run(sim.deck(cell, netlist, ports, arc, corner, settings), workdir, f"{cell}.{corner.name}")
+    arc, = combinational.arcs_of(setup.function)
+    grid = combinational.plan(settings, cell)
+    run = ngspice.run(combinational.deck(cell, netlist, ports, arc, corner, settings), workdir, f"{cell}.{corner.name}")
     vals, vdd = run.values, corner.vdd
 
     def get(key: str, table: str, i: int | None = None, j: int | None = None) -> float:

@@ -1,19 +1,12 @@
-"""ngspice runs of one cell at one corner. One transient per table point gives both edges,
-so a 7 x 7 table of a one-input cell costs 49 transients and a single model load. A cell with
-a constant output costs one model load and one operating point."""
 from __future__ import annotations
 
 import re
-import subprocess
-import time
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
-from ..models import kit_lib
-from .settings import CharError, Corner, Settings
+from ..ngspice import Corner, preamble, tran
+from .settings import CharError, Settings
 
-# hang guard only; the budget is counted in model loads and transients
-TIMEOUT_S = 1800
 LEAD_NS = 0.1
 ABSTOL_A = 1e-12         # ngspice's default, written into the level deck
 
@@ -76,13 +69,8 @@ def _tag(i: int, j: int) -> str:
 
 
 def _preamble(cell: str, netlist: Path, corner: Corner, lib: Path | None) -> list[str]:
-    return [f"* pt_ck12 characterisation: {cell} at {corner.name}",
-            f".lib {lib or kit_lib()} {corner.process}",
-            f".include {Path(netlist).resolve()}",
-            f".temp {corner.temp:g}",
-            ".option seed=1",
-            f"vpwr vpwr 0 {corner.vdd:g}",
-            f"vpb vpb 0 {corner.vdd:g}"]
+    return preamble(f"pt_ck12 characterisation: {cell} at {corner.name}", corner, [netlist], lib) + [
+        f"vpwr vpwr 0 {corner.vdd:g}", f"vpb vpb 0 {corner.vdd:g}"]
 
 
 def deck(cell: str, netlist: Path, ports: list[str], arc: Arc, corner: Corner,
@@ -111,7 +99,7 @@ def deck(cell: str, netlist: Path, ports: list[str], arc: Arc, corner: Corner,
             pwl = f"0 0 {ta:g}n 0 {ta + p.ramp_ns:.6g}n {vdd:g} {tb:.6g}n {vdd:g} {tb + p.ramp_ns:.6g}n 0"
             lines += [f"alter @vin[pwl] = [ {pwl} ]",
                       f"alter cl = {p.load_ff:g}f",
-                      f"tran {p.step_ns:g}n {end:.6g}n 0 {p.step_ns:g}n"]
+                      tran(p.step_ns, end, p.step_ns)]
             for edge, in_edge in ((out_edge_a, "rise"), (out_edge_b, "fall")):
                 first, last = (lo, hi) if edge == "rise" else (hi, lo)
                 lines += [f"meas tran d{edge}_{t} trig v(in) val={vth:g} {in_edge}=1 targ v(out) val={vth:g} {edge}=1",
@@ -150,42 +138,3 @@ def level_deck(cell: str, netlist: Path, ports: list[str], output: str, corner: 
              "print vout",
              ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-@dataclass
-class Run:
-    values: dict[str, float]
-    transients: int
-    seconds: float
-    output: str = field(repr=False)
-
-
-def parse(text: str) -> dict[str, float]:
-    """Every 'name = number' line that ngspice printed (meas results and print)."""
-    values = {}
-    for m in re.finditer(r"^(\w+)\s*=\s*(\S+)", text, re.M):
-        try:
-            values[m[1]] = float(m[2])
-        except ValueError:
-            continue
-    return values
-
-
-def run(deck_text: str, workdir: Path, name: str) -> Run:
-    """One ngspice process; its deck and output are kept in workdir for reading."""
-    workdir.mkdir(parents=True, exist_ok=True)
-    sp = workdir / f"{name}.sp"
-    sp.write_text(deck_text)
-    start = time.monotonic()
-    try:
-        p = subprocess.run(["ngspice", "-b", sp.name], cwd=workdir, capture_output=True, text=True,
-                           timeout=TIMEOUT_S)
-    except FileNotFoundError as e:
-        raise CharError(f"{name}: ngspice is not on PATH") from e
-    except subprocess.TimeoutExpired as e:
-        raise CharError(f"{name}: ngspice ran past the {TIMEOUT_S} s hang guard") from e
-    out = p.stdout + p.stderr
-    (workdir / f"{name}.out").write_text(out)
-    if p.returncode:
-        raise CharError(f"{name}: ngspice exit {p.returncode}; see {workdir / (name + '.out')}")
-    return Run(parse(out), len(re.findall(r"^Initial Transient Solution", out, re.M)), time.monotonic() - start, out)

@@ -1,23 +1,20 @@
-"""The sequential part of the characteriser (pulsetread/char/seq.py): its settings, waveforms,
-pass tests and Liberty groups against stand-in runs, and the flop in this run's Liberty.
-
-ngspice processes started here: two (a session given a deck it cannot read, and the
-max_capacitance check)."""
 from __future__ import annotations
 
 import numpy as np
 import pytest
 
-from pulsetread.char import liberty, seq, session, settings
-from pulsetread.char.settings import CharError, Corner
+from pulsetread import ngspice
+from pulsetread.char import constraints, flop, liberty, settings, stimulus
+from pulsetread.char.settings import CharError
+from pulsetread.ngspice import Corner
 from pulsetread.rules import ROOT
 from transitions import slower_transition_ns
 
 SETTINGS = settings.load()
-CORNERS = settings.corners()
+CORNERS = ngspice.corners()
 FLOP = "pt_ck12__clkdiv2_1"
 BUILD = ROOT / "build" / "lib"
-TT = Corner("tt", "tt", 1.8, 27.0, "pt_ck12__tt_027C_1v80.lib")
+TT = Corner("tt", "tt", 1.8, 27.0)
 
 
 # settings
@@ -63,7 +60,7 @@ def _crossings(points, level):
 @pytest.mark.parametrize("ramp, width", [(0.0167, 0.2), (2.5, 0.3), (2.5, 2.5), (0.2, 0.05)])
 @pytest.mark.parametrize("low, high", [(0.0, 1.8), (1.8, 0.0)])
 def test_pulse_crosses_half_swing_width_apart(ramp, width, low, high):
-    points = seq.pulse(0.1, ramp, width, low, high)
+    points = stimulus.pulse(0.1, ramp, width, low, high)
     assert all(b[0] > a[0] for a, b in zip(points, points[1:])), points
     a, b = _crossings(points, 0.9)
     assert b - a == pytest.approx(width)
@@ -71,7 +68,7 @@ def test_pulse_crosses_half_swing_width_apart(ramp, width, low, high):
 
 # pass tests on stand-in runs
 
-class FakeBench(seq.Bench):
+class FakeBench(stimulus.Bench):
     def __init__(self, values, instances="abcdr"):
         super().__init__(FLOP, TT, SETTINGS, session=None, instances=instances)
         self.values = values
@@ -92,39 +89,39 @@ SLEW = SETTINGS.constraint_slews_ns[1]
 
 @pytest.mark.parametrize("delay_ns, passes", [(0.2 * 1.1 - 1e-4, True), (0.2 * 1.1 + 1e-4, False)])
 def test_recovery_pushout_just_inside_and_outside(delay_ns, passes):
-    c = seq.Constraints(FakeBench({"d": delay_ns * 1e-9, "qe": 1.8}), _tables())
+    c = constraints.Constraints(FakeBench({"d": delay_ns * 1e-9, "qe": 1.8}), _tables())
     assert c.recovery(SLEW, SLEW, 0.1) is passes
 
 
 def test_recovery_without_an_output_edge_or_unsettled_fails():
-    assert not seq.Constraints(FakeBench({"qe": 1.8}), _tables()).recovery(SLEW, SLEW, 0.1)
-    assert not seq.Constraints(FakeBench({"d": 0.2e-9, "qe": 1.5}), _tables()).recovery(SLEW, SLEW, 0.1)
+    assert not constraints.Constraints(FakeBench({"qe": 1.8}), _tables()).recovery(SLEW, SLEW, 0.1)
+    assert not constraints.Constraints(FakeBench({"d": 0.2e-9, "qe": 1.5}), _tables()).recovery(SLEW, SLEW, 0.1)
 
 
 @pytest.mark.parametrize("peak, passes", [(0.18 - 1e-4, True), (0.18 + 1e-4, False)])
 def test_removal_glitch_just_inside_and_outside(peak, passes):
-    c = seq.Constraints(FakeBench({"qm": peak, "qe": 0.0}), _tables())
+    c = constraints.Constraints(FakeBench({"qm": peak, "qe": 0.0}), _tables())
     assert c.removal(SLEW, SLEW, 0.1) is passes
 
 
 @pytest.mark.parametrize("a_ns, b_ns, passes", [(0.2, 0.25, True), (0.2 * 1.2, 0.25, False), (0.2, 0.25 * 1.2, False)])
 def test_clock_pulse_needs_both_starts_in_either_order(a_ns, b_ns, passes):
-    high = seq.Constraints(FakeBench({"da": a_ns * 1e-9, "db": b_ns * 1e-9, "qa": 1.8, "qb": 0.0}), _tables())
+    high = constraints.Constraints(FakeBench({"da": a_ns * 1e-9, "db": b_ns * 1e-9, "qa": 1.8, "qb": 0.0}), _tables())
     assert high.clock_high(SLEW, 0.2) is passes
     # a low pulse: the second rise takes q1 (a) down and q0 (b) up
-    low = seq.Constraints(FakeBench({"da": b_ns * 1e-9, "db": a_ns * 1e-9, "qa": 0.0, "qb": 1.8}), _tables())
+    low = constraints.Constraints(FakeBench({"da": b_ns * 1e-9, "db": a_ns * 1e-9, "qa": 0.0, "qb": 1.8}), _tables())
     assert low.clock_low(SLEW, 0.2) is passes
 
 
 @pytest.mark.parametrize("qc, qd, passes", [(0.0, 0.0, True), (0.0, 1.8, False), (1.8, 0.0, False)])
 def test_clear_pulse_must_hold_with_the_clock_low_and_high(qc, qd, passes):
-    c = seq.Constraints(FakeBench({"qc": qc, "qd": qd}), _tables())
+    c = constraints.Constraints(FakeBench({"qc": qc, "qd": qd}), _tables())
     assert c.clear_low(SLEW, 0.2) is passes
 
 
 def test_pulse_of_no_width_fails_without_a_run():
     bench = FakeBench({})
-    c = seq.Constraints(bench, _tables())
+    c = constraints.Constraints(bench, _tables())
     assert not c.clock_high(SLEW, 0.0) and not c.clock_low(SLEW, -0.1) and not c.clear_low(SLEW, 0.0)
     assert bench.runs == []
 
@@ -132,67 +129,62 @@ def test_pulse_of_no_width_fails_without_a_run():
 def test_a_start_state_that_does_not_hold_fails():
     states = SETTINGS.cells[FLOP].states
     values = {}
-    for k in seq.INSTANCES:
+    for k in stimulus.INSTANCES:
         values |= {f"i{k}p": -1e-9, f"i{k}b": -1e-12}
-        values |= {f"n{k}_{net}": level * 1.8 for net, level in states[seq.INSTANCES[k]].items()}
-    got = seq.leakage(FakeBench(values), states)
+        values |= {f"n{k}_{net}": level * 1.8 for net, level in states[stimulus.INSTANCES[k]].items()}
+    got = flop.leakage(FakeBench(values), states)
     assert got[(0, 1, 0)] == pytest.approx(1.8 * 1.001e-9 * 1e9)
-    assert sorted(got) == sorted(seq.LEAKAGE.values())
-    assert list(seq.leakage(FakeBench(values, "r"), states)) == [seq.LEAKAGE["r"]]
+    assert sorted(got) == sorted(flop.LEAKAGE.values())
+    assert list(flop.leakage(FakeBench(values, "r"), states)) == [flop.LEAKAGE["r"]]
     values["nb_sa"] = 0.9
     with pytest.raises(CharError, match="start state q1 does not hold: net sa"):
-        seq.leakage(FakeBench(values), states)
+        flop.leakage(FakeBench(values), states)
     del values["nb_sa"]
     with pytest.raises(CharError, match="net sa ends at nothing"):
-        seq.leakage(FakeBench(values), states)
+        flop.leakage(FakeBench(values), states)
 
 
 def test_free_delays_of_each_part_and_a_missing_one():
     values = {"clk_q_rise": 0.2e-9, "clk_q_fall": 0.25e-9, "clear_q_fall": 0.15e-9}
     for part, names in (("recovery", ["clk_q_rise"]), ("clock_pulses", ["clk_q_rise", "clk_q_fall"]),
                         ("clear_pulse", ["clear_q_fall"])):
-        bench = FakeBench(values, seq.PARTS[part])
-        got = seq.free_delays(bench, part)
+        bench = FakeBench(values, flop.PARTS[part])
+        got = constraints.free_delays(bench, part)
         assert sorted(got) == sorted(names) and len(bench.runs) == 3
         assert got[names[0]][SLEW] == pytest.approx(values[names[0]] * 1e9)
     with pytest.raises(CharError, match="free clear_q_fall at slew 0.01 ns did not resolve"):
-        seq.free_delays(FakeBench({}, "cd"), "clear_pulse")
+        constraints.free_delays(FakeBench({}, "cd"), "clear_pulse")
 
 
 def test_a_run_on_an_instance_outside_the_session_is_refused():
     with pytest.raises(CharError, match="no instance"):
-        seq.Bench.run(FakeBench({}, "r"), {"vck_a": [(0, 0)]}, {}, 1.0, 0.002, [])
+        stimulus.Bench.run(FakeBench({}, "r"), {"vck_a": [(0, 0)]}, {}, 1.0, 0.002, [])
 
 
 def test_assemble_needs_every_part():
     with pytest.raises(CharError, match="did not run"):
-        seq.assemble(FLOP, TT, SETTINGS, {"tables": {}})
+        flop.assemble(FLOP, TT, SETTINGS, {"tables": {}})
 
 
 def test_deck_holds_five_instances_with_their_start_states():
-    text = seq.deck(FLOP, ROOT / "cells" / FLOP / f"{FLOP}.cdl",
+    text = flop.deck(FLOP, ROOT / "cells" / FLOP / f"{FLOP}.cdl",
                     ["CLK", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR"], ("CLK", "RESET_B", "Q"),
                     SETTINGS.cells[FLOP].states, TT)
     assert text.count(f" {FLOP}\n") == 5 and text.count(".ic ") == 5
-    one = seq.deck(FLOP, ROOT / "cells" / FLOP / f"{FLOP}.cdl", ["CLK", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR"],
+    one = flop.deck(FLOP, ROOT / "cells" / FLOP / f"{FLOP}.cdl", ["CLK", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR"],
                    ("CLK", "RESET_B", "Q"), SETTINGS.cells[FLOP].states, TT, "r")
     assert one.count(f" {FLOP}\n") == 1 and "xr " in one and "xa " not in one
     assert "v(xr.mf)=1.8" in text and "v(xa.mf)=0" in text and "v(q_b)=1.8" in text
     assert ".control" not in text
     with pytest.raises(CharError, match="no role"):
-        seq.deck(FLOP, ROOT / "x.sp", ["CLK", "Q", "D"], ("CLK", "RESET_B", "Q"), SETTINGS.cells[FLOP].states, TT)
-
-
-def test_session_refuses_a_deck_it_cannot_read(tmp_path):
-    with pytest.raises(CharError, match=r"could not read the deck|ngspice exited \(1\)"):
-        session.Session("* bad\n.include /nonexistent/nokit.spice\nx1 a b nocell\n.end\n", tmp_path, "bad")
+        flop.deck(FLOP, ROOT / "x.sp", ["CLK", "Q", "D"], ("CLK", "RESET_B", "Q"), SETTINGS.cells[FLOP].states, TT)
 
 
 # the flop in this run's Liberty
 
 @pytest.fixture(scope="module")
 def flops():
-    return {c.name: liberty.read(BUILD / c.lib).get_groups("cell", FLOP)[0] for c in CORNERS}
+    return {c.name: liberty.read(BUILD / c.liberty).get_groups("cell", FLOP)[0] for c in CORNERS}
 
 
 def _pin(cell, name):
@@ -253,5 +245,5 @@ def test_flop_max_capacitance_second_simulation(flops, tmp_path):
         tmp_path, corner, FLOP,
         [f"vck ck 0 pwl(0 0 1n 0 {1 + ramp}n {v} 8n {v} {8 + ramp}n 0 15n 0 {15 + ramp}n {v})",
          f"vrb rb 0 pwl(0 0 0.5n 0 0.6n {v})", f"c1 q 0 {cmax}p"],
-        f"x1 ck q rb 0 0 vdd vdd {FLOP}", "q", "tran 2p 24n 0 5p")
+        f"x1 ck q rb 0 0 vdd vdd {FLOP}", "q", 24, 0.005)
     assert slower == pytest.approx(rating, rel=0.05), cmax
