@@ -3,19 +3,22 @@ Design review of the plan
 
 This table is the project's record of the design review of the plan. A first round found the
 cases DR-1 to DR-14 in the plan, and a second round found SR-1 to SR-9 in the revised plan and
-in the runs of the first cells. Each row gives the failing case, its severity, the fix taken
-into the plan and what covers the case in this repository.
+in the runs of the first cells. A third round found TR-1 to TR-7 in the plan read against the
+built divider and the mux still to come. Each row gives the failing case, its severity, the fix
+taken into the plan and what covers the case in this repository.
 
-Severity is one of three levels.
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
 
-high
-   A wrong cell or a wrong verdict would ship.
-
-medium
-   A flow step would fail, overrun its budget or judge falsely until the fix is made.
-
-low
-   A document is wrong.
+   * - severity
+     - meaning
+   * - high
+     - A wrong cell or a wrong verdict would ship.
+   * - medium
+     - A flow step would fail, overrun its budget or judge falsely until the fix is made.
+   * - low
+     - A document is wrong.
 
 The last column names a test, a run or a row of ``signoff/pending``. The signoff run is
 ``make test``, which runs ``signoff run signoff/pt_ck12.toml`` whole, and a check such as drc
@@ -60,10 +63,13 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - high
      - A PRE_FLOORPLAN_TCL hook sets dont_touch on every pt_ck12 instance. A test counts each
        master in the final database against the RTL.
-     - ``make block`` (the count after the flow), ``test_final_database_holds_every_rtl_instance``,
-       the cases with one instance fewer and one more, and the block without its hook
-       (``test_block_without_dont_touch_loses_its_buffers``, where the floorplan removes all
-       four buffers) in tests/test_block.py, and the routed check.
+     - ``make block`` counts the masters after the flow, and the routed check judges the block.
+       In tests/test_block.py, ``test_final_database_holds_every_rtl_instance`` counts the
+       block, and ``test_counts_from_written_databases`` holds the cases with one instance fewer
+       and one more. ``test_block_without_dont_touch_loses_its_buffers`` runs the block without
+       its hook up to the floorplan and requires the count to find no clkbuf_2. In a run at
+       commit 2cbd731 the floorplan removed all seven clock buffers of the RTL (two clkbuf_2 and
+       five clkbuf_4).
    * - DR-4
      - Constraint tables of 7 x 7 with a 10-step bisection need about 7,500 transients a corner,
        28 to 82 min, where CI allows 60 min.
@@ -79,7 +85,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - pulsetread/views/verilog.py takes each specify delay from the typical Liberty and fails
        when it lies outside any corner's table.
-     - ``test_specify_below_slow_range_refused``, ``test_specify_above_slow_range_refused`` and
+     - ``test_specify_refused_when_no_entry_fits``,
+       ``test_specify_moves_to_the_nearest_entry_inside_every_range`` and
        ``test_specify_inside_both_ranges`` in tests/test_verilog.py, and
        ``test_built_specify_equals_typical_mid_point``, which also reads pt_ck12__clkdiv2_1's
        clock-to-Q, clear, recovery, removal and pulse-width lines. The liberty check of the
@@ -122,7 +129,7 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        beyond the 15 um latch-up limit. No tap spacing can fix this in a tapless cell.
      - high
      - Two-flop form of about 60 devices. ``site.max_cell_width_um`` = 27.5 in
-       rules/template.toml.
+       rules/template.toml. The device count and the width limit are revised by TR-3 and TR-4.
      - ``test_wider_than_max_refused`` in tests/test_layout.py. The mux itself stands with
        ``plan:cell:pt_ck12__clkmux2_1``.
    * - DR-11
@@ -138,7 +145,7 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        for each point spends its budget on model loads.
      - medium
      - One ngspice process per cell and corner, its points in one ``.control`` block
-       (pulsetread/char/sim.py).
+       (pulsetread/char/combinational.py).
      - ``test_budget_of_this_run`` in tests/test_char.py.
    * - DR-13
      - Read literally, "never shorter than the shorter half-period" fails any real mux. Unequal
@@ -202,10 +209,12 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - A window that follows the neighbour's slope and widens until it brackets, bisection to
        1 ps, up to 4 processes for a cell and ``.ic`` starts. One mux transient is timed first.
-     - pulsetread/char/search.py and tests/test_search.py (edges just inside and just outside
-       the first window, an edge 0.5 ns from the guess, a search that never brackets).
-       pt_ck12__clkdiv2_1 is characterised in one process a corner from ``.ic`` starts. The split
-       over 4 processes and the timed mux transient stand with ``plan:char:sequential``.
+     - pulsetread/char/search.py, and tests/test_search.py with edges just inside and just
+       outside the first window, an edge 0.5 ns from the guess and a search that never
+       brackets. pt_ck12__clkdiv2_1 runs as four ngspice sessions a corner from ``.ic`` starts
+       (pulsetread/char/flop.py), and ``test_budget_of_this_run`` counts its model loads. The
+       mux's split over at most 4 processes and its timed transient stand with
+       ``plan:char:sequential``.
    * - SR-7
      - RESET_B falling 0.1 ns before a CLK0 fall lets one whole pulse pass, which is correct,
        but GCLK then falls after the one-period mark. About 5% of reset phases fail a correct
@@ -228,5 +237,78 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        core-minutes against 50 for the whole signoff run.
      - medium
      - One ss run is timed first and the phases are split over parallel processes. A 20 ps
-       maximum step is used only where it agrees with 5 ps within 2 ps.
+       maximum step is used only where it agrees with 5 ps within 2 ps. The split is superseded
+       by TR-1.
      - ``plan:bench:clkmux_switch``.
+   * - TR-1
+     - The mux bench was allowed to split its phases over parallel processes, but the
+       acceptance test of the specification is one ngspice session on the extracted netlists
+       that toggles SEL at swept phases. Run as one session, a transient with no maximum step
+       runs at its 1 ps print step. Two dividers over 1 us at ss 125 C took 544 s that way and
+       36 s at a 20 ps step, with the same clk-to-Q within 0.2 ps.
+     - medium
+     - One session per corner and temperature, with the phases in sequence and both loads as
+       instances in one deck. The 20 ps maximum step is held once against 5 ps at ss 125 C, and
+       a run at ss has a budget of 5 min.
+     - ``plan:case:mux_one_session`` and ``plan:bench:clkmux_switch``. benches/div2_duty.py
+       already runs both loads in one session at a named maximum step, which
+       ``test_deck_stimulus_loads_and_step`` in tests/test_div2_duty.py holds. pulsetread/ngspice.py
+       refuses every ``tran`` that names no maximum step before ngspice starts
+       (``test_every_tran_names_its_maximum_step`` and
+       ``test_run_refuses_a_deck_without_a_maximum_step_before_starting`` in tests/test_ngspice.py).
+   * - TR-2
+     - The plan gave the mux no Liberty form. A combinational function such as
+       ``(CLK0 & !SEL) | (CLK1 & SEL)`` tells OpenSTA and Yosys that the cell is a plain mux,
+       and signoff's logic check then expects GCLK to follow SEL at once with both clocks low,
+       which a glitch-free mux never does.
+     - high
+     - GCLK is ``(CLK0 & EN0) | (CLK1 & EN1)`` over the two flops' states, in a statetable or
+       the nearest form that OpenSTA, Yosys and signoff read. SEL and RESET_B are constrained
+       against each clock's fall, and the Verilog model holds the same flops.
+     - ``plan:case:mux_liberty_form``.
+   * - TR-3
+     - The plan put the two-flop mux at about 60 devices. Counted part by part it has about 70,
+       and about 80 with the clear of TR-5. At the divider's density of one site a device, that
+       is wider than the rule table allows.
+     - medium
+     - Shared diffusion, enable gates in NOR form, and one AOI22 with one output stage. A test
+       computes the width limit from the platform's tap distance. A tap column inside the cell,
+       the first fix, is ruled out by TR-4.
+     - ``plan:case:mux_width_limit``.
+   * - TR-4
+     - A mux wider than the limit, with a tap column of its own, cannot be placed.
+       ``tapcell -distance 14`` leaves 59 free sites between the taps of a middle row, and the
+       longest free run in clock_fabric is 60 sites.
+     - medium
+     - 59 sites is a hard limit, and no cell holds a tap. A test derives the limit from
+       ``tapcell_distance_um``.
+     - ``plan:case:mux_width_limit``.
+   * - TR-5
+     - At a power-up with CLK1 held low, master 1 is closed and keeps its power-up value, so
+       EN1 and M1 are 1 in about half of power-ups. Flop 0's D is then 0 at every CLK0 fall and
+       GCLK stays low for ever, because RESET_B reaches flop 1 only at a CLK1 fall.
+     - high
+     - Each flop is cleared while RESET_B is low and its own clock is low, which cannot cut a
+       pulse. The bench adds a segment from that power-up state, set by ``.ic``. The datasheet
+       states that a clock stopped high holds GCLK high and that RESET_B leaves a stopped clock.
+     - ``plan:case:mux_power_up_clk1_low``.
+   * - TR-6
+     - SEL rises while both enables are 0 and CLK0 is high. Master 0 is open, so SEL reaches
+       flop 1's D through about six stages against two with CLK0 low. A setup measured with
+       CLK0 low is then too short, and a SEL rise that just meets it can store 0 or leave the
+       flop metastable while the Liberty says setup is met.
+     - high
+     - Setup is taken with the other clock high and its master opposing and hold with the other
+       clock low, or the arcs are split by ``when`` on the other clock. Both states are ``.ic``
+       states of the characteriser and test cases.
+     - ``plan:case:mux_setup_clock_high`` and ``plan:char:sequential``.
+   * - TR-7
+     - The characteriser steps each transient at a thousandth of its span with a 2 ps floor, so
+       a mux transient takes at least 1,000 steps. About 1,500 mux transients a corner would
+       take about 40 core-minutes, over the characterisation budget of the whole library, and a
+       cap on transients does not bound that.
+     - medium
+     - A maximum step of 20 ps unless a finer step moves a figure by more than 1 ps, searches
+       seeded near their edge, and a cap of 1.5 million transient time points a corner,
+       counted from the characteriser's log.
+     - ``plan:case:char_time_points``.

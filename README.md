@@ -1,9 +1,23 @@
 # pulse-tread: `pt_ck12`
 
 A 12-track SKY130 clock-cell library whose layouts keep poly bends away from gates.
-For a mixed-signal team whose clock dividers, delays and glitch-free clock muxes must hold
-their timing from -40 to 125 C. The project's answers to the design review of its plan are in
-`doc/design_review.rst`.
+
+On a fresh machine two commands do all the set-up. The first builds the library and the second
+runs the tests.
+
+```
+make lib
+bash .ci/run
+```
+
+`make lib` makes `.venv` first, since every Python target depends on it, and then builds each
+cell's GDS, the LEF, the extracted netlists, the Liberty files and the Verilog models.
+`bash .ci/run` installs what the project uses and runs `make test`. Both need the tools listed
+under "Tools the project needs".
+
+The library serves a mixed-signal team whose clock dividers, delays and glitch-free clock muxes
+must hold their timing from -40 to 125 C. The project's answers to the design review of its plan
+are in `doc/design_review.rst`.
 
 ## What is built
 
@@ -28,9 +42,9 @@ their timing from -40 to 125 C. The project's answers to the design review of it
   cells, placed and routed by ORFS on the project's platform `platform/pt_ck12/` (see "The proof
   block" below and `doc/block.md`).
 - The duty bench of the divider, `benches/div2_duty.py` (see "Bench div2_duty" below).
-- The rest of the plan (clkmux2_1, dly2_1, dly4_1 and their parts of the block, setup and hold
-  of the mux's SEL, datasheets, the mux bench, the flaring checker and the studies) is not built
-  yet. Each part has a row in `signoff/pending`.
+- The remaining parts (clkmux2_1, dly2_1, dly4_1 and their parts of the block, setup and hold
+  of the mux's SEL, datasheets, the mux bench, the flaring checker and the studies) are not
+  built yet. Each has a row in `signoff/pending`.
 
 ## Timing at the middle of the tables
 
@@ -56,13 +70,16 @@ in `.ci/run` at commit 4d17c5b).
 
 ## Commands
 
-- `make` builds the library: every cell's GDS from source (`build/gds/`), and the LEF (`build/lef/pt_ck12.lef`).
-- `make lib` runs `signoff extract` and the characteriser, then writes `build/lib/*.lib` and
-  `build/verilog/pt_ck12.v`.
-- `make block` runs ORFS on `block/clock_fabric/config.mk` with the platform `platform/pt_ck12/`
-  and copies `6_final.odb` and `6_final.gds` to `build/block/`. Then it counts each pt_ck12 master
-  in the database against the RTL and fails when a count differs. The flow's log is
-  `build/block/flow.log`.
+- `make` builds every cell's GDS from source (`build/gds/`) and the LEF
+  (`build/lef/pt_ck12.lef`).
+- `make lib` builds the same, runs `signoff extract` and the characteriser, and writes
+  `build/lib/*.lib` and `build/verilog/pt_ck12.v`.
+- `make block` depends on `make lib`, so on a clean tree it extracts and characterises the
+  library before ORFS starts. It then runs ORFS on `block/clock_fabric/config.mk` with the
+  platform `platform/pt_ck12/`, copies `6_final.odb` and `6_final.gds` to `build/block/`, and
+  counts each pt_ck12 master in the database against the RTL, failing when a count differs. The
+  flow's log is `build/block/flow.log`. A whole `make block` from a clean tree took 12 min 47 s
+  on 2 cores, measured in the review of commit 72ce84d.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
   SIGNOFF FAIL or a failed test. In `.ci/run` at commit 2cbd731 signoff's last line was
@@ -72,11 +89,13 @@ in `.ci/run` at commit 4d17c5b).
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
   __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
   __clkinv_1, and writes `doc/reports/compare.md`. It is a comparison, not a pass mark.
-- `make venv` makes `.venv` from `requirements.txt` (Python 3.11).
-- `.venv/bin/python -m pulsetread.models` simulates every (device, W, L) of the CDLs at the seven
-  corners of the plan, one ngspice process a corner (DR-11), and prints the table.
-- `.ci/run` installs what the project uses (make from Debian if missing; the Python packages
-  into `.venv`) and runs `make test`.
+- `make venv` makes `.venv` from `requirements.txt` (Python 3.11). Every Python target depends
+  on it, so it need not be run by hand.
+- `.venv/bin/python -m pulsetread.models` simulates every (device, W, L) of the CDLs at seven
+  corners, the two signed-off corners and the five extra corners named in "Characterisation",
+  one ngspice process a corner, and prints the table.
+- `bash .ci/run` installs make from Debian if it is missing and the Python packages into
+  `.venv`, and runs `make test`.
 
 ## Tools the project needs
 
@@ -108,9 +127,40 @@ in `.ci/run` at commit 4d17c5b).
 
 ## Characterisation
 
-- `rules/char.toml` holds the table axes, thresholds and each cell's function and last load.
-  The corners are the `[[corner]]` rows of `signoff/pt_ck12.limits.toml`.
-- `pulsetread/char/` reads `build/extracted/NAME.spice` (the netlist of `signoff extract`, never
+`pulsetread/ngspice.py` is the one simulation layer of the project. The characteriser,
+`benches/div2_duty.py`, `benches/compare.py`, `pulsetread/models.py` and `tests/transitions.py`
+start ngspice only through it.
+
+| part | content |
+|---|---|
+| corner | A corner's label (such as tt_027C_1v80) is built from its process, temperature and supply, and is its key. The signed-off corners are read from the `[[corner]]` rows of `signoff/pt_ck12.limits.toml`. The five extra corners of the model test (ss_n40C_1v60, tt_n40C_1v80, tt_125C_1v80, ff_n40C_1v95 and ff_125C_1v95) stand beside them. |
+| Liberty file name | `pt_ck12__LABEL.lib`, built from the label |
+| deck preamble | the deck's title, the kit's models at the corner's process, the netlists, the temperature and the seed |
+| batch run | `ngspice -b` on a whole deck |
+| session | `ngspice -p`, driven command by command, so a search can choose its next point from the last result without another model load |
+| values | the parsing of the values that ngspice prints |
+| guards | one hang guard and one error pattern for every run |
+
+Every `tran` given to the layer must name its maximum step. A deck whose `tran` does not is
+refused before ngspice starts. The layer also writes `build/corners.mk`, the make fragment with
+the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` include.
+
+`pulsetread/char/` is the characteriser.
+
+| module | content |
+|---|---|
+| settings.py | the settings of `rules/char.toml` (table axes, thresholds, each cell's function and last load) |
+| combinational.py | the decks of the one-input cells and of the tie cells |
+| tables.py | the Liberty figures of those cells |
+| flop.py | the flop's decks, tables and leakage, and its four sessions |
+| constraints.py | the pass tests of recovery, removal and pulse widths, and their searches |
+| stimulus.py | input waveforms |
+| search.py | the edge search |
+| liberty.py | the Liberty writer |
+| netlist.py | the ports of a cell's CDL and extracted netlist |
+| budget.py | the budget, counted from `build/lib/characterise.log` |
+
+- The characteriser reads `build/extracted/NAME.spice` (the netlist of `signoff extract`, never
   the CDL) and the kit's `libs.tech/combined/sky130.lib.spice`. Each inverter or buffer and
   corner is one ngspice process (one thread, seed 1) whose `.control` block steps through the 49
   points with `alter` on the input source and the load. One transient per point gives both
@@ -133,8 +183,9 @@ in `.ci/run` at commit 4d17c5b).
 - The divider is a flop (an `ff` entry and its `.ic` start states in `rules/char.toml`). It runs
   as four ngspice sessions a corner in the same pool, one for its 7 x 7 tables and three for its
   recovery, removal and pulse widths, each point an edge search to 1 ps whose window follows its
-  neighbours (`pulsetread/char/seq.py`, `search.py`; `doc/clkdiv2.md`, "Characterisation").
-  Its Q is rated to a 0.3 ns transition, which sets its max_capacitance.
+  neighbours (`pulsetread/char/flop.py` and `constraints.py`). `doc/clkdiv2.md` gives the
+  sessions in its section "Characterisation", and the transition rating of Q, which sets Q's
+  max_capacitance, in "Output rating and duty".
 - A missing or garbled netlist, an ngspice error, a measurement that does not resolve, an output
   that has not settled to 2% of its rail, a start state that does not hold, a search that never
   brackets its edge, or a max_capacitance outside the table stops the run and names the cell,
@@ -164,7 +215,7 @@ in `.ci/run` at commit 4d17c5b).
   clear well_y by 0.38 um. The tap keeps the logic cells' implants for 0.38 um at each rail, so two
   taps may meet corner to corner in neighbouring rows.
 - A transmission gate is a split gate column: its n gate ends in a lower-row pad and its p gate
-  in an upper-row pad, poly.2 apart (DR-1). The divider's four stand as two isolated pairs.
+  in an upper-row pad, poly.2 apart. The divider's four stand as two isolated pairs.
   Internal nets that li1 cannot carry across run on met1, which the LEF gives as OBS.
 - In the tie cells one unsplit gate column serves both devices. Its pad sits over the column of
   the diode-connected drain (lower row in tiehi_1, upper row in tielo_1), which reaches it in li1.
@@ -185,19 +236,19 @@ Delay and energy beside the same kit cells are in `doc/reports/compare.md`.
 | pt_ck12__clkdiv2_1 | 48.797 um^2 | sky130_fd_sc_hd__dfrtp_1 | 25.02 um^2 | 1.95 |
 
 The buffers pay one site for the join that lets stage 1 have a wider pfet than stage 2. The
-divider's row is from the whole `signoff run` at commit COMMIT_A (hand check 11.96 x 4.08 =
+divider's row is from the whole `signoff run` at commit 2cbd731 (hand check 11.96 x 4.08 =
 48.7968). Its four transmission gates stand as two isolated pairs, since a transmission gate
-fills both pad rows and a neighbour at the 0.46 um pitch then has no room for its own pad;
+fills both pad rows and a neighbour at the 0.46 um pitch then has no room for its own pad.
 `doc/clkdiv2.md` gives the layout.
 
 ## The proof block
 
 `block/clock_fabric/` holds the RTL, the SDC, the ORFS design configuration and a
-PRE_FLOORPLAN_TCL hook that puts `set_dont_touch` on every pt_ck12 instance (DR-3). ORFS places
-and routes it on `pt_ck12_site` with the platform `platform/pt_ck12/`. The platform reads the
-kit's technology LEF, RC values and KLayout technology where ORFS keeps them for sky130hd, and
-its make_tracks.tcl, pdn.tcl and tapcell.tcl are written from the rule table
-(`pulsetread/platform.py`).
+PRE_FLOORPLAN_TCL hook that puts `set_dont_touch` on every pt_ck12 instance, so that the flow can
+neither remove nor resize a clock buffer. ORFS places and routes it on `pt_ck12_site` with the
+platform `platform/pt_ck12/`. The platform reads the kit's technology LEF, RC values and KLayout
+technology where ORFS keeps them for sky130hd, and its make_tracks.tcl, pdn.tcl and tapcell.tcl
+are written from the rule table (`pulsetread/platform.py`).
 
 - Taps: pt_ck12__tap_1 with `tapcell -distance 14` (taps 28 um apart in a row, rows offset by
   14 um), under the kit's latch-up spacing of 15 um. The rule loader refuses a larger distance.
@@ -239,7 +290,7 @@ by 2, stops the command with a message and no figure.
 
 In the `signoff run` of `.ci/run` at commit 2cbd731 duty_pct is 50.10% at tt 27 C and 50.57% at
 ss 125 C, and lies from 49.60% (ss -40 C) to 50.57% over all six runs; every run meets the row's
-49 to 51%. `doc/clkdiv2.md` gives each load's duty and why Q is rated to a 0.3 ns transition.
+49 to 51%. `doc/clkdiv2.md` gives each load's duty and the transition rating of Q.
 
 ## References
 
@@ -253,8 +304,9 @@ Nanometer Standard Cells" (translated from Chinese).
 rules/template.toml     the rule table
 rules/char.toml         characterisation settings
 cells/NAME/             NAME.py NAME.cdl NAME.v
-pulsetread/             rules.py, models.py (device bins), layout/, char/ (characteriser), views/ (Verilog),
-                        platform.py (platform Tcl), blockcount.py (master count of the block)
+pulsetread/             ngspice.py (the one simulation layer), rules.py, models.py (device bins), layout/,
+                        char/ (characteriser), views/ (Verilog), platform.py (platform Tcl),
+                        blockcount.py (master count of the block)
 benches/                compare.py (clock cells and the divider beside the kit's), div2_duty.py (divider duty)
 block/clock_fabric/     the proof block: RTL, SDC, ORFS design configuration, dont_touch hook
 platform/pt_ck12/       the ORFS platform
@@ -265,5 +317,5 @@ doc/                    design_review.rst (review table), block.md (block and pl
 tests/                  pytest; tests/cases/ own inputs
 ```
 
-The locked copy is refreshed with `rsync -rl --exclude pending ../shared/lock/ .`;
-`signoff run` compares it with the lock.
+`signoff/pt_ck12.limits.toml` is a locked copy of the specification, and `signoff run` compares
+it with the lock.

@@ -22,11 +22,11 @@ The RTL (`block/clock_fabric/clock_fabric.v`) instantiates each cell by name. Th
 chain is three pt_ck12__clkdiv2_1 in series, the first clocked by clock A after its clkbuf_2 and
 each next one by the previous Q. The SDC declares each Q a generated clock of its source. The
 flow adds pt_ck12__tap_1 in a checkerboard and fills every empty site with pt_ck12__fill_8, _4,
-_2 and _1. The glitch-free mux and the tapped delay line of the plan are added as their cells
-are built. Until then each has a row in `signoff/pending`.
+_2 and _1. The glitch-free mux and the tapped delay line are added as their cells are built.
+Until then each has a row in `signoff/pending`.
 
 A PRE_FLOORPLAN_TCL hook (`block/clock_fabric/dont_touch.tcl`) puts `set_dont_touch` on every
-pt_ck12 instance, so the flow can neither remove nor resize the clock buffers (DR-3). The hook
+pt_ck12 instance, so the flow can neither remove nor resize the clock buffers. The hook
 joins the supplies first, because `global_connect` leaves dont_touch instances unconnected.
 
 ## Floorplan

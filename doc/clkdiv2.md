@@ -49,8 +49,8 @@ capacitance make the cell about 1.6 times slower than the schematic alone.
 
 The cell is 26 sites wide (11.96 x 4.08 um, 48.797 um^2). The four transmission gates use the
 split gate column of the template, with the n gate ending in a lower-row pad and the p gate in
-an upper-row pad (DR-1). A gate at the 0.46 um pitch can share a pad row with its neighbour only
-at the end of a run of shared drains, so the transmission gates stand as two isolated pairs, each
+an upper-row pad. A gate at the 0.46 um pitch can share a pad row with its neighbour only at
+the end of a run of shared drains, so the transmission gates stand as two isolated pairs, each
 with its pads moved outward to leave a straight li1 crossing for its shared drain (ma, sa).
 
 | net | met1 |
@@ -72,27 +72,29 @@ with its pads moved outward to leave a straight li1 crossing for its shared drai
 ## Output rating and duty
 
 Q is rated to a 0.3 ns transition (`max_transition_ns` in `rules/char.toml`), and its
-max_capacitance is the load at which the slower of Q's transitions reaches 0.3 ns at the largest
-clock transition. A rating at the library's 1.5 ns would let the duty at 200 MHz leave 49 to 51%.
+max_capacitance is the load at which the slower of Q's transitions reaches that rating at the
+largest clock transition ("Figures" gives it at each corner). A rating at the library's 1.5 ns
+would let the duty at 200 MHz leave 49 to 51%.
 Near a 1.5 ns transition the output inverter's fall minus rise moves by about 470 ps between
 -40 and 125 C at ss, as the nfet slows with temperature faster than the pfet, and every 100 ps of
 that difference moves the duty by 1 point at a 5 ns clock period.
 
-The bench div2_duty (README, "Bench div2_duty") runs Q at 2 fF and at max_capacitance. From
-`signoff run signoff/pt_ck12.toml` in `.ci/run` at commit 2cbd731:
+The bench div2_duty (README, "Bench div2_duty") runs Q at 2 fF and at the corner's
+max_capacitance. The duties below are from `signoff run signoff/pt_ck12.toml` in `.ci/run` at
+commit 2cbd731.
 
-| corner | temp | max_capacitance | duty at 2 fF | duty at max_capacitance |
-|---|---|---|---|---|
-| tt | -40 C | 33.5 fF | 50.07% | 49.65% |
-| tt | 27 C | 33.5 fF | 50.10% | 49.94% |
-| tt | 125 C | 33.5 fF | 50.10% | 50.28% |
-| ss | -40 C | 23.8 fF | 50.09% | 49.60% |
-| ss | 27 C | 23.8 fF | 50.16% | 50.09% |
-| ss | 125 C | 23.8 fF | 50.22% | 50.57% |
+| corner | temp | duty at 2 fF | duty at max_capacitance |
+|---|---|---|---|
+| tt | -40 C | 50.07% | 49.65% |
+| tt | 27 C | 50.10% | 49.94% |
+| tt | 125 C | 50.10% | 50.28% |
+| ss | -40 C | 50.09% | 49.60% |
+| ss | 27 C | 50.16% | 50.09% |
+| ss | 125 C | 50.22% | 50.57% |
 
 ## Characterisation
 
-The sequential part of the characteriser (`pulsetread/char/seq.py`) runs the cell at each corner
+The sequential part of the characteriser (`pulsetread/char/flop.py`) runs the cell at each corner
 as four ngspice sessions, one model load each, side by side in the characteriser's pool. Each
 session's deck holds only the instances its part drives, each with its own sources and supplies,
 and every transient starts them from `.ic` states. The states are written in `rules/char.toml`
@@ -108,9 +110,10 @@ which also gives their leakage.
 
 Constraint slews are the first, middle and last of the table axis (0.01, 0.1225 and 1.5 ns).
 Each constraint point is the least passing value of an edge search (`pulsetread/char/search.py`),
-to 1 ps. The first point of a table starts from a 0.2 ns window, and each later one from a 0.04 ns
-window around the value its neighbours predict (the neighbour moved by the slope beside it), which
-widens until it holds a failing value below a passing one. Each step is one transient, driven
+to 1 ps, under the pass tests of `pulsetread/char/constraints.py`. The first point of a table
+starts from a 0.2 ns window, and each later one from a 0.04 ns window around the value its
+neighbours predict (the neighbour moved by the slope beside it), which widens until it holds a
+failing value below a passing one. Each step is one transient, driven
 through the open session. The pass tests, also stated in the Liberty header, are these.
 
 | constraint | the cell passes when |
@@ -125,7 +128,7 @@ each constraint session before its searches (one transient a slew).
 
 The Verilog model's specify block holds the CLK to Q delays, the RESET_B to Q delay and one
 `$recrem`. Each value is the typical table's entry nearest its middle that lies inside every
-corner's table (DR-5). The typical middle of CLK to Q lies below the whole ss table, so the model
+corner's table. The typical middle of CLK to Q lies below the whole ss table, so the model
 uses the typical entry at the first load of the middle row. The pulse widths stay in the Liberty
 and have no `$width`, since at 1.5 ns slew the CLK low width is 0.5714 ns at tt and 0.5705 ns at
 ss, one search step apart, and no typical entry lies inside the ss table.

@@ -1,7 +1,7 @@
 # Parts not built yet
 
 These rules bind the clock mux, its bench and its part of the characteriser, as the plan now
-describes them. Each rule names the case it answers (DR-n or SR-n), which is a row of
+describes them. Each rule names the case it answers (DR-n, SR-n or TR-n), which is a row of
 doc/design_review.rst. Each part has a row in signoff/pending until it is built and its case
 runs.
 
@@ -26,13 +26,20 @@ steady SEL breaks the loop, and the cell must be simulated with SEL moving in th
 
 RESET_B acts only through D (DR-9), so asserting it never cuts a pulse. GCLK stops low within one
 period of each clock plus the flop's setup time and the cell's delay. After RESET_B rises, the
-selected side enables at its first falling edge.
+selected side enables at its first falling edge. Each flop is also cleared while RESET_B is low
+and its own clock is low, so RESET_B recovers a side whose clock has stopped low (TR-5). This
+cannot cut a pulse, since that side's gated clock is already 0.
 
-The cell has about 60 devices and must fit within `site.max_cell_width_um` of the rule table
-(DR-10). A select change that meets a falling edge may leave a flop metastable, and the AND
-holds it off GCLK for that clock's low phase. The datasheet states the resolution time, the
+The cell must fit 59 sites with no tap inside, a limit that a test derives from the platform's
+tap distance (DR-10, TR-3, TR-4). A select change that meets a falling edge may leave a flop
+metastable, and the AND holds it off GCLK for that clock's low phase. The datasheet states the resolution time, the
 exposure of the feedback path, and that the state at power-up is unknown until each clock has
-fallen once with RESET_B low.
+fallen once with RESET_B low. It also states that a clock stopped high holds GCLK high and that
+RESET_B leaves a stopped clock.
+
+The Liberty gives GCLK = (CLK0 & EN0) | (CLK1 & EN1) over the two flops' states, in a
+statetable or the nearest form that OpenSTA, Yosys and signoff read, never a function of SEL
+(TR-2). The Verilog model holds the same two flops.
 
 ## Loads and slews of both benches
 
@@ -48,6 +55,10 @@ fall is placed 0.1 ns before a fall of the selected slower clock (SR-7).
 
 The second part drives CLK0 at 200 MHz and CLK1 at 100 MHz from reset release. SEL moves 0.1 ns
 after a CLK0 fall, and in a second sequence SEL returns during a handover (SR-1).
+
+The third part starts from power-up with CLK1 held low and M1 = EN1 = 1 set by `.ic`. RESET_B
+is asserted while only CLK0 runs, and CLK0 must reach GCLK within 2 periods of its release with
+SEL = 0 (TR-5).
 
 A post script finds each 50% crossing of GCLK. Every interval between crossings counts, high and
 low (SR-8), because a failing mux can show only a short low gap where the two gated clocks
@@ -74,14 +85,21 @@ deadlines.
   (SR-7).
 
 The bench simulates about 2 us. One ss run of a draft deck is timed before the bench is
-finished. The bench may split its phases over parallel ngspice processes of one thread each and
-combine their figures. A 20 ps maximum step is used only where it agrees with a 5 ps step within
-2 ps on each figure (SR-9).
+finished (SR-9). Each corner and temperature is one ngspice session on the extracted netlist,
+with the phases in sequence and both loads as instances in the same deck (TR-1). The transient
+names a 20 ps maximum step, held once against a 5 ps step at ss 125 C with every figure within
+2 ps.
 
 ## Sequential characterisation of the mux
 
 The sequential part of the characteriser is built for pt_ck12__clkdiv2_1 (`doc/clkdiv2.md`).
-The mux adds setup and hold of SEL against each clock's falling edge, 3 x 3 tables found by
-the same edge search. A large cell such as the mux may split its tables over at most 4
-processes. One mux transient is timed before the mux is characterised, and the library stays
-within the budget of SR-4.
+The mux adds setup and hold of SEL and RESET_B against each clock's falling edge, 3 x 3 tables
+found by the same edge search. SEL's setup against one clock is taken with the other clock high
+and its master opposing, and its hold with the other clock low, or the arcs are split by `when`
+on the other clock. Both side states are `.ic` states of the characteriser (TR-6).
+
+A large cell such as the mux may split its tables over at most 4 processes. One mux transient
+is timed before the mux is characterised, and the library stays within the budget of SR-4.
+Every transient steps at most 20 ps unless a finer step moves a figure by more than 1 ps, and
+the characteriser's log counts transient time points against a cap of 1.5 million a corner
+(TR-7).
