@@ -25,7 +25,7 @@ TIMEOUT_S = 1800
 ERROR = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!:\s*measure\b)|timestep too small|simulation\(s\) aborted|"
                    r"singular matrix|unable to open|no such command|undefined parameter")
 _SOLUTION = re.compile(r"^Initial Transient Solution", re.M)
-_TRAN = re.compile(r"^\s*tran\b(.*)$", re.I | re.M)
+_TRAN = re.compile(r"^\s*\.?tran\b(.*)$", re.I | re.M)
 
 
 class SimError(RuntimeError):

@@ -115,7 +115,7 @@ def test_preamble_holds_models_netlists_temperature_and_seed(tmp_path):
 
 
 @pytest.mark.parametrize("line, refused", [
-    ("tran 1p 10n", True), ("TRAN 1p 10n 0", True), ("  tran 1p 10n 0 10p", False),
+    ("tran 1p 10n", True), ("TRAN 1p 10n 0", True), (".tran 1p 10n", True), ("  tran 1p 10n 0 10p", False),
     (ngspice.tran(0.001, 10, 0.02), False), ("* tran 1p 10n", False), ("let tranx = 1", False)])
 def test_every_tran_names_its_maximum_step(line, refused):
     deck = f"* t\n.control\n{line}\n.endc\n.end\n"
