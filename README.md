@@ -73,7 +73,9 @@ in `.ci/run` at commit 4d17c5b).
 - `make` builds every cell's GDS from source (`build/gds/`) and the LEF
   (`build/lef/pt_ck12.lef`).
 - `make lib` builds the same, runs `signoff extract` and the characteriser, and writes
-  `build/lib/*.lib` and `build/verilog/pt_ck12.v`.
+  `build/lib/*.lib` and `build/verilog/pt_ck12.v`. On a clean clone of commit 21b4c84 with an
+  empty HOME it took 357 s on 2 cores, making `.venv` included, and its Liberty, Verilog and LEF
+  were byte-equal to the committed views.
 - `make block` depends on `make lib`, so on a clean tree it extracts and characterises the
   library before ORFS starts. It then runs ORFS on `block/clock_fabric/config.mk` with the
   platform `platform/pt_ck12/`, copies `6_final.odb` and `6_final.gds` to `build/block/`, and
@@ -82,9 +84,11 @@ in `.ci/run` at commit 4d17c5b).
   on 2 cores, measured in the review of commit 72ce84d.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
-  SIGNOFF FAIL or a failed test. In `.ci/run` at commit 2cbd731 signoff's last line was
+  SIGNOFF FAIL or a failed test. In `.ci/run` at commit ebf6e5d (a clean clone, an empty HOME,
+  2 cores) signoff's last line was
   `SIGNOFF OPEN pt_ck12 (not signed off): 12 passed; open: spec; not applicable: goals, faults`,
-  the open spec items being the mux rows of `signoff/pending`, and pytest passed 319 tests.
+  the open spec items being the mux rows of `signoff/pending`, pytest passed 368 tests, and the
+  whole run took 673 s.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
   __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
