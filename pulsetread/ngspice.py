@@ -22,8 +22,8 @@ TIMEOUT_S = 1800
 
 # A measurement that finds no edge prints "Error: measure ..." and is the caller's to judge,
 # so only that error line is let through.
-ERROR = re.compile(r"(?im)^\s*(?:error|fatal)\b(?!:\s*measure\b)|timestep too small|simulation\(s\) aborted|"
-                   r"singular matrix|unable to open|no such command|undefined parameter")
+ERROR = re.compile(r"(?im)^(?!\s*error:\s*measure\b).*?(?:error|fatal|abort)|timestep too small|singular matrix|"
+                   r"unable to open|no such command|undefined parameter")
 _SOLUTION = re.compile(r"^Initial Transient Solution", re.M)
 _TRAN = re.compile(r"^\s*\.?tran\b(.*)$", re.I | re.M)
 

@@ -138,6 +138,9 @@ def test_tran_line():
     ("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n", True),
     ("run simulation(s) aborted\n", True),
     ("Error on line 3 :\n", True),
+    ("doAnalyses: iteration limit reached, error in the transient\n", True),
+    ("  Fatal error: detected during BSIM4v5.5.0 parameter checking\n", True),
+    ("d1 = 7.3e-10\nError: measure  d2  trig(TARG) : out of interval\nx: abort\n", True),
 ])
 def test_one_error_pattern(text, stops):
     assert bool(ngspice.errors(text)) is stops
