@@ -38,7 +38,7 @@ class SimError(RuntimeError):
 
 @dataclass(frozen=True)
 class Corner:
-    name: str       # signoff's corner name (tt, ss); a corner of the model test goes by its label
+    name: str       # signoff's corner name (tt, ss); empty gives the label
     process: str    # section of the kit's sky130.lib.spice
     vdd: float
     temp: float
@@ -48,6 +48,8 @@ class Corner:
             raise SimError(f"corner {self.name}: temperature {self.temp} C is not a whole degree")
         if not (math.isfinite(self.vdd) and self.vdd > 0):
             raise SimError(f"corner {self.name}: supply {self.vdd} V is not a voltage")
+        if not self.name:
+            object.__setattr__(self, "name", self.label)
 
     @property
     def label(self) -> str:
@@ -104,8 +106,7 @@ EXTRA_CORNERS = tuple(Corner("", process, vdd, temp) for process, vdd, temp in
 
 def model_corners(path: Path = LIMITS) -> list[Corner]:
     """The signed-off corners, then the extra ones, each named by its label."""
-    rows = [Corner(c.label, c.process, c.vdd, c.temp) for c in corners(path)]
-    rows += [Corner(c.label, c.process, c.vdd, c.temp) for c in EXTRA_CORNERS]
+    rows = [Corner("", c.process, c.vdd, c.temp) for c in corners(path)] + list(EXTRA_CORNERS)
     if len({c.label for c in rows}) != len(rows):
         raise SimError(f"{path}: a signed-off corner repeats an extra corner of the model test")
     return rows

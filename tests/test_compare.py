@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import compare
 from pulsetread import ngspice
-from pulsetread.char import liberty, settings
+from pulsetread.char import liberty
 from pulsetread.rules import ROOT
 
 EXPECTED = {"dr0": "cell_a: delay_rise_ps", "df0": "cell_a: delay_fall_ps"}

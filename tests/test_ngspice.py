@@ -40,6 +40,7 @@ def _limits(tmp_path, text=LIMITS_ROWS):
 def test_label_from_process_temperature_and_supply(process, vdd, temp, label):
     corner = Corner("x", process, vdd, temp)
     assert corner.label == label and corner.liberty == f"pt_ck12__{label}.lib"
+    assert (corner.name, Corner("", process, vdd, temp).name) == ("x", label)
 
 
 @pytest.mark.parametrize("vdd, temp", [(1.8, 27.5), (0.0, 27), (float("nan"), 27)])

@@ -68,9 +68,12 @@ def _tag(i: int, j: int) -> str:
     return f"{i}_{j}"
 
 
+def cell_preamble(cell: str, netlist: Path, corner: Corner, lib: Path | None = None) -> list[str]:
+    return preamble(f"pt_ck12 characterisation: {cell} at {corner.name}", corner, [netlist], lib)
+
+
 def _preamble(cell: str, netlist: Path, corner: Corner, lib: Path | None) -> list[str]:
-    return preamble(f"pt_ck12 characterisation: {cell} at {corner.name}", corner, [netlist], lib) + [
-        f"vpwr vpwr 0 {corner.vdd:g}", f"vpb vpb 0 {corner.vdd:g}"]
+    return cell_preamble(cell, netlist, corner, lib) + [f"vpwr vpwr 0 {corner.vdd:g}", f"vpb vpb 0 {corner.vdd:g}"]
 
 
 def deck(cell: str, netlist: Path, ports: list[str], arc: Arc, corner: Corner,

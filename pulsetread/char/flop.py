@@ -3,9 +3,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..ngspice import Corner, Session, preamble
+from ..ngspice import Corner, Session
 from . import constraints
-from .combinational import LEAD_NS
+from .combinational import LEAD_NS, cell_preamble
 from .netlist import EXTRACTED, extracted
 from .settings import CharError, Settings
 from .stimulus import INSTANCES, Bench, quiet, settle_ns
@@ -54,7 +54,7 @@ def deck(cell: str, netlist: Path, ports: list[str], pins: tuple[str, str, str],
     session drives it."""
     clock, clear, output = pins
     vdd = corner.vdd
-    lines = preamble(f"pt_ck12 characterisation: {cell} at {corner.name}", corner, [netlist], lib)
+    lines = cell_preamble(cell, netlist, corner, lib)
     for k in instances:
         state = INSTANCES[k]
         nodes = {"VGND": "0", "VNB": "0", "VPWR": f"vp_{k}", "VPB": f"vb_{k}",
