@@ -84,11 +84,11 @@ in `.ci/run` at commit 4d17c5b).
   on 2 cores, measured in the review of commit 72ce84d.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
-  SIGNOFF FAIL or a failed test. In `.ci/run` at commit 2083a56 (a clean clone, an empty HOME,
+  SIGNOFF FAIL or a failed test. In `.ci/run` at commit 53869a0 (a clean clone, an empty HOME,
   2 cores) signoff's last line was
   `SIGNOFF OPEN pt_ck12 (not signed off): 12 passed; open: spec; not applicable: goals, faults`,
   the open spec items being the mux rows of `signoff/pending`, pytest passed 371 tests, and the
-  whole run took 635 s.
+  whole run took 591 s.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
   __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
