@@ -10,6 +10,7 @@ from pulsetread.char import liberty, settings
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
 from pulsetread.views import verilog
+from mux_standin import CELL, SS, TT, result, write
 
 TYPICAL = np.array([[0.10, 0.20, 0.30], [0.15, 0.25, 0.35], [0.20, 0.30, 0.40]])
 
@@ -126,3 +127,91 @@ def test_flop_specify_recrem_from_the_middle_entries(tmp_path):
     path.write_text(both)
     lines = verilog.specify_lines({"tt": liberty.read(path)}, "tt", "f")
     assert lines == ["$recrem(posedge RESET_B, posedge CLK, 0.200, -0.250);"]
+
+
+MUX_SCALE_SS = 1.3
+
+
+@pytest.fixture()
+def mux_libs(tmp_path):
+    return {"tt": liberty.read(write(tmp_path, TT)), "ss": liberty.read(write(tmp_path, SS, MUX_SCALE_SS))}
+
+
+def _mux_pin(lib, name):
+    return lib.get_groups("cell", CELL)[0].get_groups("pin", name)[0]
+
+
+def test_mux_specify_from_a_stand_in_pair(mux_libs):
+    """Delays and constraints are the typical middles, which lie inside the slow tables; the
+    pulse widths' middle (0.35 ns) lies under the slow table (0.39 to 1.17 ns), so 0.9 ns."""
+    r = result(TT)
+    lines = verilog.specify_lines(mux_libs, "tt", CELL)
+    want = []
+    for clock in ("CLK0", "CLK1"):
+        rise, fall = (r.arcs[clock][k][3][3] for k in ("cell_rise", "cell_fall"))
+        want.append(f"({clock} => GCLK) = ({rise:.3f}, {fall:.3f});")
+    for pin, edges in (("SEL", ("rise", "fall")), ("RESET_B", ("rise",))):
+        for clock in ("CLK0", "CLK1"):
+            for edge in edges:
+                setup, hold = (r.constraints[pin, clock, check, edge][1][1] for check in ("setup", "hold"))
+                word = "posedge" if edge == "rise" else "negedge"
+                want.append(f"$setuphold(negedge {clock}, {word} {pin}, {setup:.3f}, {hold:.3f});")
+    want += [f"$width({edge} {clock}, 0.900);" for clock in ("CLK0", "CLK1") for edge in ("posedge", "negedge")]
+    assert sorted(lines) == sorted(want)
+    assert len(lines) == 2 + 6 + 4
+
+
+def test_mux_setup_without_its_hold_refused(mux_libs):
+    pin = _mux_pin(mux_libs["tt"], "SEL")
+    hold, = [t for t in pin.get_groups("timing") if str(t["timing_type"]) == "hold_falling"
+             and str(t["related_pin"]).strip('"') == "CLK1"]
+    pin.groups.remove(hold)
+    with pytest.raises(CharError, match="setup and hold come as a pair"):
+        verilog.specify_lines(mux_libs, "tt", CELL)
+
+
+def test_mux_table_missing_at_the_slow_corner_refused(mux_libs):
+    pin = _mux_pin(mux_libs["ss"], "RESET_B")
+    setup, = [t for t in pin.get_groups("timing") if str(t["timing_type"]) == "setup_falling"
+              and str(t["related_pin"]).strip('"') == "CLK0"]
+    setup.groups.clear()
+    with pytest.raises(CharError, match="RESET_B setup_falling rise_constraint: no such table at corner ss"):
+        verilog.specify_lines(mux_libs, "tt", CELL)
+
+
+def test_mux_width_of_one_level_refused(mux_libs):
+    for lib in mux_libs.values():
+        pin = _mux_pin(lib, "CLK1")
+        width, = [t for t in pin.get_groups("timing") if str(t["timing_type"]) == "min_pulse_width"]
+        width.groups = [g for g in width.groups if g.group_name != "fall_constraint"]
+    with pytest.raises(CharError, match="CLK1 min_pulse_width: want both levels"):
+        verilog.specify_lines(mux_libs, "tt", CELL)
+
+
+LATCH_LIB = """library (t) {
+  cell (f) {
+    %s
+    pin (CLK) { direction : input;
+      timing () { related_pin : "CLK"; timing_type : min_pulse_width;
+        rise_constraint (p) { index_1 ("1, 2, 3"); values ("0.3, 0.4, 0.5"); }
+        fall_constraint (p) { index_1 ("1, 2, 3"); values ("0.3, 0.45, 0.5"); } } }
+    pin (D) { direction : input;
+      timing () { related_pin : "CLK"; timing_type : setup_falling;
+        fall_constraint (c) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3");
+          values ("0.1, 0.2, 0.3", "0.1, 0.2, 0.3", "0.1, 0.2, 0.3"); } }
+      timing () { related_pin : "CLK"; timing_type : hold_falling;
+        fall_constraint (c) { index_1 ("1, 2, 3"); index_2 ("1, 2, 3");
+          values ("0.0, 0.05, 0.1", "0.0, 0.05, 0.1", "0.0, 0.05, 0.1"); } } }
+  }
+}
+"""
+
+
+def test_widths_only_for_a_statetable_cell(tmp_path):
+    path = tmp_path / "t.lib"
+    path.write_text(LATCH_LIB % "")
+    setuphold = "$setuphold(negedge CLK, negedge D, 0.200, 0.050);"
+    assert verilog.specify_lines({"tt": liberty.read(path)}, "tt", "f") == [setuphold]
+    path.write_text(LATCH_LIB % 'statetable ("CLK D", "S") { table : "- - : - : N"; }')
+    assert verilog.specify_lines({"tt": liberty.read(path)}, "tt", "f") == [
+        setuphold, "$width(posedge CLK, 0.400);", "$width(negedge CLK, 0.450);"]

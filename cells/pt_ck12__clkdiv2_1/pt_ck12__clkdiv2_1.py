@@ -242,6 +242,6 @@ def draw(c):
     c.wire((gqx, mid), (gqx, upper_pad))
 
     # pins
-    c.pin("CLK", 1, 4, "INPUT")
+    c.pin("CLK", 1, 4, "INPUT", use="CLOCK")
     c.pin("RESET_B", 18, 4, "INPUT")
     c.pin("Q", 25, 4, "OUTPUT")

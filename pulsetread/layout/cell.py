@@ -15,6 +15,7 @@ class PinSpec:
     name: str
     direction: str            # INPUT | OUTPUT
     xy: tuple[int, int]       # the track crossing, nm
+    use: str = "SIGNAL"       # SIGNAL | CLOCK
 
 
 @dataclass
@@ -151,9 +152,12 @@ class Cell:
         x, y = self.track_grid[i, j]
         return int(x), int(y)
 
-    def pin(self, name: str, i: int, j: int, direction: str, join: list[tuple[int, int]] = ()):
+    def pin(self, name: str, i: int, j: int, direction: str, join: list[tuple[int, int]] = (), use: str = "SIGNAL"):
         """A signal pin at track crossing (i, j): mcon, met1 landing, li1 label.
-        `join`: more crossings of the same pin, each with an mcon; one met1 landing spans all."""
+        `join`: more crossings of the same pin, each with an mcon; one met1 landing spans all.
+        `use`: the LEF pin's USE, CLOCK for a clock input."""
+        if use not in ("SIGNAL", "CLOCK"):
+            raise RuleError(f"{self.name}: pin {name} has use {use!r}, want SIGNAL or CLOCK")
         half_mcon = self.rules.nm["kit"]["mcon_nm"] // 2
         land = self.rules.nm["pins"]["landing_nm"] // 2
         points = [self.track(i, j)] + [self.track(a, b) for a, b in join]
@@ -164,7 +168,7 @@ class Cell:
         self.design.append(templates.box("met1", min(xs) - land, min(ys) - land, max(xs) + land, max(ys) + land))
         x, y = points[0]
         self.labels.append(("li1_label", name, (x, y)))
-        self.pins.append(PinSpec(name, direction, (x, y)))
+        self.pins.append(PinSpec(name, direction, (x, y), use))
 
     def finish(self):
         for last, first in self.joined:

@@ -55,7 +55,16 @@ def _at(x: int, y: int) -> db.Region:
     return db.Region(db.Box(x - 1, y - 1, x + 1, y + 1))
 
 
-def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) -> str:
+def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str,
+          uses: dict[str, str] | None = None) -> str:
+    """`uses`: a signal pin's USE where it is not SIGNAL (CLOCK)."""
+    uses = uses or {}
+    unknown = sorted(set(uses) - set(directions))
+    if unknown:
+        raise LefError(f"{name}: use given for {unknown[0]}, which is not a pin of the cell source")
+    bad = sorted(p for p, u in uses.items() if u not in ("SIGNAL", "CLOCK"))
+    if bad:
+        raise LefError(f"{name}: pin {bad[0]} has use {uses[bad[0]]!r}, want SIGNAL or CLOCK")
     if not gds.is_file():
         raise LefError(f"{name}: no GDS at {gds}")
     ly = db.Layout()
@@ -108,7 +117,7 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str) 
             raise LefError(f"{name}: label {text} is not a pin of the cell source")
         used_li += pin_li
         used_m1 += pin_m1
-        body = [f"    DIRECTION {directions[text]} ;", "    USE SIGNAL ;", "    PORT"]
+        body = [f"    DIRECTION {directions[text]} ;", f"    USE {uses.get(text, 'SIGNAL')} ;", "    PORT"]
         for lname, reg in (("li1", pin_li), ("met1", pin_m1)):
             body += [f"      LAYER {lname} ;"] + _rect_lines(reg)
         body.append("    END")
@@ -179,7 +188,8 @@ def library(names: list[str], root: Path = rules_mod.ROOT) -> str:
         else:
             cls = "CORE"
         dirs = {p.name: p.direction for p in c.pins}
-        parts.append("\n" + macro(root / "build" / "gds" / f"{name}.gds", name, r, dirs, cls))
+        uses = {p.name: p.use for p in c.pins}
+        parts.append("\n" + macro(root / "build" / "gds" / f"{name}.gds", name, r, dirs, cls, uses))
     parts.append("\nEND LIBRARY\n")
     return "".join(parts)
 

@@ -59,22 +59,36 @@ FORMS = {
     "rising_edge": ("(posedge {related} => ({pin} : {related})) = ({0:.3f}, {1:.3f});", ("cell_rise", "cell_fall")),
     "clear": ("(negedge {related} => ({pin} +: {related})) = ({0:.3f});", ("cell_fall",)),
 }
-# Pulse widths stay in the Liberty for timing analysis and get no $width: at 1.5 ns slew the
-# clock's low width is 0.5714 ns at tt and 0.5705 ns at ss, one search step apart, so no
-# typical entry lies inside the ss table and the writer would have to stop.
+# The divider's pulse widths stay in the Liberty for timing analysis and get no $width: at
+# 1.5 ns slew the clock's low width is 0.5714 ns at tt and 0.5705 ns at ss, one search step
+# apart, so no typical entry lies inside the ss table and the writer would have to stop. The
+# clock mux, described by a statetable, gets its $width lines.
 NOT_IN_MODEL = ("min_pulse_width",)
+SETUPHOLD = ("setup_falling", "hold_falling")
+EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
+
+
+def _widths(lib, cell: str) -> bool:
+    return bool(_cell(lib, cell).get_groups("statetable"))
 
 
 def specify_lines(libs: dict[str, object], typical: str, cell: str) -> list[str]:
-    """The specify lines of a cell: path delays and one $recrem per recovery and removal pair,
-    each value a typical table entry (specify_value)."""
+    """The specify lines of a cell: path delays, one $recrem per recovery and removal pair,
+    one $setuphold per setup and hold pair of each constrained edge, and for a statetable cell
+    one $width per pulse level, each value a typical table entry (specify_value)."""
     per_corner = {corner: _timings(lib, cell) for corner, lib in libs.items()}
-    lines, recrem = [], {}
+    widths = _widths(libs[typical], cell)
+    lines, recrem, setuphold, width_lines = [], {}, {}, []
     for (pin, related, kind), timing in per_corner[typical].items():
-        if kind in NOT_IN_MODEL:
+        if kind in NOT_IN_MODEL and not widths:
             continue
-        tables = FORMS[kind][1] if kind in FORMS else ("rise_constraint",)
-        if kind not in FORMS and kind not in ("recovery_rising", "removal_rising"):
+        if kind in FORMS:
+            tables = FORMS[kind][1]
+        elif kind in ("recovery_rising", "removal_rising"):
+            tables = ("rise_constraint",)
+        elif kind in SETUPHOLD + NOT_IN_MODEL:
+            tables = tuple(EDGES)
+        else:
             raise CharError(f"{cell} {related} -> {pin}: timing_type {kind} has no specify form")
         values = {}
         for table in tables:
@@ -90,6 +104,16 @@ def specify_lines(libs: dict[str, object], typical: str, cell: str) -> list[str]
             values[table] = specify_value(where, others[typical], others)
         if kind in ("recovery_rising", "removal_rising"):
             recrem.setdefault((pin, related), {})[kind] = values["rise_constraint"]
+        elif kind in SETUPHOLD:
+            if not values:
+                raise CharError(f"{cell} {related} -> {pin} {kind}: no rise_constraint or fall_constraint table")
+            for table, value in values.items():
+                setuphold.setdefault((pin, related, EDGES[table]), {})[kind] = value
+        elif kind in NOT_IN_MODEL:
+            if pin != related or len(values) != 2:
+                raise CharError(f"{cell} {pin} min_pulse_width: want both levels of its own pulse, got "
+                                f"{sorted(values)} related to {related}")
+            width_lines += [f"$width({EDGES[table]} {pin}, {value:.3f});" for table, value in values.items()]
         else:
             missing = [t for t in FORMS[kind][1] if t not in values]
             if missing:
@@ -100,7 +124,12 @@ def specify_lines(libs: dict[str, object], typical: str, cell: str) -> list[str]
             raise CharError(f"{cell} {pin} against {related}: recovery and removal come as a pair, got {sorted(pair)}")
         lines.append(f"$recrem(posedge {pin}, posedge {related}, {pair['recovery_rising']:.3f}, "
                      f"{pair['removal_rising']:.3f});")
-    return lines
+    for (pin, related, edge), pair in setuphold.items():
+        if len(pair) != 2:
+            raise CharError(f"{cell} {edge} {pin} against {related}: setup and hold come as a pair, got {sorted(pair)}")
+        lines.append(f"$setuphold(negedge {related}, {edge} {pin}, {pair['setup_falling']:.3f}, "
+                     f"{pair['hold_falling']:.3f});")
+    return lines + width_lines
 
 
 def with_specify(model: str, cell: str, lines: list[str]) -> str:

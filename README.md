@@ -124,7 +124,9 @@ in `.ci/run` at commit 4d17c5b).
     coordinates taken from template pins and the track grid. laygo2's own `route()` is not used.
   - `stages.py`: stages that several cells draw alike (the buffers' input inverter).
   - `gds.py`: the GDS writer (gdstk, the kit's layer numbers from the rule table).
-  - `lef.py`: the LEF writer of the project's own, from the GDS and the rule table.
+  - `lef.py`: the LEF writer of the project's own, from the GDS and the rule table. A pin that
+    the cell source gives `use="CLOCK"` (the divider's CLK) is written USE CLOCK, every other
+    signal pin USE SIGNAL.
 - `cells/NAME/`: `NAME.py` (layout source), `NAME.cdl` (schematic, written as a circuit),
   `NAME.v` (functional model).
 - Nothing is drawn with gdstk directly: every part went through laygo2.
@@ -161,6 +163,8 @@ the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` incl
 | stimulus.py | input waveforms |
 | search.py | the edge search |
 | liberty.py | the Liberty writer |
+| liberty_mux.py | the clock mux's cell group, from the characteriser's `MuxResult` (clockmux.py) |
+| statetable.py | a model of the mux's two flops and the Liberty statetable made from it |
 | netlist.py | the ports of a cell's CDL and extracted netlist |
 | budget.py | the budget, counted from `build/lib/characterise.log` |
 
@@ -202,7 +206,17 @@ the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` incl
 - `pulsetread/views/verilog.py` writes `verilog/pt_ck12.v`: each cell's model from `cells/NAME/NAME.v`
   with specify values from the typical tables, each the entry nearest the table's middle that
   lies inside the same table's range at every corner. It fails when no entry does. The
-  divider's model has its delays and one `$recrem`, and no `$width`.
+  divider's model has its delays and one `$recrem`, and no `$width`. The clock mux's model has
+  its two delays to GCLK, a `$setuphold` of SEL (both edges) and of RESET_B (its rise) against
+  the fall of each clock, and a `$width` of each clock's high and low pulse. Icarus Verilog
+  parses these checks but does not run them.
+- The clock mux is described in Liberty by one statetable over its two flops (nodes M0, EN0, M1,
+  EN1) and GCLK's state_function (CLK0&EN0) | (CLK1&EN1). Each row gives the state the flops
+  settle to with the inputs held, and the rows are tested against the model of
+  `statetable.py` for every input vector and node state. The Liberty header states what
+  OpenSTA and Yosys read of it. tests/cases/clkmux2/sequence.txt is a short sequence (reset,
+  CLK0 selected, a handover to CLK1 and back, reset during a pulse) run through the statetable
+  and the Verilog model, which must agree on GCLK and both enables at every step.
 
 ## Template as drawn
 
