@@ -5,7 +5,8 @@ PYTHON  ?= $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIG  := signoff/pt_ck12.toml
 LIMITS  := signoff/pt_ck12.limits.toml
-CELLS   := $(sort $(notdir $(wildcard cells/*)))
+# the drawn cells; a folder with no layout source yet stands in signoff/pending
+CELLS   := $(sort $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.py)))))
 GDS     := $(CELLS:%=build/gds/%.gds)
 SOURCES := rules/template.toml $(wildcard pulsetread/*.py pulsetread/layout/*.py)
 
@@ -36,7 +37,7 @@ $(VENV)/.done: requirements.txt
 CELL_SOURCES := $(foreach c,$(CELLS),cells/$(c)/$(c).py)
 
 $(GDS) &: $(CELL_SOURCES) $(SOURCES) | $(VENV)/.done
-	$(PYTHON) -m pulsetread.layout.build $(CELLS)
+	$(PYTHON) -m pulsetread.layout.build
 
 gds: $(GDS)
 

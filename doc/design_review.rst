@@ -265,16 +265,20 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - GCLK is ``(CLK0 & EN0) | (CLK1 & EN1)`` over the two flops' states, in a statetable or
        the nearest form that OpenSTA, Yosys and signoff read. SEL and RESET_B are constrained
        against each clock's fall, and the Verilog model holds the same flops.
-     - ``plan:case:mux_liberty_form``.
+     - The statetable and the Verilog model are tested against each other and against a model
+       of the flops (tests/test_statetable.py, tests/test_liberty_mux.py,
+       tests/test_mux_sequence.py); ``plan:case:mux_liberty_form`` stands until a Liberty of the
+       mux exists.
    * - TR-3
      - The plan put the two-flop mux at about 60 devices. Counted part by part it has about 70,
        and about 80 with the clear of TR-5. At the divider's density of one site a device, that
        is wider than the rule table allows.
      - medium
-     - Shared diffusion, enable gates in NOR form, and one AOI22 with one output stage. A test
-       computes the width limit from the platform's tap distance. A tap column inside the cell,
-       the first fix, is ruled out by TR-4.
-     - ``plan:case:mux_width_limit``.
+     - Shared diffusion, enable gates in NOR form, and one gating stage with one output stage (a
+       NAND into a NAND, doc/clkmux2.md). A test computes the width limit from the platform's
+       tap distance. A tap column inside the cell, the first fix, is ruled out by TR-4.
+     - ``test_width_limit_follows_the_tap_distance`` in tests/test_layout.py; the mux's fit
+       stands with ``plan:cell:pt_ck12__clkmux2_1``.
    * - TR-4
      - A mux wider than the limit, with a tap column of its own, cannot be placed.
        ``tapcell -distance 14`` leaves 59 free sites between the taps of a middle row, and the
@@ -282,7 +286,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - 59 sites is a hard limit, and no cell holds a tap. A test derives the limit from
        ``tapcell_distance_um``.
-     - ``plan:case:mux_width_limit``.
+     - ``test_width_limit_follows_the_tap_distance`` and
+       ``test_width_limit_moves_with_the_tap_distance`` in tests/test_layout.py.
    * - TR-5
      - At a power-up with CLK1 held low, master 1 is closed and keeps its power-up value, so
        EN1 and M1 are 1 in about half of power-ups. Flop 0's D is then 0 at every CLK0 fall and

@@ -314,3 +314,35 @@ def test_poly_bar_between_gate_columns_is_caught(built):
         return db.Region(db.Box(columns[0], 1800, columns[1], 1830))
     reach = _poly_reach("pt_ck12__clkdiv2_1", built, bar)
     assert sorted(len(r) for r in reach)[-1] == 2
+
+
+def test_undrawn_cells_stand_in_pending():
+    rows = {line.split()[0]: line for line in (rules.ROOT / "signoff" / "pending").read_text().splitlines()
+            if line.strip() and not line.startswith("#")}
+    for name in build.undrawn():
+        assert (rules.ROOT / "cells" / name / f"{name}.cdl").is_file(), name
+        assert f"plan:cell:{name}" in rows, f"{name} has no layout source and no pending row"
+        assert "layout" in rows[f"plan:cell:{name}"]
+    assert not set(build.undrawn()) & set(CELLS)
+
+
+def width_limit_sites(r) -> int:
+    """Free sites between two taps of a middle row: tapcell puts taps twice its distance apart,
+    on the site grid, and each tap takes one site."""
+    site = r.nm["site"]["width_nm"]
+    return 2 * r.nm["platform"]["tapcell_distance_nm"] // site - 1
+
+
+def test_width_limit_follows_the_tap_distance():
+    limit = width_limit_sites(R)
+    assert limit == 59
+    c = build.Cell(name="pt_ck12__nokit_wide", sites=limit, rules=R)
+    assert c.width == limit * R.nm["site"]["width_nm"]
+    with pytest.raises(rules.RuleError, match="wider than site.max_cell_width_um"):
+        build.Cell(name="pt_ck12__nokit_wider", sites=limit + 1, rules=R)
+
+
+def test_width_limit_moves_with_the_tap_distance():
+    import dataclasses
+    nearer = dataclasses.replace(R, nm={**R.nm, "platform": {**R.nm["platform"], "tapcell_distance_nm": 13_000}})
+    assert width_limit_sites(nearer) == 55

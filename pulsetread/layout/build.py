@@ -17,7 +17,13 @@ class BuildError(RuntimeError):
 
 
 def cell_names(root: Path = ROOT) -> list[str]:
-    return sorted(p.name for p in (root / "cells").iterdir() if p.is_dir())
+    """The drawn cells: folders of cells/ that hold a layout source."""
+    return sorted(p.name for p in (root / "cells").iterdir() if p.is_dir() and (p / f"{p.name}.py").is_file())
+
+
+def undrawn(root: Path = ROOT) -> list[str]:
+    """Folders of cells/ with a schematic but no layout source yet; signoff/pending names each."""
+    return sorted(p.name for p in (root / "cells").iterdir() if p.is_dir() and not (p / f"{p.name}.py").is_file())
 
 
 def load_source(name: str, root: Path = ROOT):
@@ -46,6 +52,9 @@ def main(argv=None) -> int:
     try:
         rules = rules_mod.load()
         names = argv or cell_names()
+        if not argv:
+            for name in undrawn():
+                print(f"{name}: not drawn yet (signoff/pending), no GDS")
         for name in names:
             c = build_cell(name, rules)
             out = gds.write(name, c.design, rules, ROOT / "build" / "gds" / f"{name}.gds")

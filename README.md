@@ -129,6 +129,8 @@ in `.ci/run` at commit 4d17c5b).
     signal pin USE SIGNAL.
 - `cells/NAME/`: `NAME.py` (layout source), `NAME.cdl` (schematic, written as a circuit),
   `NAME.v` (functional model).
+  A folder with a schematic and no layout source yet is not built, and signoff/pending names
+  it (the clock mux, doc/clkmux2.md); a test holds that each such folder has its pending row.
 - Nothing is drawn with gdstk directly: every part went through laygo2.
 
 ## Characterisation

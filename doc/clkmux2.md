@@ -1,0 +1,130 @@
+# pt_ck12__clkmux2_1: glitch-free clock mux
+
+The mux passes CLK0 to GCLK while SEL is low and CLK1 while SEL is high, for two clocks that
+need not be related. A change of SEL never shortens a pulse: the old clock is stopped at its
+own falling edge, and only then is the new one let through at its own falling edge. RESET_B
+low stops GCLK low within one period of each clock, and after RESET_B rises the selected clock
+starts at its first falling edge.
+
+The cell is not drawn yet, so it is not extracted, characterised or part of the library's
+views. Its schematic, Verilog model and Liberty writer are built and tested, and
+signoff/pending states what stands open.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK0 | input | clock passed while SEL is low |
+| CLK1 | input | clock passed while SEL is high |
+| SEL | input | selects the clock; sampled by each side at its own clock's fall |
+| RESET_B | input | active-low stop; acts at each side's own clock fall, and at once on a side whose clock is low |
+| GCLK | output | the selected clock |
+| VPWR, VGND | supply | met1 rails |
+| VPB, VNB | bias | n-well and substrate |
+
+The power-up state is unknown until each clock has fallen once with RESET_B low. A clock that
+stops high while it is selected holds GCLK high, and RESET_B is the way to leave a stopped
+clock. A SEL change that meets a falling edge may leave that side's flop metastable for a
+while, and the gating holds the result off GCLK for the clock's low phase.
+
+## Circuit
+
+Each side x has a master-slave flop clocked on the fall of its own clock CLKx. The master is
+open while CLKx is high and the slave while CLKx is low. The enable ENx is the slave's output
+and Mx the master's.
+
+| side | D of the master |
+|---|---|
+| 0 | !(SEL \| EN1 \| M1) |
+| 1 | !(!SEL \| EN0 \| M0) |
+
+The cross terms are the synchroniser feedback. A side enables only when the other's slave and
+master are both off. The master term closes the race of the second review's case 1 (SR-1),
+because the master holds the value sampled at the edge itself, before the slave and the gate
+after it have moved.
+
+RESET_B sits in each master's forward NAND. While RESET_B is low the master is cleared in both
+clock phases, and while CLKx is low the open slave passes the cleared value to ENx. While CLKx
+is high the slave holds, so a pulse in progress is never cut (DR-9). The clear through the open
+slave also recovers a side whose clock has stopped low (TR-5).
+
+| stage, per side | devices | nfet W (um) | pfet W (um) |
+|---|---|---|---|
+| clock inverter, ckn = !CLKx | inverter | 0.42 | 0.84 |
+| master D | NOR3 | 0.42 | 0.84 (series) |
+| master input gate, open while CLKx is high | transmission gate | 0.42 | 0.42 |
+| master forward, mb = !(ma & RESET_B) | NAND2 | 0.42 | 0.42 |
+| master feedback, mf = !mb (Mx), back to ma while CLKx is low | inverter and transmission gate | 0.42 | 0.64 (inverter), 0.42 (gate) |
+| slave input gate, open while CLKx is low | transmission gate | 0.42 | 0.42 |
+| slave forward, en = !sa (ENx) | inverter | 0.42 | 0.84 |
+| slave feedback, back to sa while CLKx is high | inverter and transmission gate | 0.42 | 0.42 |
+
+One inverter gives selb = !SEL to side 1. The gating is a NAND into a NAND:
+ga = !(CLK0 & EN0), gb = !(CLK1 & EN1) and GCLK = !(ga & gb). Each clock sits next to its
+NAND's output node. The first NANDs have 0.84 um nfets and 1.29 um pfets, and the output NAND
+has two fingers a device (0.84 um nfets, 1.29 um pfets), about the drive of clkbuf_2's output
+stage. Every device is sky130_fd_pr__nfet_01v8 or sky130_fd_pr__pfet_01v8 at L 0.15 um, 70 in
+all.
+
+An AOI22 with an output inverter, the plan's gating, was replaced by the two NAND stages. In
+the AOI22 a falling GCLK passes two pfets in series and a rising GCLK two nfets in series, so
+the difference between GCLK's rise and fall follows the pfet-to-nfet ratio, which moves with
+temperature and process. Through the two NAND stages each edge passes one series nfet pair and
+one pfet, as in clkbuf_2, and the two clocks see the same path. The widths above are the
+schematic's; GCLK's balance is to be set on the extracted netlist.
+
+## Liberty and Verilog
+
+The Liberty describes the two flops with one statetable, inputs CLK0 CLK1 SEL RESET_B and
+nodes M0 EN0 M1 EN1, and gives GCLK the state_function (CLK0&EN0) | (CLK1&EN1). Each row holds
+the state the flops settle to with the inputs held, from a model of the flops in
+`pulsetread/char/statetable.py`. The rows are tested against that model for every input vector
+and node state, and a row with RESET_B low and both clocks low clears all four nodes from any
+state. OpenSTA 3.1 reads one statetable with four nodes with no warning; two statetables, or
+latch groups that name each other's nodes, draw warnings. OpenSTA times GCLK through the arcs
+from CLK0 and CLK1 only, and Yosys reads the cell as a black box; the Liberty header states
+this.
+
+Timing arcs: CLK0 to GCLK and CLK1 to GCLK (combinational, positive_unate); setup and hold of
+SEL (both edges) and of RESET_B (its rise) against the fall of each clock; min_pulse_width of
+CLK0 and CLK1, high and low. RESET_B's fall has no constraint, because it clears at once on a
+side whose clock is low.
+
+The Verilog model (`cells/pt_ck12__clkmux2_1/pt_ck12__clkmux2_1.v`) holds the same masters,
+slaves, clear and gating. tests/cases/clkmux2/sequence.txt runs reset, CLK0 selected, a
+handover to CLK1 and back, and reset during a CLK0 pulse through the statetable and the Verilog
+model, which must agree on GCLK and both enables at every step.
+
+## Layout
+
+The cell must fit 59 sites with no tap inside, the free run that `tapcell -distance 14` leaves
+between the taps of a row (TR-4). A test in tests/test_layout.py derives that limit from
+`tapcell_distance_um` and refuses a cell one site wider.
+
+A placement of the 70 devices, planned on the site grid, fits 57 sites: per side one diffusion
+run for the NOR, the master's gates, the feedback inverter and the clock inverter, a break, and
+one run for the master's NAND and the slave, with single-site joins where a drain must cross the
+gate band in li1; then the gating in one run of eight gates and the select inverter. Routing it
+on li1 and met1 was worked through net by net and did not close, for three reasons.
+
+- Each flop's four transmission gates need CLKx and ckn in both pad rows, in opposite order
+  for the input and feedback gates, so the two clock nets cross over each other within the
+  flop.
+- Five nets cross the middle of the cell (SEL, RESET_B, both enables and one master output),
+  and the cross terms must reach the NOR pads from the far flop over the other's clock wiring.
+- The eight gates of the gating stand at the contacted pitch with no free column, and ga, gb,
+  go and GCLK each need both diffusion rows.
+
+The next pass routes the nets between groups on met2 lanes with met1 drops (the cell's LEF then
+carries met2 in its OBS), which separates the crossing nets from each flop's own wiring.
+
+## Status
+
+| part | state |
+|---|---|
+| schematic | cells/pt_ck12__clkmux2_1/pt_ck12__clkmux2_1.cdl |
+| Verilog model | built, tested against the statetable |
+| Liberty writer and statetable | built, tested on stand-in figures |
+| layout, extraction | not drawn |
+| characterisation, Liberty and Verilog views | wait for the layout |
+| the block's mux, SEL input and GCLK output | wait for the layout |
