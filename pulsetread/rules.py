@@ -25,6 +25,8 @@ SCHEMA: dict[str, dict[str, str]] = {
             "npc_licon_enc_um": "um", "li1_width_um": "um", "li1_space_um": "um",
             "li1_licon_enc_um": "um", "mcon_um": "um", "met1_mcon_enc_um": "um",
             "met1_mcon_enc_side_um": "um", "met1_width_um": "um", "met1_space_um": "um",
+            "via_um": "um", "via_space_um": "um", "met1_via_enc_um": "um", "met1_via_enc_end_um": "um",
+            "met2_width_um": "um", "met2_space_um": "um", "met2_via_enc_um": "um", "met2_via_enc_end_um": "um",
             "poly_space_um": "um", "diff_space_um": "um", "diff_past_poly_um": "um",
             "implant_diff_enc_um": "um", "tap_width_um": "um", "nwell_ndiff_space_um": "um",
             "nwell_pdiff_enc_um": "um", "special_nfet_below_um": "um"},
@@ -32,7 +34,7 @@ SCHEMA: dict[str, dict[str, str]] = {
                  "met4_offset_um": "um", "met5_pitch_um": "um", "met5_offset_um": "um"},
     "layers": {k: "layer" for k in (
         "nwell", "nwell_label", "pwell_label", "diff", "tap", "poly", "licon", "npc", "nsdm",
-        "psdm", "li1", "li1_label", "mcon", "met1", "met1_label", "areaid_sc", "boundary")},
+        "psdm", "li1", "li1_label", "mcon", "met1", "met1_label", "via", "met2", "areaid_sc", "boundary")},
 }
 
 

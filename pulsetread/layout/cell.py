@@ -103,6 +103,9 @@ class Cell:
     def m1(self, x0: int, y0: int, x1: int, y1: int):
         self.design.append(templates.box("met1", x0, y0, x1, y1))
 
+    def m2(self, x0: int, y0: int, x1: int, y1: int):
+        self.design.append(templates.box("met2", x0, y0, x1, y1))
+
     def via(self, x: int, y: int, along: str = "x"):
         """An mcon at (x, y) on li1, with a met1 landing long along x or y: m1.5 on those two
         ends, m1.4 on the other two."""

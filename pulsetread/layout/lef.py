@@ -151,7 +151,8 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str,
             raise LefError(f"{name}: pin {want} of the cell source has no label in the GDS")
 
     obs = []
-    for lname, reg, used in (("li1", li, used_li), ("met1", m1, used_m1)):
+    m2 = _layer(ly, cell, r, "met2").merged()
+    for lname, reg, used in (("li1", li, used_li), ("met1", m1, used_m1), ("met2", m2, db.Region())):
         rest = reg - used
         if not rest.is_empty():
             obs += [f"      LAYER {lname} ;"] + _rect_lines(rest)

@@ -123,6 +123,9 @@ in `.ci/run` at commit 4d17c5b).
   - `cell.py`: the builder each cell source draws with; li1 routes and pins are laygo2 Rects at
     coordinates taken from template pins and the track grid. laygo2's own `route()` is not used.
   - `stages.py`: stages that several cells draw alike (the buffers' input inverter).
+  - `lanes.py`: the clock mux's nets between groups, each on a met2 lane with met1 drops to
+    its pads and straps, found by a depth-first search that keeps the kit's met1 and met2
+    spacing (doc/clkmux2.md, "Layout"). The mux is the only cell with met2, under OBS in its LEF.
   - `gds.py`: the GDS writer (gdstk, the kit's layer numbers from the rule table).
   - `lef.py`: the LEF writer of the project's own, from the GDS and the rule table. A pin that
     the cell source gives `use="CLOCK"` (the divider's CLK) is written USE CLOCK, every other
@@ -130,7 +133,7 @@ in `.ci/run` at commit 4d17c5b).
 - `cells/NAME/`: `NAME.py` (layout source), `NAME.cdl` (schematic, written as a circuit),
   `NAME.v` (functional model).
   A folder with a schematic and no layout source yet is not built, and signoff/pending names
-  it (the clock mux, doc/clkmux2.md); a test holds that each such folder has its pending row.
+  it; a test holds that each such folder has its pending row.
 - Nothing is drawn with gdstk directly: every part went through laygo2.
 
 ## Characterisation

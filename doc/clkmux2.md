@@ -6,10 +6,6 @@ own falling edge, and only then is the new one let through at its own falling ed
 low stops GCLK low within one period of each clock, and after RESET_B rises the selected clock
 starts at its first falling edge.
 
-The cell is not drawn yet, so it is not extracted, characterised or part of the library's
-views. Its schematic, Verilog model and Liberty writer are built and tested, and
-signoff/pending states what stands open.
-
 ## Pins
 
 | pin | direction | function |
@@ -52,12 +48,14 @@ slave also recovers a side whose clock has stopped low (TR-5).
 |---|---|---|---|
 | clock inverter, ckn = !CLKx | inverter | 0.42 | 0.84 |
 | master D | NOR3 | 0.42 | 0.84 (series) |
-| master input gate, open while CLKx is high | transmission gate | 0.42 | 0.42 |
+| master input gate, open while CLKx is high | transmission gate | 0.42 | 0.84 |
 | master forward, mb = !(ma & RESET_B) | NAND2 | 0.42 | 0.42 |
-| master feedback, mf = !mb (Mx), back to ma while CLKx is low | inverter and transmission gate | 0.42 | 0.64 (inverter), 0.42 (gate) |
+| master feedback, mf = !mb (Mx), back to ma while CLKx is low | inverter and transmission gate | 0.42 | 0.84 (inverter), 0.42 (gate) |
 | slave input gate, open while CLKx is low | transmission gate | 0.42 | 0.42 |
-| slave forward, en = !sa (ENx) | inverter | 0.42 | 0.84 |
-| slave feedback, back to sa while CLKx is high | inverter and transmission gate | 0.42 | 0.42 |
+| slave forward, en = !sa (ENx) | inverter | 0.42 | 0.64 |
+| slave feedback, back to sa while CLKx is high | inverter and transmission gate | 0.42 | 0.64 (inverter), 0.42 (gate) |
+
+The pfet widths follow the diffusion runs of the layout, where one run has one width.
 
 One inverter gives selb = !SEL to side 1. The gating is a NAND into a NAND:
 ga = !(CLK0 & EN0), gb = !(CLK1 & EN1) and GCLK = !(ga & gb). Each clock sits next to its
@@ -97,26 +95,42 @@ model, which must agree on GCLK and both enables at every step.
 
 ## Layout
 
-The cell must fit 59 sites with no tap inside, the free run that `tapcell -distance 14` leaves
-between the taps of a row (TR-4). A test in tests/test_layout.py derives that limit from
-`tapcell_distance_um` and refuses a cell one site wider.
+The cell is 59 sites wide (27.14 x 4.08 um), the free run that `tapcell -distance 14` leaves
+between the taps of a row (TR-4); a test in tests/test_layout.py derives that limit from
+`tapcell_distance_um` and refuses a cell one site wider. From left to right it holds flop 0,
+drawn mirrored so that its NOR faces the middle, the gating, the select inverter and flop 1.
+Each flop is one diffusion run for the NOR, the master's two transmission gates and the
+feedback and clock inverters, a two-site break, and one run for the master's NAND, the slave's
+two transmission gates and the slave's inverters. The gating is NAND0, the output NAND and
+NAND1 on one run of eight gates. The select inverter shares flop 1's first supply drain.
 
-A placement of the 70 devices, planned on the site grid, fits 57 sites: per side one diffusion
-run for the NOR, the master's gates, the feedback inverter and the clock inverter, a break, and
-one run for the master's NAND and the slave, with single-site joins where a drain must cross the
-gate band in li1; then the gating in one run of eight gates and the select inverter. Routing it
-on li1 and met1 was worked through net by net and did not close, for three reasons.
+A pad may lean only away from a neighbouring gate, since any lean toward a gate 0.46 um away
+breaks poly.2. A drain that must cross the gate band in li1 therefore sits in a single-site
+join with no gate, and the joins of each flop carry d, ma, mb and sf. The slave's two gates
+share sa and part their pads by 0.04 um each.
 
-- Each flop's four transmission gates need CLKx and ckn in both pad rows, in opposite order
-  for the input and feedback gates, so the two clock nets cross over each other within the
-  flop.
-- Five nets cross the middle of the cell (SEL, RESET_B, both enables and one master output),
-  and the cross terms must reach the NOR pads from the far flop over the other's clock wiring.
-- The eight gates of the gating stand at the contacted pitch with no free column, and ga, gb,
-  go and GCLK each need both diffusion rows.
+| net | route |
+|---|---|
+| d, ma, mb, sf, en, ckn, selb | li1: straps in the joins, the break and the cell's edges; ma along the lower channel (y 1.19 um) to the NAND's pad; mb and en over a lane at y 2.735 um to their gates' pads |
+| CLKx, cknx | two met2 lanes each, one below the pads for the lower pads and one above for the upper, joined by a met1 drop in the break |
+| mf, sa | the n and p drains each drop to the net's lane (sa: two lanes joined in the sf join) |
+| SEL, RESET_B, en0, en1, mf0, mf1, ga, gb | met2 lanes with met1 drops to the pads |
+| go, GCLK | met1 tracks 1 and 10 in the gating; GCLK drops to its pin in the join beside NAND1 |
 
-The next pass routes the nets between groups on met2 lanes with met1 drops (the cell's LEF then
-carries met2 in its OBS), which separates the crossing nets from each flop's own wiring.
+The nets between groups are routed by `pulsetread/layout/lanes.py`: each net takes one met2
+lane on a track row or halfway between two, and each of its pads or strap points a met1 drop
+to that lane. The lanes are searched depth first, the net with the fewest lanes left going
+next, and every drop, via and lane keeps the kit's met1 and met2 spacing from the other nets
+and from the metal drawn before. The cell is the library's only one with met2; its LEF puts
+the met2 under OBS.
+
+| pin | track crossing | position (um) |
+|---|---|---|
+| RESET_B | (8, 6) | 3.91, 2.21 |
+| CLK0 | (12, 4) | 5.75, 1.53 |
+| SEL | (21, 6) | 9.89, 2.21 |
+| GCLK | (31, 4) | 14.49, 1.53 |
+| CLK1 | (46, 4) | 21.39, 1.53 |
 
 ## Status
 
