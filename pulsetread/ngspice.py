@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "pt_ck12.limits.toml"
 LIBRARY = "pt_ck12"
 
-# hang guard only; budgets are counted in model loads and transients
+# hang guard only; budgets are counted in model loads, transients and time points
 TIMEOUT_S = 1800
 
 # A measurement that finds no edge prints "Error: measure ..." and is the caller's to judge,
@@ -25,6 +25,9 @@ TIMEOUT_S = 1800
 ERROR = re.compile(r"(?im)^(?!\s*error:\s*measure\b).*?(?:error|fatal|abort)|timestep too small|singular matrix|"
                    r"unable to open|no such command|undefined parameter")
 _SOLUTION = re.compile(r"^Initial Transient Solution", re.M)
+# the session's transient time points so far, which `rusage tranpoints` prints
+COUNT = "rusage tranpoints"
+_POINTS = re.compile(r"^Transient timepoints\s*=\s*(\S*)\s*$", re.M)
 _TRAN = re.compile(r"^\s*\.?tran\b(.*)$", re.I | re.M)
 
 
@@ -147,6 +150,17 @@ def parse(text: str) -> dict[str, float]:
     return values
 
 
+def time_points(text: str) -> int | None:
+    """The last time-point count that `rusage tranpoints` printed, or None if it printed none.
+    A count that is not a whole number raises."""
+    found = _POINTS.findall(text)
+    if not found:
+        return None
+    if not found[-1].isdigit():
+        raise SimError(f"garbled time-point count {found[-1]!r}")
+    return int(found[-1])
+
+
 def errors(text: str) -> list[str]:
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
@@ -157,6 +171,7 @@ class Run:
     transients: int
     seconds: float
     output: str = field(repr=False)
+    time_points: int | None = None      # from COUNT in the deck's .control, if it has one
 
 
 def batch(deck: str, workdir: Path, name: str) -> tuple[int | None, str]:
@@ -195,7 +210,8 @@ def _judged(deck: str, workdir: Path, name: str, keep: bool) -> Run:
     found = errors(output)
     if status or found:
         raise SimError(f"{name}: ngspice exit {status}: {'; '.join(found[:4]) or 'no message'}{log}", output)
-    return Run(parse(output), len(_SOLUTION.findall(output)), time.monotonic() - start, output)
+    return Run(parse(output), len(_SOLUTION.findall(output)), time.monotonic() - start, output,
+               time_points(output))
 
 
 def _text(data) -> str:
@@ -217,6 +233,7 @@ class Session:
         (self.workdir / f"{name}.sp").write_text(deck)
         self._out = open(self.out_path, "w")
         self.transients = 0
+        self.time_points = 0
         self._count = 0
         self._start = time.monotonic()
         try:
@@ -270,12 +287,24 @@ class Session:
 
     def tran(self, commands: list[str], measures: list[str]) -> dict[str, float]:
         """One transient and its measurements. A measurement that finds nothing is left out
-        of the result, for the caller to judge."""
+        of the result, for the caller to judge. The session's time-point count must come back
+        and grow with every transient."""
         text = self.send(*commands)
         found = errors(text)
         if found:
             raise SimError(f"{self.name}: a transient stopped: {'; '.join(found[:4])}; see {self.out_path}", text)
-        return parse(self.send(*measures, "destroy all"))
+        text = self.send(*measures, COUNT, "destroy all")
+        try:
+            count = time_points(text)
+        except SimError as e:
+            raise SimError(f"{self.name}: {e}; see {self.out_path}", text) from e
+        if count is None:
+            raise SimError(f"{self.name}: ngspice printed no time-point count; see {self.out_path}", text)
+        if count <= self.time_points:
+            raise SimError(f"{self.name}: time-point count {count} after a transient, not above the "
+                           f"{self.time_points} before it; see {self.out_path}", text)
+        self.time_points = count
+        return parse(text)
 
     def _save(self, lines: list[str]) -> None:
         self._out.writelines(lines)

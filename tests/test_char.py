@@ -42,34 +42,39 @@ def _timing(lib, cell):
 
 def test_budget_of_this_run():
     """One model load per cell and corner, and one a part for a flop; 49 transients for a
-    one-input cell, and for a flop its 49 table points, leakage runs and constraint searches."""
+    one-input cell, and for a flop its 49 table points, leakage runs and constraint searches;
+    more time points than transients wherever a cell has transients, and none for a tie cell."""
     counts = budget.totals(BUILD / "characterise.log")
     assert budget.over(counts, [c.name for c in CORNERS]) == []
     per_cell = {}
     for line in (BUILD / "characterise.log").read_text().splitlines():
         if " cell=" in line:
             fields = dict(f.split("=") for f in line.split())
-            per_cell[fields["corner"], fields["cell"]] = (int(fields["model_loads"]), int(fields["transients"]))
+            per_cell[fields["corner"], fields["cell"]] = tuple(int(fields[k]) for k in
+                                                               ("model_loads", "transients", "time_points"))
     points = len(SETTINGS.slews_ns) ** 2
     for corner in CORNERS:
         assert counts[corner.name][0] == len(COMBINATIONAL) + len(TIES) + len(flop.PARTS) * len(FLOPS)
         for cell in COMBINATIONAL:
-            assert per_cell[corner.name, cell] == (1, points)
+            assert per_cell[corner.name, cell][:2] == (1, points) and per_cell[corner.name, cell][2] > 100 * points
         for cell in FLOPS:
-            loads, transients = per_cell[corner.name, cell]
-            assert loads == len(flop.PARTS) and transients > points + 1
+            loads, transients, time_points = per_cell[corner.name, cell]
+            assert loads == len(flop.PARTS) and transients > points + 1 and time_points > 100 * transients
+        for cell in TIES:
+            assert per_cell[corner.name, cell] == (1, 0, 0)
 
 
-def _log(loads, transients, corner="tt"):
-    return (f"corner={corner} cell=x model_loads={loads} transients={transients} seconds=1.0\n"
-            f"corner={corner} total model_loads={loads} transients={transients}\n")
+def _log(loads, transients, points=5000, corner="tt"):
+    return (budget.cell_line(corner, "x", loads, transients, points, 1.0) + "\n"
+            + budget.total_line(corner, loads, transients, points) + "\n")
 
 
-@pytest.mark.parametrize("loads, transients, problems", [
-    (24, 4000, 0), (25, 4000, 1), (24, 4001, 1), (25, 4001, 2)])
-def test_budget_limits(tmp_path, loads, transients, problems):
+@pytest.mark.parametrize("loads, transients, points, problems", [
+    (24, 4000, 1_500_000, 0), (25, 4000, 1_500_000, 1), (24, 4001, 1_500_000, 1), (24, 4000, 1_500_001, 1),
+    (25, 4001, 1_500_001, 3)])
+def test_budget_limits(tmp_path, loads, transients, points, problems):
     log = tmp_path / "characterise.log"
-    log.write_text(_log(loads, transients))
+    log.write_text(_log(loads, transients, points))
     assert len(budget.over(budget.totals(log), ["tt"])) == problems
 
 
@@ -83,8 +88,25 @@ def test_budget_log_missing_garbled_or_short(tmp_path):
     log.write_text(_log(1, 49).replace("total model_loads=1 transients=49", "total model_loads=1 transients=48"))
     with pytest.raises(CharError, match="add up"):
         budget.totals(log)
+    log.write_text(_log(1, 49, 5000).replace("total model_loads=1 transients=49 time_points=5000",
+                                             "total model_loads=1 transients=49 time_points=4999"))
+    with pytest.raises(CharError, match="add up"):
+        budget.totals(log)
     log.write_text(_log(1, 49))
     assert budget.over(budget.totals(log), ["tt", "ss"]) == ["corner ss: not in the log"]
+
+
+@pytest.mark.parametrize("old, new", [
+    (" time_points=5000 seconds", " seconds"), ("time_points=5000 seconds", "time_points=5e3 seconds"),
+    ("time_points=5000 seconds", "time_points= seconds"), ("transients=49 time_points=5000\n", "transients=49\n"),
+    ("transients=49 time_points=5000\n", "transients=49 time_points=-1\n")])
+def test_budget_log_without_a_time_point_count_fails(tmp_path, old, new):
+    text = _log(1, 49)
+    assert old in text
+    log = tmp_path / "characterise.log"
+    log.write_text(text.replace(old, new))
+    with pytest.raises(CharError, match="unreadable line"):
+        budget.totals(log)
 
 
 # netlists and measurements that fail
@@ -121,7 +143,7 @@ def _fake_run(monkeypatch, corner, drop=(), slew_ns=1.0):
     values = _fake_values(deck, corner.vdd, slew_ns)
     for key in drop:
         del values[key]
-    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(values, 49, 0.0, ""))
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(values, 49, 0.0, "", 12000))
 
 
 def test_unresolved_measurement_names_cell_and_table(monkeypatch, tmp_path):
@@ -144,8 +166,21 @@ def test_unsettled_output_fails(monkeypatch, tmp_path):
     corner = CORNERS[0]
     values = _fake_values(combinational.deck(cell, path, ports, arc, corner, SETTINGS), corner.vdd, 1.0)
     values["vb_6_6"] = corner.vdd * 0.97
-    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(values, 49, 0.0, ""))
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(values, 49, 0.0, "", 12000))
     with pytest.raises(CharError, match="ends a half-period at"):
+        tables.characterise(cell, corner, SETTINGS, tmp_path)
+
+
+def test_a_run_without_its_time_point_count_fails(monkeypatch, tmp_path):
+    cell = "pt_ck12__clkinv_1"
+    path, ports = netlist.extracted(cell)
+    arc, = combinational.arcs_of(SETTINGS.cells[cell].function)
+    corner = CORNERS[0]
+    deck = combinational.deck(cell, path, ports, arc, corner, SETTINGS)
+    assert deck.count(ngspice.COUNT) == 1 and deck.index(ngspice.COUNT) < deck.index(".endc")
+    values = _fake_values(deck, corner.vdd, 1.0)
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(values, 49, 0.0, ""))
+    with pytest.raises(CharError, match="printed no time-point count"):
         tables.characterise(cell, corner, SETTINGS, tmp_path)
 
 
@@ -160,13 +195,16 @@ TIE_CASES = [("pt_ck12__tiehi_1", "HI", 1.0), ("pt_ck12__tielo_1", "LO", 0.0)]
 
 
 def _level_run(monkeypatch, text):
-    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(ngspice.parse(text), 0, 0.0, text))
+    text += "Transient timepoints = 0\n"
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(ngspice.parse(text), 0, 0.0, text,
+                                                               ngspice.time_points(text)))
 
 
 def test_tie_deck_is_one_operating_point():
     path, ports = netlist.extracted("pt_ck12__tiehi_1")
     lines = combinational.level_deck("pt_ck12__tiehi_1", path, ports, "HI", CORNERS[0]).splitlines()
     assert lines.count("op") == 1 and not any(line.startswith("tran") for line in lines)
+    assert lines.count(ngspice.COUNT) == 1
     assert "set num_threads=1" in lines and ".option seed=1" in lines
     assert "xdut out 0 0 vpb vpwr pt_ck12__tiehi_1" in lines
 
@@ -195,6 +233,13 @@ def test_tie_missing_value_fails(monkeypatch, tmp_path, text, what):
         tables.characterise("pt_ck12__tiehi_1", CORNERS[0], SETTINGS, tmp_path)
 
 
+def test_tie_run_without_its_time_point_count_fails(monkeypatch, tmp_path):
+    text = "leak = 2.0383e-17\nvout = 1.8\n"
+    monkeypatch.setattr(ngspice, "run", lambda *a: ngspice.Run(ngspice.parse(text), 0, 0.0, text))
+    with pytest.raises(CharError, match="pt_ck12__tiehi_1 at tt: ngspice printed no time-point count"):
+        tables.characterise("pt_ck12__tiehi_1", CORNERS[0], SETTINGS, tmp_path)
+
+
 @pytest.mark.parametrize("leak_a", ["1.1e-12", "1e-9"])
 def test_tie_negative_leakage_fails(monkeypatch, tmp_path, leak_a):
     # current into VPWR past abstol: the supplies would take power back
@@ -213,7 +258,7 @@ def test_tie_leakage_under_abstol_is_zero(monkeypatch, tmp_path, leak_a, nw):
 
 def test_tie_liberty_group(tmp_path):
     corner = CORNERS[0]
-    result = tables.LevelResult("pt_ck12__tielo_1", corner, "LO", "0", 0.0, 0.0125, 0, 0.0)
+    result = tables.LevelResult("pt_ck12__tielo_1", corner, "LO", "0", 0.0, 0.0125, 0, 0.0, 0)
     group = liberty.cell_group("pt_ck12__tielo_1", 5.6304, ["LO", "VGND", "VNB", "VPB", "VPWR"], result)
     path = liberty.write(tmp_path / corner.liberty, corner, liberty.library_group(corner, SETTINGS, [group]), "t", SETTINGS)
     cell = _cell(liberty.read(path), "pt_ck12__tielo_1")

@@ -205,9 +205,50 @@ def test_session_runs_transients_and_refuses_one_without_a_maximum_step(tmp_path
                            ["meas tran d trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1",
                             "meas tran e find v(b) at=5n"])
         assert session.transients == 1 and set(got) == {"d"}
+        first = session.time_points
+        assert first > 2 / 0.01
         with pytest.raises(SimError, match="names no maximum step"):
             session.tran(["tran 1p 2n"], [])
         assert session.transients == 1
+        session.tran([ngspice.tran(0.001, 2, 0.01)], [])
+        assert session.time_points > 2 * first - 5
+
+
+# time-point counts
+
+@pytest.mark.parametrize("text, count", [
+    ("Transient timepoints = 429\n", 429), ("Transient timepoints = 0\n", 0), ("d = 1e-9\n", None),
+    ("Transient timepoints = 214\nx\nTransient timepoints = 429\n", 429)])
+def test_time_points_read_from_rusage(text, count):
+    assert ngspice.time_points(text) == count
+
+
+@pytest.mark.parametrize("text", ["Transient timepoints = 4x9\n", "Transient timepoints = \n",
+                                  "Transient timepoints = -3\n"])
+def test_garbled_time_points_fail(text):
+    with pytest.raises(SimError, match="garbled time-point count"):
+        ngspice.time_points(text)
+
+
+class _Answers(ngspice.Session):
+    """A session whose ngspice is stood in by fixed answers, one a command batch."""
+
+    def __init__(self, answers, tmp_path):
+        self.name, self.out_path, self.time_points, self.transients = "t", tmp_path / "t.out", 0, 0
+        self.answers = list(answers)
+
+    def send(self, *commands):
+        return self.answers.pop(0)
+
+
+@pytest.mark.parametrize("after, match", [("d = 1e-9\n", "printed no time-point count"),
+                                          ("Transient timepoints = 12z\n", "garbled"),
+                                          ("Transient timepoints = 300\n", "not above the 300")])
+def test_session_without_a_growing_count_fails(tmp_path, after, match):
+    session = _Answers(["", "Transient timepoints = 300\n", "", after], tmp_path)
+    assert session.tran(["tran"], []) == {} and session.time_points == 300
+    with pytest.raises(SimError, match=match):
+        session.tran(["tran"], [])
 
 
 # ngspice is started from pulsetread/ngspice.py alone

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..ngspice import Corner, preamble, tran
+from ..ngspice import COUNT, Corner, preamble, tran
 from .settings import CharError, Settings
 
 LEAD_NS = 0.1
@@ -118,7 +118,7 @@ def deck(cell: str, netlist: Path, ports: list[str], arc: Arc, corner: Corner,
     for state, level in (("0", 0), ("1", vdd)):
         lines += [f"alter vin dc = {level:g}", "op", f"let leak{state} = i(vpwr) + i(vpb)",
                   f"let vout{state} = v(out)", f"print leak{state}", f"print vout{state}", "destroy all"]
-    lines += [".endc", ".end", ""]
+    lines += [COUNT, ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -139,5 +139,6 @@ def level_deck(cell: str, netlist: Path, ports: list[str], output: str, corner: 
              "let vout = v(out)",
              "print leak",
              "print vout",
+             COUNT,
              ".endc", ".end", ""]
     return "\n".join(lines)

@@ -41,6 +41,7 @@ class SeqResult:
     transients: int
     seconds: float
     model_loads: int
+    time_points: int
 
 
 def _pins(ff: dict[str, str], function: dict[str, str]) -> tuple[str, str, str]:
@@ -209,7 +210,8 @@ def run_part(cell: str, corner: Corner, settings: Settings, workdir: Path, part:
                        "clock_low": constraints.widths(bench, "clock_low", tests.clock_low, axis)}
             else:
                 out = {"clear_low": constraints.widths(bench, "clear_low", tests.clear_low, axis)}
-        out |= {"leakage": leak, "transients": session.transients, "seconds": session.seconds}
+        out |= {"leakage": leak, "transients": session.transients, "time_points": session.time_points,
+                "seconds": session.seconds}
     return out
 
 
@@ -241,4 +243,4 @@ def assemble(cell: str, corner: Corner, settings: Settings, parts: dict[str, dic
                      settings.constraint_slews_ns, parts["recovery"]["recovery"], parts["recovery"]["removal"],
                      pulses, caps, parts["tables"]["energies"], leak, cmax, rating,
                      sum(p["transients"] for p in parts.values()), sum(p["seconds"] for p in parts.values()),
-                     len(parts))
+                     len(parts), sum(p["time_points"] for p in parts.values()))

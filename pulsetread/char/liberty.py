@@ -7,6 +7,7 @@ from liberty.parser import parse_liberty
 from liberty.types import Attribute, EscapedString, Group
 
 from ..ngspice import Corner
+from .clockmux import MuxResult
 from .flop import SeqResult
 from .settings import SUPPLIES, CharError, Settings
 from .tables import CellResult, LevelResult
@@ -151,7 +152,7 @@ def _flop_groups(cell: Group, ports: list[str], r: SeqResult) -> Group:
 
 
 def cell_group(name: str, area_um2: float, ports: list[str],
-               result: CellResult | LevelResult | SeqResult | None) -> Group:
+               result: CellResult | LevelResult | SeqResult | MuxResult | None) -> Group:
     cell = Group("cell", [name])
     cell.attributes.append(Attribute("area", f"{area_um2:.4f}"))
     if result is None:
@@ -161,6 +162,15 @@ def cell_group(name: str, area_um2: float, ports: list[str],
         return _level_groups(cell, ports, result)
     if isinstance(result, SeqResult):
         return _flop_groups(cell, ports, result)
+    if isinstance(result, MuxResult):
+        # imported here, so the other cells' Liberty is written without the mux's writer
+        try:
+            from .liberty_mux import mux_groups
+        except ModuleNotFoundError as e:
+            if e.name != f"{__package__}.liberty_mux":
+                raise
+            raise CharError(f"{name}: no Liberty writer for the clock mux ({e})") from e
+        return mux_groups(cell, ports, result)
     arc = result.arc
     leak = result.leakage_nw
     cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))

@@ -27,6 +27,8 @@ class CellSetup:
     ff: dict[str, str] | None = None                    # clocked_on, next_state, clear
     max_transition_ns: float | None = None              # the output's own rating, under the library's
     states: dict[str, dict[str, int]] | None = None     # start state -> net -> 0 or 1
+    mux: dict | None = None                             # clocks, select, reset, enables
+    pins: dict[str, dict[str, int]] | None = None       # start state -> input pin -> its quiet level
 
     @property
     def constant(self) -> bool:
@@ -123,17 +125,22 @@ def load(path: Path = SETTINGS) -> Settings:
         top = None if physical or constant(function) else _positive(c.get("load_max_ff"), f"{where}.load_max_ff")
         if top is not None and top <= settings["load_min_ff"]:
             raise CharError(f"{where}: load_max_ff {top} is not above load_min_ff")
-        ff, states = c.get("ff"), c.get("states")
+        ff, mux, states, pins = c.get("ff"), c.get("mux"), c.get("states"), None
+        if ff is not None and mux is not None:
+            raise CharError(f"{where}: give either ff or mux")
         if ff is not None:
             ff, states = _flop(ff, states, function, where)
+        elif mux is not None:
+            mux, states, pins = _mux(mux, states, function, where)
         elif states is not None:
-            raise CharError(f"{where}: states are given but no ff")
+            raise CharError(f"{where}: states are given but no ff or mux")
         rating = c.get("max_transition_ns")
         if rating is not None:
             rating = _positive(rating, f"{where}.max_transition_ns")
             if rating >= settings["max_transition_ns"] or top is None:
                 raise CharError(f"{where}: max_transition_ns rates a timed output under library.max_transition_ns")
-        cells[name] = CellSetup(name, dict(function), top, physical, ff=ff, states=states, max_transition_ns=rating)
+        cells[name] = CellSetup(name, dict(function), top, physical, ff=ff, states=states, max_transition_ns=rating,
+                                mux=mux, pins=pins)
     if not cells:
         raise CharError(f"{path}: no [cell.NAME] tables")
     return Settings(cells=cells, **settings)
@@ -158,6 +165,45 @@ def _flop(ff, states, function: dict[str, str], where: str):
                                                                  for v in nets.values()):
             raise CharError(f"{where}.states.{state}: want each net at 0 or 1")
     return dict(ff), {k: dict(v) for k, v in states.items()}
+
+
+MUX_KEYS = ("clocks", "select", "reset", "enables")
+MUX_STATES = ("sel0", "sel1", "clear", "idle0", "idle1")
+
+
+def _levels(table, where: str) -> dict[str, int]:
+    if not isinstance(table, dict) or not table or not all(v in (0, 1) and not isinstance(v, bool)
+                                                           for v in table.values()):
+        raise CharError(f"{where}: want each name at 0 or 1")
+    return dict(table)
+
+
+def _mux(mux, states, function: dict[str, str], where: str):
+    """A glitch-free clock mux of two flops: its pins by role, the enable net of each clock's
+    flop, and each start state's quiet pin levels and .ic nets."""
+    if not isinstance(mux, dict) or sorted(mux) != sorted(MUX_KEYS):
+        raise CharError(f"{where}: mux must give {', '.join(MUX_KEYS)}")
+    pairs = [mux["clocks"], mux["enables"]]
+    if not all(isinstance(v, list) and len(v) == 2 and all(isinstance(x, str) and x for x in v) for v in pairs):
+        raise CharError(f"{where}: mux.clocks and mux.enables must each name two nets")
+    if not all(isinstance(mux[k], str) and mux[k] for k in ("select", "reset")) or len(function) != 1:
+        raise CharError(f"{where}: a mux has a select pin, a reset pin and one output")
+    inputs = sorted([*mux["clocks"], mux["select"], mux["reset"]])
+    if len(set(inputs)) != 4:
+        raise CharError(f"{where}: the mux's clocks, select and reset must be four pins")
+    if not isinstance(states, dict) or sorted(states) != sorted(MUX_STATES):
+        raise CharError(f"{where}: states must give {', '.join(MUX_STATES)}")
+    nets, pins = {}, {}
+    for state, table in states.items():
+        if not isinstance(table, dict) or sorted(table) != ["nets", "pins"]:
+            raise CharError(f"{where}.states.{state}: want pins and nets")
+        pins[state] = _levels(table["pins"], f"{where}.states.{state}.pins")
+        if sorted(pins[state]) != inputs:
+            raise CharError(f"{where}.states.{state}.pins: want the levels of {', '.join(inputs)}")
+        nets[state] = _levels(table["nets"], f"{where}.states.{state}.nets")
+        if not set(mux["enables"]) <= set(nets[state]):
+            raise CharError(f"{where}.states.{state}.nets: want both enables {mux['enables']}")
+    return {k: (list(v) if isinstance(v, list) else v) for k, v in mux.items()}, nets, pins
 
 
 def library_cells(path: Path = CONFIG) -> list[str]:

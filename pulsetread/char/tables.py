@@ -26,6 +26,7 @@ class CellResult:
     max_capacitance_pf: float
     transients: int
     seconds: float
+    time_points: int
 
 
 @dataclass
@@ -38,6 +39,14 @@ class LevelResult:
     leakage_nw: float
     transients: int
     seconds: float
+    time_points: int
+
+
+def counted(run: ngspice.Run, where: str, out: Path) -> int:
+    """The run's time-point count, which every characterisation deck prints."""
+    if run.time_points is None:
+        raise CharError(f"{where}: ngspice printed no time-point count (see {out})")
+    return run.time_points
 
 
 def max_capacitance(loads_pf, rise_ns, fall_ns, limit_ns: float, where: str) -> float:
@@ -73,6 +82,7 @@ def output_level(cell: str, corner: Corner, settings: Settings, workdir: Path,
     netlist, ports = extracted(cell, folder)
     name = f"{cell}.{corner.name}"
     run = ngspice.run(combinational.level_deck(cell, netlist, ports, output, corner), workdir, name)
+    points = counted(run, where, workdir / f"{name}.out")
     vdd = corner.vdd
 
     def get(key: str, what: str) -> float:
@@ -88,7 +98,7 @@ def output_level(cell: str, corner: Corner, settings: Settings, workdir: Path,
     watts = -vdd * amps if abs(amps) >= combinational.ABSTOL_A else 0.0
     if watts < 0:
         raise CharError(f"{where}: leakage comes out negative ({watts:.3g} W)")
-    return LevelResult(cell, corner, output, level, volts, watts * 1e9, run.transients, run.seconds)
+    return LevelResult(cell, corner, output, level, volts, watts * 1e9, run.transients, run.seconds, points)
 
 
 def characterise(cell: str, corner: Corner, settings: Settings, workdir: Path,
@@ -101,10 +111,13 @@ def characterise(cell: str, corner: Corner, settings: Settings, workdir: Path,
         return output_level(cell, corner, settings, workdir, folder)
     if setup.ff:
         raise CharError(f"{where}: a flop runs as the parts of pulsetread.char.flop")
+    if setup.mux:
+        raise CharError(f"{where}: a clock mux runs as the parts of pulsetread.char.clockmux")
     netlist, ports = extracted(cell, folder)
     arc, = combinational.arcs_of(setup.function)
     grid = combinational.plan(settings, cell)
     run = ngspice.run(combinational.deck(cell, netlist, ports, arc, corner, settings), workdir, f"{cell}.{corner.name}")
+    points = counted(run, where, workdir / f"{cell}.{corner.name}.out")
     vals, vdd = run.values, corner.vdd
 
     def get(key: str, table: str, i: int | None = None, j: int | None = None) -> float:
@@ -162,4 +175,4 @@ def characterise(cell: str, corner: Corner, settings: Settings, workdir: Path,
     if run.transients != len(grid) * len(grid[0]):
         raise CharError(f"{where}: ngspice finished {run.transients} transients, {len(grid) * len(grid[0])} planned")
     return CellResult(cell, corner, arc, settings.slews_ns, loads_pf, tables, cap_rise, cap_fall,
-                      {f"!{arc.input}": leak["0"], arc.input: leak["1"]}, cmax, run.transients, run.seconds)
+                      {f"!{arc.input}": leak["0"], arc.input: leak["1"]}, cmax, run.transients, run.seconds, points)

@@ -157,6 +157,7 @@ the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` incl
 | combinational.py | the decks of the one-input cells and of the tie cells |
 | tables.py | the Liberty figures of those cells |
 | flop.py | the flop's decks, tables and leakage, and its four sessions |
+| clockmux.py | the clock mux's decks, tables, pass tests and leakage, and its four sessions |
 | constraints.py | the pass tests of recovery, removal and pulse widths, and their searches |
 | stimulus.py | input waveforms |
 | search.py | the edge search |
@@ -194,9 +195,20 @@ the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` incl
   that has not settled to 2% of its rail, a start state that does not hold, a search that never
   brackets its edge, or a max_capacitance outside the table stops the run and names the cell,
   corner and table.
-- `build/lib/characterise.log` counts the model loads and transients of each corner. The budget
-  is 24 and 4,000 (`pulsetread/char/budget.py`; tests/test_char.py reads the log of the run CI has
-  just made).
+- The clock mux (a `mux` entry and its `.ic` start states in `rules/char.toml`) runs as four
+  ngspice sessions a corner in the same pool: its CLK0 and CLK1 to GCLK tables with the input
+  energies and pin capacitances, SEL's setup and hold against each clock's fall (two sessions),
+  and RESET_B's release with the clock pulse widths (`pulsetread/char/clockmux.py`). SEL's setup
+  and hold tables are each taken in the side state (the other clock high with its master opposing,
+  or the other clock low) whose middle point gives the larger value. The largest time step is
+  20 ps for RESET_B and the pulse widths, 10 ps for SEL and 5 ps for the tables, each the
+  largest that moved no figure by more than 1 ps against a finer step at ss 125 C. The mux is
+  not in the Liberty yet.
+- `build/lib/characterise.log` counts the model loads, transients and transient time points of
+  each cell and corner. ngspice gives the time points through `rusage tranpoints` after every
+  transient of a session and at the end of each batch deck, and a run that prints no count
+  stops. The budget is 24 model loads, 4,000 transients and 1.5 million time points a corner
+  (`pulsetread/char/budget.py`; tests/test_char.py reads the log of the run CI has just made).
 - The Liberty groups are built and read with liberty-parser. Only the file's header comment is
   plain text, since liberty-parser keeps no comments.
 - `pulsetread/views/verilog.py` writes `verilog/pt_ck12.v`: each cell's model from `cells/NAME/NAME.v`
