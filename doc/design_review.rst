@@ -267,8 +267,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        against each clock's fall, and the Verilog model holds the same flops.
      - The statetable and the Verilog model are tested against each other and against a model
        of the flops (tests/test_statetable.py, tests/test_liberty_mux.py,
-       tests/test_mux_sequence.py); ``plan:case:mux_liberty_form`` stands until a Liberty of the
-       mux exists.
+       tests/test_mux_sequence.py), and signoff's logic, liberty and arcs checks read the mux's
+       Liberty.
    * - TR-3
      - The plan put the two-flop mux at about 60 devices. Counted part by part it has about 70,
        and about 80 with the clear of TR-5. At the divider's density of one site a device, that
@@ -277,8 +277,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - Shared diffusion, enable gates in NOR form, and one gating stage with one output stage (a
        NAND into a NAND, doc/clkmux2.md). A test computes the width limit from the platform's
        tap distance. A tap column inside the cell, the first fix, is ruled out by TR-4.
-     - ``test_width_limit_follows_the_tap_distance`` in tests/test_layout.py; the mux's fit
-       stands with ``plan:cell:pt_ck12__clkmux2_1``.
+     - ``test_width_limit_follows_the_tap_distance`` in tests/test_layout.py; the mux is 70
+       devices in 59 sites (doc/clkmux2.md, "Layout").
    * - TR-4
      - A mux wider than the limit, with a tap column of its own, cannot be placed.
        ``tapcell -distance 14`` leaves 59 free sites between the taps of a middle row, and the
@@ -306,7 +306,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - Setup is taken with the other clock high and its master opposing and hold with the other
        clock low, or the arcs are split by ``when`` on the other clock. Both states are ``.ic``
        states of the characteriser and test cases.
-     - ``plan:case:mux_setup_clock_high`` and ``plan:char:sequential``.
+     - SEL's tables are each taken in the side state whose middle point is the larger
+       (doc/clkmux2.md, "Characterisation"); the side-state cases in both orders and a start
+       state that does not hold are in tests/test_clockmux.py.
    * - TR-7
      - The characteriser steps each transient at a thousandth of its span with a 2 ps floor, so
        a mux transient takes at least 1,000 steps. About 1,500 mux transients a corner would
@@ -316,4 +318,5 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - A maximum step of 20 ps unless a finer step moves a figure by more than 1 ps, searches
        seeded near their edge, and a cap of 1.5 million transient time points a corner,
        counted from the characteriser's log.
-     - ``plan:case:char_time_points``.
+     - ``test_budget_of_this_run`` in tests/test_char.py reads the time points of the run CI has
+       just made, and the budget's own tests hold the limit and one point past it.

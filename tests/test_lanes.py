@@ -68,3 +68,20 @@ def test_a_via_by_a_rail_lies_along_it():
     via_landing = [b for layer, b in low if layer == "met1" and b[2] - b[0] > b[3] - b[1]]
     assert via_landing, "a via on the lane beside VGND has a landing long along x"
     assert all(b[3] - b[1] >= b[2] - b[0] for layer, b in mid if layer == "met1" and b[2] - b[0] != 140)
+
+
+def test_a_fixed_lane_is_taken_and_one_its_taps_forbid_fails():
+    c = cell()
+    lanes = Lanes(c)
+    lanes.tap("a", 1150, 1575, "down")
+    lanes.tap("a", 3910, None)
+    lanes.fix_lane("a", c.y(2))
+    assert lanes.route() == {"a": c.y(2)}
+
+    c = cell()
+    lanes = Lanes(c)
+    lanes.tap("a", 1150, 1575, "down")
+    lanes.tap("a", 3910, None)
+    lanes.fix_lane("a", c.y(8))          # above the tap that keeps the lane below it
+    with pytest.raises(rules.RuleError, match="fixed for a is not a track row"):
+        lanes.route()

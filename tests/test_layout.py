@@ -107,6 +107,42 @@ def test_lef_pins_hold_li1_and_met1(built, tmp_path):
     assert "USE GROUND" in vgnd and "SHAPE ABUTMENT" in vgnd and "RECT 0.000 -0.240 1.380 0.240" in vgnd
 
 
+def test_lef_pin_takes_via_and_met2_joined_to_it_and_obs_keeps_the_rest(built, tmp_path):
+    _, _, _, path = built["pt_ck12__clkinv_1"]
+    ly = db.Layout()
+    ly.read(str(path))
+    cell = ly.top_cell()
+    x, y = next((s.text_trans.disp.x, s.text_trans.disp.y) for s in cell.shapes(ly.find_layer(67, 5)).each()
+                if s.text_string == "A")
+    cell.shapes(ly.layer(*R.raw["layers"]["via"])).insert(db.Box(x - 75, y - 75, x + 75, y + 75))
+    m2 = ly.layer(*R.raw["layers"]["met2"])
+    cell.shapes(m2).insert(db.Box(x - 160, y - 130, x + 160, y + 130))
+    cell.shapes(m2).insert(db.Box(100, 3000, 400, 3300))                 # joined to nothing
+    out = tmp_path / "inv_met2.gds"
+    ly.write(str(out))
+    text = lef.macro(out, "pt_ck12__clkinv_1", R, {"A": "INPUT", "Y": "OUTPUT"}, "CORE")
+    pin_a = text[text.index("  PIN A"):text.index("  END A")]
+    obs = text[text.index("  OBS"):]
+    m2_rect = f"RECT {(x - 160) / 1000:.3f} {(y - 130) / 1000:.3f} {(x + 160) / 1000:.3f} {(y + 130) / 1000:.3f} ;"
+    assert "LAYER met2" in pin_a and m2_rect in pin_a and m2_rect not in obs
+    assert "LAYER met2" in obs and "RECT 0.100 3.000 0.400 3.300 ;" in obs
+    assert "RECT 0.100 3.000 0.400 3.300 ;" not in pin_a
+    via_rect = f"RECT {(x - 75) / 1000:.3f} {(y - 75) / 1000:.3f} {(x + 75) / 1000:.3f} {(y + 75) / 1000:.3f} ;"
+    assert "LAYER via" in pin_a and via_rect in pin_a and "LAYER via" not in obs
+
+
+def test_mux_gclk_pin_holds_its_met2_pad(built):
+    _, _, _, path = built["pt_ck12__clkmux2_1"]
+    text = lef.macro(path, "pt_ck12__clkmux2_1", R, {p: "INPUT" for p in ("CLK0", "CLK1", "SEL", "RESET_B")}
+                     | {"GCLK": "OUTPUT"}, "CORE")
+    gclk = text[text.index("  PIN GCLK"):text.index("  END GCLK")]
+    obs = text[text.index("  OBS"):]
+    pad = "RECT 14.305 3.440 14.675 3.755 ;"        # the pad over the wire's corner on track 10
+    assert pad in gclk and pad not in obs
+    assert "RECT 14.415 3.495 14.565 3.645 ;" in gclk     # its via, for a router's via.2 spacing
+    assert "LAYER via" in obs                            # the vias of the nets that are no pin
+
+
 def test_lef_errors(built, tmp_path):
     _, _, _, path = built["pt_ck12__clkinv_1"]
     with pytest.raises(lef.LefError, match="no GDS"):

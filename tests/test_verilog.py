@@ -89,10 +89,45 @@ def test_built_specify_equals_typical_mid_point():
                 assert float(value) == pytest.approx(chosen, abs=5e-4), (pin, kind, table)
                 assert all(t.min() <= chosen <= t.max() for t in tables.values())
             continue
+        if setups[cell].mux:
+            _check_mux_specify(cell, module, libs, corner.name)
+            continue
         (a, y, rise, fall), = re.findall(r"\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", module)
         timing = pins[y].get_groups("timing")[0]
         for value, table in ((rise, "cell_rise"), (fall, "cell_fall")):
             assert float(value) == pytest.approx(timing.get_groups(table)[0].get_array("values")[3, 3], abs=5e-4)
+
+
+def _check_mux_specify(cell, module, libs, typical):
+    """Each delay and $setuphold value of the mux is the entry specify_value picks; a $width
+    is that entry too, or a comment where no typical entry lies inside every corner's table."""
+    def chosen(pin, related, kind, table):
+        tables = {}
+        for name, lib in libs.items():
+            p = lib.get_groups("cell", cell)[0].get_groups("pin", pin)[0]
+            timing, = [t for t in p.get_groups("timing") if str(t["timing_type"] or "combinational").strip('"') == kind
+                       and str(t["related_pin"]).strip('"') == related]
+            tables[name] = np.atleast_2d(timing.get_groups(table)[0].get_array("values"))
+        return verilog.specify_value(f"{cell} {pin}", tables[typical], tables)
+
+    delays = re.findall(r"\((CLK\d) => GCLK\) = \(([\d.]+), ([\d.]+)\);", module)
+    assert sorted(c for c, _, _ in delays) == ["CLK0", "CLK1"]
+    for clock, rise, fall in delays:
+        assert float(rise) == pytest.approx(chosen("GCLK", clock, "combinational", "cell_rise"), abs=5e-4)
+        assert float(fall) == pytest.approx(chosen("GCLK", clock, "combinational", "cell_fall"), abs=5e-4)
+    checks = re.findall(r"\$setuphold\(negedge (CLK\d), (posedge|negedge) (\w+), (-?[\d.]+), (-?[\d.]+)\);", module)
+    assert len(checks) == 6
+    for clock, edge, pin, setup, hold in checks:
+        table = "rise_constraint" if edge == "posedge" else "fall_constraint"
+        assert float(setup) == pytest.approx(chosen(pin, clock, "setup_falling", table), abs=5e-4)
+        assert float(hold) == pytest.approx(chosen(pin, clock, "hold_falling", table), abs=5e-4)
+    for clock in ("CLK0", "CLK1"):
+        for edge, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
+            found = re.findall(rf"\$width\({edge} {clock}, ([\d.]+)\);", module)
+            if found:
+                assert float(found[0]) == pytest.approx(chosen(clock, clock, "min_pulse_width", table), abs=5e-4)
+            else:
+                assert f"// no $width({edge} {clock})" in module
 
 
 FLOP_LIB = """library (t) {
@@ -215,3 +250,14 @@ def test_widths_only_for_a_statetable_cell(tmp_path):
     path.write_text(LATCH_LIB % 'statetable ("CLK D", "S") { table : "- - : - : N"; }')
     assert verilog.specify_lines({"tt": liberty.read(path)}, "tt", "f") == [
         setuphold, "$width(posedge CLK, 0.400);", "$width(negedge CLK, 0.450);"]
+
+
+def test_mux_width_with_no_entry_inside_every_table_is_a_comment(tmp_path):
+    path, slow = tmp_path / "tt.lib", tmp_path / "ss.lib"
+    path.write_text(LATCH_LIB % 'statetable ("CLK D", "S") { table : "- - : - : N"; }')
+    slow.write_text((LATCH_LIB % 'statetable ("CLK D", "S") { table : "- - : - : N"; }')
+                    .replace('values ("0.3, 0.4, 0.5")', 'values ("0.6, 0.8, 1.0")'))
+    lines = verilog.specify_lines({"tt": liberty.read(path), "ss": liberty.read(slow)}, "tt", "f")
+    assert "// no $width(posedge CLK): no typical entry lies inside every corner's table" in lines
+    assert "$width(negedge CLK, 0.450);" in lines
+    assert not any(line.startswith("$width(posedge") for line in lines)

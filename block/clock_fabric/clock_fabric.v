@@ -1,14 +1,12 @@
-// clock_fabric: the proof block of pt_ck12, built from the library's cells by instance.
-// Each clock passes an inverter, a drive-2 and a drive-4 buffer; clock A's buffered copy also
-// feeds a divide-by-2/4/8 chain whose outputs leave through drive-4 buffers; the tie cells give
-// the constant outputs.
 `default_nettype none
 module clock_fabric (
   input  wire CLK_A,
   input  wire CLK_B,
   input  wire RESET_B,
+  input  wire SEL,
   output wire CLK_A_OUT,
   output wire CLK_B_OUT,
+  output wire CLK_MUX,
   output wire CLK_A_DIV2,
   output wire CLK_A_DIV4,
   output wire CLK_A_DIV8,
@@ -17,6 +15,7 @@ module clock_fabric (
 );
   wire clk_a_n, clk_a_buf, clk_b_n, clk_b_buf;
   wire div2, div4, div8;
+  wire gclk;
 
   // clock A
   pt_ck12__clkinv_1 u_a_inv (.A(CLK_A), .Y(clk_a_n));
@@ -27,6 +26,10 @@ module clock_fabric (
   pt_ck12__clkinv_1 u_b_inv (.A(CLK_B), .Y(clk_b_n));
   pt_ck12__clkbuf_2 u_b_buf (.A(clk_b_n), .X(clk_b_buf));
   pt_ck12__clkbuf_4 u_b_out (.A(clk_b_buf), .X(CLK_B_OUT));
+
+  // glitch-free choice of the two buffered clocks: A while SEL is low, B while it is high
+  pt_ck12__clkmux2_1 u_mux (.CLK0(clk_a_buf), .CLK1(clk_b_buf), .SEL(SEL), .RESET_B(RESET_B), .GCLK(gclk));
+  pt_ck12__clkbuf_4 u_mux_out (.A(gclk), .X(CLK_MUX));
 
   // divide-by-2/4/8 of clock A
   pt_ck12__clkdiv2_1 u_div2 (.CLK(clk_a_buf), .RESET_B(RESET_B), .Q(div2));

@@ -1,4 +1,6 @@
+from pulsetread.layout import templates
 from pulsetread.layout.lanes import Lanes
+from pulsetread.rules import RuleError
 
 SITES = 59
 FLOP0, GATING, FLOP1 = 0, 48, 72
@@ -33,6 +35,14 @@ def draw(c):
     for name, _, h, row in PINS:
         c.pin(name, (h - 1) // 2, row, "OUTPUT" if name == "GCLK" else "INPUT",
               use="CLOCK" if name.startswith("CLK") else "SIGNAL")
+
+
+# GCLK's met2 pad takes a via2 (0.20 um, via2.1a) with its met2 enclosure, 0.085 um on one pair
+# of sides and 0.04 um on the other (via2.4a, via2.4): 0.37 by 0.28 um at least. A power via
+# stack on a rail has met2 0.185 um either side of the rail's middle (the platform's PDN).
+PAD_HALF_X = 185
+PAD_HEIGHT = 280
+STACK_HALF = 185
 
 
 def X(h):
@@ -258,6 +268,21 @@ def gating(c, lanes, b):
     lanes.wire("GCLK", (X(b + 8), y10), (xl, y10), (xl, c.y(2)))
     lanes.tap("GCLK", X(b + 10), c.y(2), along="x")
     lanes.tap("GCLK", xl, mcon=False)
+    # GCLK's way out: the lanes fill the lower tracks over the gating, so a via at the wire's
+    # corner on track 10 lifts it to a met2 pad there, clear of the other nets, for a router's via2
+    # to met3; the pad's top stays m2.2 from the met2 of a power via stack on the rail
+    k = c.rules.nm["kit"]
+    half_via = k["via_nm"] // 2
+    c.design.append(templates.box("via", xl - half_via, y10 - half_via, xl + half_via, y10 + half_via))
+    ex, ey = half_via + k["met1_via_enc_end_nm"], half_via + k["met1_via_enc_nm"]
+    lanes.keep("GCLK", "met1", (xl - ex, y10 - ey, xl + ex, y10 + ey))
+    c.m1(xl - ex, y10 - ey, xl + ex, y10 + ey)
+    top = c.rules.nm["site"]["height_nm"] - STACK_HALF - k["met2_space_nm"]
+    pad = (xl - PAD_HALF_X, y10 - half_via - k["met2_via_enc_nm"], xl + PAD_HALF_X, top)
+    if pad[3] - pad[1] < PAD_HEIGHT:
+        raise RuleError(f"{c.name}: GCLK's met2 pad is {pad[3] - pad[1]} nm high, under the {PAD_HEIGHT} nm a via2 needs")
+    c.m2(*pad)
+    lanes.keep("GCLK", "met2", pad)
 
     lanes.pad("CLK0_lo", g_clk0, "lower")
     lanes.pad("en0", g_en0, "upper")

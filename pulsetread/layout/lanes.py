@@ -22,6 +22,7 @@ class Lanes:
         self.links: list[tuple[str, str, int]] = []
         self.fixed: dict[str, list[tuple[str, tuple[int, int, int, int]]]] = {}
         self.chosen: dict[str, int] = {}
+        self.only: dict[str, int] = {}
 
     def tap(self, net, x, y=None, side="any", mcon=True, along=None):
         """side: "down" or "up" keeps the lane below or above y."""
@@ -47,6 +48,10 @@ class Lanes:
     def keep(self, net, layer, box):
         """Metal of a net drawn apart from the lanes, which the lanes of other nets keep clear of."""
         self.fixed.setdefault(net, []).append((layer, box))
+
+    def fix_lane(self, net, lane):
+        """The net's lane at y = lane, for metal drawn beside it that assumes it."""
+        self.only[net] = lane
 
     def contact(self, net, x, y, along):
         """An mcon and its met1 landing drawn at (x, y), kept as the net's."""
@@ -132,6 +137,11 @@ class Lanes:
             fits = [lane for lane in rows if all(
                 y is None or side == "any" or (side == "down" and lane <= y) or (side == "up" and lane >= y)
                 for _, y, side, _ in taps)]
+            if net in self.only:
+                if self.only[net] not in fits:
+                    raise RuleError(f"{c.name}: lane {self.only[net]} nm fixed for {net} is not a track row "
+                                    f"its taps allow ({fits})")
+                fits = [self.only[net]]
             fits.sort(key=lambda lane: sum(abs((lane if y is None else y) - lane) for _, y, _, _ in taps))
             options[net] = [(lane, s) for lane in fits if not self.clashes(net, s := self.shapes(taps, lane), placed)]
         shapes_of = {(net, lane): s for net, o in options.items() for lane, s in o}

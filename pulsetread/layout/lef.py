@@ -78,8 +78,9 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str,
     if bnd.empty():
         raise LefError(f"{name}: no boundary ({r.raw['layers']['boundary']})")
     li, mc, m1 = (_layer(ly, cell, r, n).merged() for n in ("li1", "mcon", "met1"))
+    via, m2 = _layer(ly, cell, r, "via").merged(), _layer(ly, cell, r, "met2").merged()
     nwell = _layer(ly, cell, r, "nwell").merged()
-    used_li, used_m1 = db.Region(), db.Region()
+    used_li, used_m1, used_m2, used_via = db.Region(), db.Region(), db.Region(), db.Region()
     pins: list[tuple[str, list[str]]] = []
 
     supply_labels = {}
@@ -101,14 +102,16 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str,
         pin_li = li.interacting(_at(x, y))
         if pin_li.is_empty():
             raise LefError(f"{name}: label {text} at ({x}, {y}) nm has no li1 under it")
-        # the pin is everything joined to it through mcon: li1 -> mcon -> met1 -> mcon -> li1 ...
-        pin_m1 = db.Region()
+        # the pin is everything joined to it: li1 -> mcon -> met1 -> via -> met2 -> via -> met1 ...
+        pin_m1, pin_m2 = db.Region(), db.Region()
         while True:
-            grown_m1 = m1.interacting(mc.interacting(pin_li))
+            grown_m1 = (m1.interacting(mc.interacting(pin_li)) + m1.interacting(via.interacting(pin_m2))).merged()
+            grown_m2 = m2.interacting(via.interacting(grown_m1))
             grown_li = li.interacting(mc.interacting(grown_m1)) + pin_li
-            if grown_m1.count() == pin_m1.count() and grown_li.merged().count() == pin_li.merged().count():
+            if (grown_m1.count() == pin_m1.count() and grown_m2.count() == pin_m2.count()
+                    and grown_li.merged().count() == pin_li.merged().count()):
                 break
-            pin_m1, pin_li = grown_m1, grown_li.merged()
+            pin_m1, pin_m2, pin_li = grown_m1, grown_m2, grown_li.merged()
         if pin_m1.is_empty():
             raise LefError(f"{name}: pin {text} has no mcon and met1 landing")
         if not (pin_m1 & supply_m1).is_empty():
@@ -117,9 +120,14 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str,
             raise LefError(f"{name}: label {text} is not a pin of the cell source")
         used_li += pin_li
         used_m1 += pin_m1
+        used_m2 += pin_m2
+        # the pin's via cuts too, so that a router's own via keeps via.2 from them
+        pin_via = via.interacting(pin_m1)
+        used_via += pin_via
         body = [f"    DIRECTION {directions[text]} ;", f"    USE {uses.get(text, 'SIGNAL')} ;", "    PORT"]
-        for lname, reg in (("li1", pin_li), ("met1", pin_m1)):
-            body += [f"      LAYER {lname} ;"] + _rect_lines(reg)
+        for lname, reg in (("li1", pin_li), ("met1", pin_m1), ("via", pin_via), ("met2", pin_m2)):
+            if not reg.is_empty():
+                body += [f"      LAYER {lname} ;"] + _rect_lines(reg)
         body.append("    END")
         pins.append((text, body))
 
@@ -151,8 +159,8 @@ def macro(gds: Path, name: str, r: Rules, directions: dict[str, str], cls: str,
             raise LefError(f"{name}: pin {want} of the cell source has no label in the GDS")
 
     obs = []
-    m2 = _layer(ly, cell, r, "met2").merged()
-    for lname, reg, used in (("li1", li, used_li), ("met1", m1, used_m1), ("met2", m2, db.Region())):
+    for lname, reg, used in (("li1", li, used_li), ("met1", m1, used_m1), ("via", via, used_via),
+                             ("met2", m2, used_m2)):
         rest = reg - used
         if not rest.is_empty():
             obs += [f"      LAYER {lname} ;"] + _rect_lines(rest)

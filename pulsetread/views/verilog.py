@@ -62,7 +62,8 @@ FORMS = {
 # The divider's pulse widths stay in the Liberty for timing analysis and get no $width: at
 # 1.5 ns slew the clock's low width is 0.5714 ns at tt and 0.5705 ns at ss, one search step
 # apart, so no typical entry lies inside the ss table and the writer would have to stop. The
-# clock mux, described by a statetable, gets its $width lines.
+# clock mux, described by a statetable, gets a $width for each level where a typical entry
+# lies inside every corner's table, and a comment line where none does.
 NOT_IN_MODEL = ("min_pulse_width",)
 SETUPHOLD = ("setup_falling", "hold_falling")
 EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
@@ -101,7 +102,14 @@ def specify_lines(libs: dict[str, object], typical: str, cell: str) -> list[str]
                 if group is None or not group.get_groups(table):
                     raise CharError(f"{where}: no such table at corner {corner}")
                 others[corner] = group.get_groups(table)[0].get_array("values")
-            values[table] = specify_value(where, others[typical], others)
+            try:
+                values[table] = specify_value(where, others[typical], others)
+            except CharError:
+                if kind not in NOT_IN_MODEL:
+                    raise
+                # a pulse width whose corners' tables do not overlap has no $width
+                width_lines.append(f"// no $width({EDGES[table]} {pin}): no typical entry lies inside every corner's table")
+                values[table] = None
         if kind in ("recovery_rising", "removal_rising"):
             recrem.setdefault((pin, related), {})[kind] = values["rise_constraint"]
         elif kind in SETUPHOLD:
@@ -113,7 +121,8 @@ def specify_lines(libs: dict[str, object], typical: str, cell: str) -> list[str]
             if pin != related or len(values) != 2:
                 raise CharError(f"{cell} {pin} min_pulse_width: want both levels of its own pulse, got "
                                 f"{sorted(values)} related to {related}")
-            width_lines += [f"$width({EDGES[table]} {pin}, {value:.3f});" for table, value in values.items()]
+            width_lines += [f"$width({EDGES[table]} {pin}, {value:.3f});" for table, value in values.items()
+                            if value is not None]
         else:
             missing = [t for t in FORMS[kind][1] if t not in values]
             if missing:

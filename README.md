@@ -27,6 +27,7 @@ are in `doc/design_review.rst`.
 | pt_ck12__clkbuf_2 | X = A, two inverters | 2.76 x 4.08 um (6 sites) | stage 1: one finger, nfet W 0.42, pfet W 1.05; stage 2: two fingers, nfet W 0.42, pfet W 0.88; L 0.15 |
 | pt_ck12__clkbuf_4 | X = A, two inverters | 3.68 x 4.08 um (8 sites) | stage 1: one finger, nfet W 0.42, pfet W 1.05; stage 2: four fingers, nfet W 0.42, pfet W 0.84; L 0.15 |
 | pt_ck12__clkdiv2_1 | Q toggles on each CLK rise; RESET_B low clears Q | 11.96 x 4.08 um (26 sites) | master-slave flop of transmission gates, 26 devices (`doc/clkdiv2.md`) |
+| pt_ck12__clkmux2_1 | glitch-free GCLK from CLK0 (SEL low) or CLK1 (SEL high); RESET_B low stops GCLK low | 27.14 x 4.08 um (59 sites) | two falling-edge flops with cross terms and a NAND-into-NAND gating, 70 devices (`doc/clkmux2.md`) |
 | pt_ck12__tiehi_1 | HI = 1 | 1.38 x 4.08 um (3 sites) | nfet_01v8 W 0.42 diode-connected, pfet_01v8 W 0.42 driving HI, L 0.15 |
 | pt_ck12__tielo_1 | LO = 0 | 1.38 x 4.08 um (3 sites) | pfet_01v8 W 0.42 diode-connected, nfet_01v8 W 0.42 driving LO, L 0.15 |
 | pt_ck12__tap_1 | VPWR to n-well, VGND to p-substrate | 0.46 x 4.08 um | none |
@@ -42,9 +43,9 @@ are in `doc/design_review.rst`.
   cells, placed and routed by ORFS on the project's platform `platform/pt_ck12/` (see "The proof
   block" below and `doc/block.md`).
 - The duty bench of the divider, `benches/div2_duty.py` (see "Bench div2_duty" below).
-- The remaining parts (clkmux2_1, dly2_1, dly4_1 and their parts of the block, setup and hold
-  of the mux's SEL, datasheets, the mux bench, the flaring checker and the studies) are not
-  built yet. Each has a row in `signoff/pending`.
+- The remaining parts (dly2_1, dly4_1 and their part of the block, datasheets, the mux's
+  switching bench, the flaring checker and the studies) are not built yet. Each has a row in
+  `signoff/pending`.
 
 ## Timing at the middle of the tables
 
@@ -125,7 +126,8 @@ in `.ci/run` at commit 4d17c5b).
   - `stages.py`: stages that several cells draw alike (the buffers' input inverter).
   - `lanes.py`: the clock mux's nets between groups, each on a met2 lane with met1 drops to
     its pads and straps, found by a depth-first search that keeps the kit's met1 and met2
-    spacing (doc/clkmux2.md, "Layout"). The mux is the only cell with met2, under OBS in its LEF.
+    spacing (doc/clkmux2.md, "Layout"). The mux is the only cell with met2 and via; its LEF
+    puts a pin's via and met2 in the pin's PORT and the rest under OBS.
   - `gds.py`: the GDS writer (gdstk, the kit's layer numbers from the rule table).
   - `lef.py`: the LEF writer of the project's own, from the GDS and the rule table. A pin that
     the cell source gives `use="CLOCK"` (the divider's CLK) is written USE CLOCK, every other
@@ -211,8 +213,7 @@ the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` incl
   and hold tables are each taken in the side state (the other clock high with its master opposing,
   or the other clock low) whose middle point gives the larger value. The largest time step is
   20 ps for RESET_B and the pulse widths, 10 ps for SEL and 5 ps for the tables, each the
-  largest that moved no figure by more than 1 ps against a finer step at ss 125 C. The mux is
-  not in the Liberty yet.
+  largest that moved no figure by more than 1 ps against a finer step at ss 125 C.
 - `build/lib/characterise.log` counts the model loads, transients and transient time points of
   each cell and corner. ngspice gives the time points through `rusage tranpoints` after every
   transient of a session and at the end of each batch deck, and a run that prints no count
@@ -225,8 +226,13 @@ the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` incl
   lies inside the same table's range at every corner. It fails when no entry does. The
   divider's model has its delays and one `$recrem`, and no `$width`. The clock mux's model has
   its two delays to GCLK, a `$setuphold` of SEL (both edges) and of RESET_B (its rise) against
-  the fall of each clock, and a `$width` of each clock's high and low pulse. Icarus Verilog
-  parses these checks but does not run them.
+  the fall of each clock, and a `$width` of each clock's pulse level where a typical entry lies
+  inside both corners' tables; where none does (the high pulses), a comment line says so.
+  Icarus Verilog parses these checks but does not run them.
+- signoff's arcs check does not simulate the mux's SEL and RESET_B setup and hold or the clocks'
+  high pulse width (its note lists them). tests/test_mux_second_sim.py checks one of each, and
+  SEL's rise energy, at tt against a deck of its own: a little inside the figure the flop must
+  do as the Liberty says, and well outside it must not.
 - The clock mux is described in Liberty by one statetable over its two flops (nodes M0, EN0, M1,
   EN1) and GCLK's state_function (CLK0&EN0) | (CLK1&EN1). Each row gives the state the flops
   settle to with the inputs held, and the rows are tested against the model of

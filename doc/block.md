@@ -11,19 +11,25 @@ taps and fillers, route on the kit's metal stack and pass DRC and LVS as one lay
 |---|---|---|
 | CLK_A | input | clock A, 200 MHz in the SDC |
 | CLK_B | input | clock B, 161.8 MHz in the SDC, asynchronous to clock A |
-| RESET_B | input | active-low clear of the divider chain |
+| RESET_B | input | active-low clear of the divider chain and of the mux |
+| SEL | input | the mux's select: clock A while low, clock B while high |
 | CLK_A_OUT | output | clock A through pt_ck12__clkinv_1, __clkbuf_2 and __clkbuf_4 |
 | CLK_B_OUT | output | clock B through the same three cells |
+| CLK_MUX | output | the glitch-free mux's GCLK, fed by both buffered clocks, through pt_ck12__clkbuf_4 |
 | CLK_A_DIV2, CLK_A_DIV4, CLK_A_DIV8 | output | clock A divided by 2, 4 and 8, each through pt_ck12__clkbuf_4 |
 | TIE_HI | output | pt_ck12__tiehi_1 |
 | TIE_LO | output | pt_ck12__tielo_1 |
 
-The RTL (`block/clock_fabric/clock_fabric.v`) instantiates each cell by name. The divide-by-2/4/8
-chain is three pt_ck12__clkdiv2_1 in series, the first clocked by clock A after its clkbuf_2 and
-each next one by the previous Q. The SDC declares each Q a generated clock of its source. The
-flow adds pt_ck12__tap_1 in a checkerboard and fills every empty site with pt_ck12__fill_8, _4,
-_2 and _1. The glitch-free mux and the tapped delay line are added as their cells are built.
-Until then each has a row in `signoff/pending`.
+The RTL (`block/clock_fabric/clock_fabric.v`) instantiates each cell by name. The
+divide-by-2/4/8 chain is three pt_ck12__clkdiv2_1 in series, the first clocked by clock A after its
+clkbuf_2 and each next one by the previous Q. The SDC declares each Q a generated clock of its
+source. The flow adds pt_ck12__tap_1 in a checkerboard and fills every empty site with
+pt_ck12__fill_8, _4, _2 and _1. pt_ck12__clkmux2_1 takes the two clocks after their clkbuf_2,
+SEL and RESET_B, and its GCLK leaves through a clkbuf_4. The SDC declares GCLK's two clocks as
+generated clocks of clock A and clock B (`-combinational`, one with `-add`) and makes them
+physically exclusive; SEL is a false path, since each of the mux's flops samples it on its own
+clock. The tapped delay line is added as its cells are built, and until then it has a row in
+`signoff/pending`.
 
 A PRE_FLOORPLAN_TCL hook (`block/clock_fabric/dont_touch.tcl`) puts `set_dont_touch` on every
 pt_ck12 instance, so the flow can neither remove nor resize the clock buffers. The hook

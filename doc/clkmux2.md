@@ -121,8 +121,19 @@ The nets between groups are routed by `pulsetread/layout/lanes.py`: each net tak
 lane on a track row or halfway between two, and each of its pads or strap points a met1 drop
 to that lane. The lanes are searched depth first, the net with the fewest lanes left going
 next, and every drop, via and lane keeps the kit's met1 and met2 spacing from the other nets
-and from the metal drawn before. The cell is the library's only one with met2; its LEF puts
-the met2 under OBS.
+and from the metal drawn before. The cell is the library's only one with met2 and via. Its LEF
+puts a pin's via cuts and the met2 they join in the pin's PORT and the rest under OBS. The cuts
+are written so that a router's own via keeps via.2 from them: without them, the second routed
+run of the block had the router's via1 on a pin's met1 landing 0.04 um from the cell's via1,
+which KLayout's deck gave as two via.1a_b errors (one via 0.19 um long).
+
+The lanes fill every track over the gating below track 9, so GCLK also has a via at its met1
+wire's corner on track 10 (14.49, 3.57 um) up to a met2 pad of 0.37 x 0.315 um, which takes a
+router's via2 to met3. The pad's top is 0.14 um (m2.2) below the 0.185 um half-height of the
+met2 in the platform's power via stacks on the VPWR rail. Without it, in the first routed run
+of the block the router found no via1 site on GCLK's met1 and left a met1 short across the VGND
+rail (`5_route_drc.rpt`: one short, gclk to VGND); the routed LVS found VGND with the output
+NAND's devices on it and gclk, ga and gb unmatched.
 
 | pin | track crossing | position (um) |
 |---|---|---|
