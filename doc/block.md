@@ -118,20 +118,21 @@ to a copy of the block, runs ORFS up to the floorplan and requires that failure.
 
 ## Result
 
-From `make block` at commit 2cbd731 (`.venv/bin/python -m pulsetread.blockcount` and the
-flow's `6_report` log):
+From ORFS's flow on the block at commit df4d53a (the flow's make, as `make block` runs it, then
+`.venv/bin/python -m pulsetread.blockcount` and the flow's `6_report` log):
 
 | figure | value |
 |---|---|
-| RTL instances | 14 (2 clkinv_1, 2 clkbuf_2, 5 clkbuf_4, 3 clkdiv2_1, tiehi_1, tielo_1) |
+| RTL instances | 16 (2 clkinv_1, 2 clkbuf_2, 6 clkbuf_4, 3 clkdiv2_1, clkmux2_1, tiehi_1, tielo_1) |
 | taps | 11 pt_ck12__tap_1 |
-| fillers | 60 fill_8, 10 fill_4, 16 fill_2, 15 fill_1 |
-| instances in 6_final.odb | 126 |
-| cell area | 287 um^2 with taps |
-| utilisation | 21% of the 1351 um^2 core |
+| fillers | 51 fill_8, 11 fill_4, 17 fill_2, 14 fill_1 |
+| instances in 6_final.odb | 120 |
+| cell area | 413 um^2 with taps |
+| utilisation | 31% of the 1351 um^2 core |
 | detailed route | 0 violations |
 
 `signoff run signoff/pt_ck12.toml` judges `build/block/6_final.odb` and `.gds` in its `routed`
-check. In the run of commit 2cbd731 every row cell was found in the block as now drawn, and
-Magic's DRC, the kit's KLayout DRC and LVS found no fault. Timing, antennas and density of the
+check. In `signoff run signoff/pt_ck12.toml --only routed` on that build (commit df4d53a), every
+library cell was found in the block as now drawn, and Magic's DRC, the kit's KLayout DRC and
+LVS found no fault (15 of 15 items). Timing, antennas and density of the
 block are not checked there.
