@@ -27,6 +27,8 @@ ERROR = re.compile(r"(?im)^(?!\s*error:\s*measure\b).*?(?:error|fatal|abort)|tim
 _SOLUTION = re.compile(r"^Initial Transient Solution", re.M)
 # the session's transient time points so far, which `rusage tranpoints` prints
 COUNT = "rusage tranpoints"
+# a line of the circuit list that `setcirc` prints: number and title
+_CIRCUIT = re.compile(r"^(Current)?\t(\d+)\t(.*)$", re.M)
 _POINTS = re.compile(r"^Transient timepoints\s*=\s*(\S*)\s*$", re.M)
 _TRAN = re.compile(r"^\s*\.?tran\b(.*)$", re.I | re.M)
 
@@ -221,34 +223,87 @@ def _text(data) -> str:
 
 
 class Session:
-    """One ngspice -p process driven command by command. The kit's models load once when the
-    deck is read, so a search can choose its next point from the last result."""
+    """One ngspice -p process driven command by command. Each deck is a circuit of its own:
+    the first is read at the start and each further one by `source`, and every circuit loads
+    the kit's models once. A search can then choose its next point from the last result, and
+    each transient solves only the circuit it names."""
 
-    def __init__(self, deck: str, workdir: Path, name: str):
+    def __init__(self, decks: str | dict[str, str], workdir: Path, name: str):
+        circuits = {"": decks} if isinstance(decks, str) else dict(decks)
+        if not circuits:
+            raise SimError(f"{name}: no deck to load")
+        self.titles = {key: text.split("\n", 1)[0].strip() for key, text in circuits.items()}
+        if len(set(self.titles.values())) != len(circuits):
+            raise SimError(f"{name}: two decks share a title, so their circuits cannot be told apart")
         self.workdir = Path(workdir)
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.name = name
         self.out_path = self.workdir / f"{name}.out"
-        check_tran(deck, name)
-        (self.workdir / f"{name}.sp").write_text(deck)
-        self._out = open(self.out_path, "w")
+        files = {key: f"{name}.{key}.sp" if key else f"{name}.sp" for key in circuits}
+        for key, text in circuits.items():
+            check_tran(text, name)
+            (self.workdir / files[key]).write_text(text)
+        self.model_loads = len(circuits)
         self.transients = 0
-        self.time_points = 0
+        # per circuit, since ngspice counts each circuit's time points apart
+        self.points = {key: 0 for key in circuits}
         self._count = 0
         self._start = time.monotonic()
+        first, *further = circuits
+        self._out = open(self.out_path, "w")
         try:
-            self._proc = subprocess.Popen(["ngspice", "-p", f"{name}.sp"], cwd=self.workdir, text=True,
+            self._proc = subprocess.Popen(["ngspice", "-p", files[first]], cwd=self.workdir, text=True,
                                           stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                           stderr=subprocess.STDOUT, bufsize=1)
         except FileNotFoundError as e:
             self._out.close()
             raise SimError(f"{name}: ngspice is not on PATH") from e
-        text = self.send("set num_threads=1")
-        found = errors(text)
-        if found:
+        try:
+            for key, command in ((first, "set num_threads=1"), *((key, f"source {files[key]}") for key in further)):
+                text = self.send(command)
+                found = errors(text)
+                if found:
+                    raise SimError(f"{name}: ngspice could not read the deck {files[key]}: {'; '.join(found[:4])}; "
+                                   f"see {self.out_path}", text)
+            self._numbers, self.circuit = self._listing(self.send("setcirc")) if further else ({first: 1}, first)
+        except SimError:
             self.close()
-            raise SimError(f"{name}: ngspice could not read the deck: {'; '.join(found[:4])}; see {self.out_path}",
-                           text)
+            raise
+
+    def _listing(self, text: str) -> tuple[dict[str, int], str]:
+        """Each circuit's number in the list that `setcirc` prints, found by its title, and
+        the current circuit."""
+        found, current = {}, []
+        for m in _CIRCUIT.finditer(text):
+            found.setdefault(m[3].strip(), []).append(int(m[2]))
+            if m[1]:
+                current.append(m[3].strip())
+        numbers = {}
+        for key, title in self.titles.items():
+            if len(found.get(title, ())) != 1:
+                raise SimError(f"{self.name}: ngspice lists circuit {title!r} {len(found.get(title, ()))} times, "
+                               f"not once; see {self.out_path}", text)
+            numbers[key] = found[title][0]
+        if len(current) != 1:
+            raise SimError(f"{self.name}: ngspice marks {len(current)} circuits as current; see {self.out_path}", text)
+        return numbers, next(key for key, title in self.titles.items() if title == current[0])
+
+    def use(self, circuit: str) -> None:
+        """Make `circuit` the one that alter, tran and meas act on."""
+        if circuit not in self.titles:
+            raise SimError(f"{self.name}: no circuit {circuit!r} in this session "
+                           f"(it holds {', '.join(map(repr, self.titles))})")
+        if circuit == self.circuit:
+            return
+        text = self.send(f"setcirc {self._numbers[circuit]}")
+        if self.titles[circuit] not in (line.strip() for line in text.splitlines()):
+            raise SimError(f"{self.name}: setcirc {self._numbers[circuit]} did not give circuit "
+                           f"{self.titles[circuit]!r}; see {self.out_path}", text)
+        self.circuit = circuit
+
+    @property
+    def time_points(self) -> int:
+        return sum(self.points.values())
 
     @property
     def seconds(self) -> float:
@@ -285,10 +340,14 @@ class Session:
         self.transients += len(_SOLUTION.findall(text))
         return text
 
-    def tran(self, commands: list[str], measures: list[str]) -> dict[str, float]:
-        """One transient and its measurements. A measurement that finds nothing is left out
-        of the result, for the caller to judge. The session's time-point count must come back
-        and grow with every transient."""
+    def tran(self, commands: list[str], measures: list[str], circuit: str | None = None) -> dict[str, float]:
+        """One transient of one circuit and its measurements; a session of several circuits
+        must be told which. A measurement that finds nothing is left out of the result, for
+        the caller to judge. The circuit's time-point count must come back and grow with every
+        transient."""
+        if circuit is None and len(self.titles) > 1:
+            raise SimError(f"{self.name}: a transient names no circuit, and this session holds {len(self.titles)}")
+        self.use(self.circuit if circuit is None else circuit)
         text = self.send(*commands)
         found = errors(text)
         if found:
@@ -300,10 +359,11 @@ class Session:
             raise SimError(f"{self.name}: {e}; see {self.out_path}", text) from e
         if count is None:
             raise SimError(f"{self.name}: ngspice printed no time-point count; see {self.out_path}", text)
-        if count <= self.time_points:
+        before = self.points[self.circuit]
+        if count <= before:
             raise SimError(f"{self.name}: time-point count {count} after a transient, not above the "
-                           f"{self.time_points} before it; see {self.out_path}", text)
-        self.time_points = count
+                           f"{before} before it; see {self.out_path}", text)
+        self.points[self.circuit] = count
         return parse(text)
 
     def _save(self, lines: list[str]) -> None:

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pulsetread import ngspice
-from pulsetread.char import budget, combinational, flop, liberty, netlist, settings, tables
+from pulsetread.char import budget, clockmux, combinational, flop, liberty, netlist, settings, tables
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
 from transitions import slower_transition_ns
@@ -17,7 +17,8 @@ CORNERS = ngspice.corners()
 TIMED = [c for c in settings.library_cells() if not SETTINGS.cells[c].physical and not SETTINGS.cells[c].constant]
 TIES = [c for c in settings.library_cells() if SETTINGS.cells[c].constant]
 FLOPS = [c for c in TIMED if SETTINGS.cells[c].ff]
-COMBINATIONAL = [c for c in TIMED if c not in FLOPS]
+MUXES = [c for c in TIMED if SETTINGS.cells[c].mux]
+COMBINATIONAL = [c for c in TIMED if c not in FLOPS and c not in MUXES]
 CLOCK_CELLS = ["pt_ck12__clkinv_1", "pt_ck12__clkbuf_2", "pt_ck12__clkbuf_4"]
 
 
@@ -41,9 +42,10 @@ def _timing(lib, cell):
 # budget, from the log of this run's `make lib`
 
 def test_budget_of_this_run():
-    """One model load per cell and corner, and one a part for a flop; 49 transients for a
-    one-input cell, and for a flop its 49 table points, leakage runs and constraint searches;
-    more time points than transients wherever a cell has transients, and none for a tie cell."""
+    """One model load per cell and corner, one a part for a flop and one a circuit for the
+    mux; 49 transients for a one-input cell, and for a flop its 49 table points, leakage runs
+    and constraint searches; more time points than transients wherever a cell has transients,
+    and none for a tie cell."""
     counts = budget.totals(BUILD / "characterise.log")
     assert budget.over(counts, [c.name for c in CORNERS]) == []
     per_cell = {}
@@ -54,12 +56,16 @@ def test_budget_of_this_run():
                                                                ("model_loads", "transients", "time_points"))
     points = len(SETTINGS.slews_ns) ** 2
     for corner in CORNERS:
-        assert counts[corner.name][0] == len(COMBINATIONAL) + len(TIES) + len(flop.PARTS) * len(FLOPS)
+        assert counts[corner.name][0] == (len(COMBINATIONAL) + len(TIES) + len(flop.PARTS) * len(FLOPS)
+                                          + clockmux.MODEL_LOADS * len(MUXES))
         for cell in COMBINATIONAL:
             assert per_cell[corner.name, cell][:2] == (1, points) and per_cell[corner.name, cell][2] > 100 * points
         for cell in FLOPS:
             loads, transients, time_points = per_cell[corner.name, cell]
             assert loads == len(flop.PARTS) and transients > points + 1 and time_points > 100 * transients
+        for cell in MUXES:
+            loads, transients, time_points = per_cell[corner.name, cell]
+            assert loads == clockmux.MODEL_LOADS and transients > 2 * points and time_points > 100 * transients
         for cell in TIES:
             assert per_cell[corner.name, cell] == (1, 0, 0)
 

@@ -1,5 +1,7 @@
 from __future__ import annotations
 
+import re
+
 import pytest
 
 from pulsetread.char import clockmux, settings
@@ -24,8 +26,21 @@ class FakeBench(clockmux.MuxBench):
         self.values = values
         self.runs = []
 
-    def run(self, sources, loads, end, measures, levels=None):
-        self.runs.append((sources, levels or {}, measures))
+    def run(self, k, sources, end, measures, levels=None, load_ff=None):
+        self.runs.append((k, sources, levels or {}, measures))
+        return dict(self.values)
+
+
+class Circuits:
+    """A session stand-in that keeps the commands and circuit of each transient."""
+
+    def __init__(self, values=None):
+        self.values = values or {}
+        self.trans = []
+        self.out_path = "nokit.out"
+
+    def tran(self, commands, measures, circuit=None):
+        self.trans.append((circuit, commands, measures))
         return dict(self.values)
 
 
@@ -72,6 +87,7 @@ def test_at_most_four_parts_and_each_trial_on_its_own_instances():
     assert len(clockmux.PARTS) <= 4 and sorted(clockmux.STEP_NS) == sorted(clockmux.PARTS)
     assert all(0 < step <= 0.02 for step in clockmux.STEP_NS.values())
     assert all(len(instances) <= 3 for instances in clockmux.PARTS.values())
+    assert clockmux.MODEL_LOADS == 11
     for part, trials in clockmux.TRIALS.items():
         for states in trials.values():
             assert all(trial.instance in clockmux.PARTS[part] for trial in states.values())
@@ -80,25 +96,79 @@ def test_at_most_four_parts_and_each_trial_on_its_own_instances():
     assert len({(k, levels) for owned in clockmux.LEAKAGE.values() for k, levels in owned}) >= 3
 
 
-def test_deck_holds_the_parts_instances_with_their_start_states():
+def test_each_instance_is_a_circuit_with_its_own_title_and_start_state():
     setup = SETTINGS.cells[MUX]
-    text = clockmux.deck(MUX, ROOT / "x.spice", PORTS, setup, TT, "ace")
-    assert text.count(f" {MUX}\n") == 3 and text.count(".ic ") == 3 and ".control" not in text
-    assert "xa ck0_a ck1_a g_a rb_a sel_a 0 0 vb_a vp_a pt_ck12__clkmux2_1" in text
-    assert "v(xa.en0)=1.8" in text and "v(xe.mf1)=1.8" in text and "v(xc.mf1)=0" in text
-    assert "vck0_e ck0_e 0 pwl(0 1.8 1n 1.8)" in text and "vrb_c rb_c 0 pwl(0 0 1n 0)" in text
+    texts = {k: clockmux.deck(MUX, ROOT / "x.spice", PORTS, setup, TT, k) for k in "ace"}
+    assert len({text.splitlines()[0] for text in texts.values()}) == 3
+    assert texts["e"].startswith(f"* pt_ck12 characterisation: {MUX} at tt, instance e (idle1)\n")
+    for k, text in texts.items():
+        assert text.count(f" {MUX}\n") == 1 and text.count(".ic ") == 1 and ".control" not in text
+        assert set(re.findall(r"_([a-e])\b", text)) == {k} and set(re.findall(r"\bx([a-e])\b", text)) == {k}
+    assert "xa ck0_a ck1_a g_a rb_a sel_a 0 0 vb_a vp_a pt_ck12__clkmux2_1" in texts["a"]
+    assert "v(xa.en0)=1.8" in texts["a"] and "v(xe.mf1)=1.8" in texts["e"] and "v(xc.mf1)=0" in texts["c"]
+    assert "vck0_e ck0_e 0 pwl(0 1.8 1n 1.8)" in texts["e"] and "vrb_c rb_c 0 pwl(0 0 1n 0)" in texts["c"]
     with pytest.raises(CharError, match="no role"):
         clockmux.deck(MUX, ROOT / "x.spice", PORTS + ["D"], setup, TT, "a")
     with pytest.raises(CharError, match=r"pins \['SEL'\] of rules/char.toml are not ports"):
         clockmux.deck(MUX, ROOT / "x.spice", [p for p in PORTS if p != "SEL"], setup, TT, "a")
 
 
+@pytest.mark.parametrize("part", list(clockmux.PARTS))
+def test_each_part_loads_one_circuit_per_instance(monkeypatch, tmp_path, part):
+    opened = []
+
+    class Opened(Exception):
+        pass
+
+    def session(decks, workdir, name):
+        opened.append(decks)
+        raise Opened
+
+    (tmp_path / f"{MUX}.spice").write_text((ROOT / "cells" / MUX / f"{MUX}.cdl").read_text())
+    monkeypatch.setattr(clockmux, "Session", session)
+    with pytest.raises(Opened):
+        clockmux.run_part(MUX, TT, SETTINGS, tmp_path / "run", part, tmp_path)
+    (decks,) = opened
+    assert "".join(decks) == clockmux.PARTS[part]
+    assert all(f", instance {k} ({clockmux.INSTANCES[k]})\n" in text for k, text in decks.items())
+
+
 def test_a_run_on_an_instance_outside_the_session_is_refused():
     bench = FakeBench({}, "ab")
-    with pytest.raises(CharError, match="no instance"):
-        clockmux.MuxBench.run(bench, {("CLK0", "c"): [(0, 0)]}, {}, 1.0, [])
-    with pytest.raises(CharError, match="no instance"):
-        clockmux.MuxBench.run(bench, {}, {}, 1.0, [], {("SEL", "d"): 1})
+    with pytest.raises(CharError, match="no instance 'c'"):
+        clockmux.MuxBench.run(bench, "c", {"CLK0": [(0, 0)]}, 1.0, [])
+    with pytest.raises(CharError, match=r"no input pin \['D'\]"):
+        clockmux.MuxBench.run(bench, "a", {}, 1.0, [], {"D": 1})
+
+
+def test_a_run_alters_and_solves_only_its_own_circuit():
+    session = Circuits()
+    bench = clockmux.MuxBench(MUX, TT, SETTINGS, session, "ace", 0.01)
+    bench.run("e", {"CLK0": [(0, 0), (0.1, 1.8)]}, 2.0, ["d find v(g_e) at=1n"], {"CLK1": 0}, 20.0)
+    circuit, commands, measures = session.trans[0]
+    assert circuit == "e" and measures == ["meas tran d find v(g_e) at=1n"]
+    alters = [c for c in commands if c.startswith("alter")]
+    assert len(alters) == 5 and all("_e" in c and "_a" not in c and "_c" not in c for c in alters)
+    assert "alter @vck0_e[pwl] = [ 0n 0 0.1n 1.8 ]" in commands and "alter cl_e = 20f" in commands
+    assert "alter @vck1_e[pwl] = [ 0n 0 1n 0 ]" in commands and "alter @vsel_e[pwl] = [ 0n 1.8 1n 1.8 ]" in commands
+    assert commands[-1] == "tran 0.01n 2n 0 0.01n"
+
+
+def test_each_trial_and_pulse_runs_on_its_own_instance():
+    session = Circuits({"d": 0.2e-9, "e": 1.8, "ec": 1.8, "es": 1.8, "gs": 0.0, "g1": 1e-9, "g2": 1.2e-9})
+    tests = clockmux.MuxConstraints(clockmux.MuxBench(MUX, TT, SETTINGS, session, "abcde", 0.01))
+    for part, trials in clockmux.TRIALS.items():
+        for states in trials.values():
+            for trial in states.values():
+                tests.free[trial, AXIS[0]] = 0.2
+                session.trans.clear()
+                tests.setup(trial, AXIS[0], AXIS[0], 0.3)
+                tests.hold(trial, AXIS[0], AXIS[0], 0.3)
+                assert {circuit for circuit, _, _ in session.trans} == {trial.instance}
+    for clock, selected in ((0, "a"), (1, "b")):
+        session.trans.clear()
+        assert tests.width(clock, "high", AXIS[0], 0.3)
+        assert [circuit for circuit, _, _ in session.trans] == ["c", "c", selected]
 
 
 # start states and leakage
@@ -114,37 +184,38 @@ def _quiet_values(instances="abcde"):
 
 
 def test_leakage_states_and_their_when():
-    got = clockmux.leakage(FakeBench(_quiet_values()))
-    assert got["a"] == pytest.approx(1.8 * 1.001e-9)
-    bench = FakeBench({})
+    bench = FakeBench(_quiet_values())
+    assert clockmux.leakage(bench, "a") == pytest.approx(1.8 * 1.001e-9)
+    assert clockmux.leakage(bench, "c", {"SEL": 1}) == pytest.approx(1.8 * 1.001e-9)
+    assert [(k, levels) for k, _, levels, _ in bench.runs] == [("a", {}), ("c", {"SEL": 1})]
     assert clockmux.when(bench, "c", {}) == ("!CLK0&!CLK1&!SEL&!RESET_B&!GCLK", 0)
-    assert clockmux.when(bench, "c", {("SEL", "c"): 1})[0] == "!CLK0&!CLK1&SEL&!RESET_B&!GCLK"
+    assert clockmux.when(bench, "c", {"SEL": 1})[0] == "!CLK0&!CLK1&SEL&!RESET_B&!GCLK"
     assert clockmux.when(bench, "d", {}) == ("CLK0&CLK1&!SEL&RESET_B&!GCLK", 0)
-    assert clockmux.when(bench, "a", {("CLK0", "a"): 1}) == ("CLK0&!CLK1&!SEL&RESET_B&GCLK", 1)
+    assert clockmux.when(bench, "a", {"CLK0": 1}) == ("CLK0&!CLK1&!SEL&RESET_B&GCLK", 1)
 
 
 def test_a_start_state_that_does_not_hold_fails():
     values = _quiet_values()
     values["nd_mf0"] = 0.9
     with pytest.raises(CharError, match="start state idle0 does not hold: net mf0 ends at 0.9 V"):
-        clockmux.leakage(FakeBench(values))
+        clockmux.leakage(FakeBench(values), "d")
     del values["nd_mf0"]
     with pytest.raises(CharError, match="net mf0 ends at nothing"):
-        clockmux.leakage(FakeBench(values))
+        clockmux.leakage(FakeBench(values), "d")
     values = _quiet_values()
     values["ga"] = 1.8
     with pytest.raises(CharError, match="start state sel0 does not hold: net GCLK ends at 1.8 V, not 0 V"):
-        clockmux.leakage(FakeBench(values))
+        clockmux.leakage(FakeBench(values), "a")
 
 
 def test_leakage_missing_or_negative_fails():
     values = _quiet_values("c")
     del values["icb"]
     with pytest.raises(CharError, match="leakage of state clear did not resolve"):
-        clockmux.leakage(FakeBench(values, "c"))
+        clockmux.leakage(FakeBench(values, "c"), "c")
     values = _quiet_values("c") | {"icp": 1e-9}
     with pytest.raises(CharError, match="comes out negative"):
-        clockmux.leakage(FakeBench(values, "c"))
+        clockmux.leakage(FakeBench(values, "c"), "c")
 
 
 # arcs
@@ -161,15 +232,16 @@ def _arc_values(**override):
 
 def test_arc_point_figures_and_sources():
     bench = FakeBench(_arc_values(), "ab")
-    got = clockmux.arc_point(bench, AXIS[1], 11.18, {"a": "main", "b": "both"}, {"a": 0.0, "b": 0.0}, charges=True)
-    assert got["a"]["cell_rise"] == pytest.approx(0.15) and got["b"]["fall_transition"] == pytest.approx(0.049)
-    assert got["a"]["fall_power"] == pytest.approx(1.8 * 2e-14 * 1e12)
-    assert got["a"]["rise_power"] == pytest.approx((1.8 * 2e-14 - 11.18e-15 * 1.8 * 1.8) * 1e12)
-    assert got["a"]["charge_rise"] == pytest.approx(1e-14)
-    sources, levels, _ = bench.runs[0]
-    assert sorted(sources) == [("CLK0", "a"), ("CLK1", "b")]
+    a = clockmux.arc_point(bench, "a", AXIS[1], 11.18, "main", 0.0, charges=True)
+    b = clockmux.arc_point(bench, "b", AXIS[1], 11.18, "both", 0.0)
+    assert a["cell_rise"] == pytest.approx(0.15) and b["fall_transition"] == pytest.approx(0.049)
+    assert a["fall_power"] == pytest.approx(1.8 * 2e-14 * 1e12)
+    assert a["rise_power"] == pytest.approx((1.8 * 2e-14 - 11.18e-15 * 1.8 * 1.8) * 1e12)
+    assert a["charge_rise"] == pytest.approx(1e-14) and "charge_rise" not in b
+    (ka, sources_a, levels_a, _), (kb, sources_b, levels_b, _) = bench.runs
+    assert (ka, sorted(sources_a), kb, sorted(sources_b)) == ("a", ["CLK0"], "b", ["CLK1"])
     # b in the side state with CLK0 high and SEL at the other level
-    assert levels == {("CLK1", "a"): 0, ("SEL", "a"): 0, ("CLK0", "b"): 1, ("SEL", "b"): 0}
+    assert levels_a == {"CLK1": 0, "SEL": 0} and levels_b == {"CLK0": 1, "SEL": 0}
 
 
 @pytest.mark.parametrize("key, message", [("df_b", "cell_fall, CLK1 at slew"), ("v2_a", "GCLK after the clock's fall"),
@@ -178,13 +250,14 @@ def test_arc_point_with_a_missing_measurement_fails(key, message):
     values = _arc_values()
     del values[key]
     with pytest.raises(CharError, match=message + ".* did not resolve"):
-        clockmux.arc_point(FakeBench(values, "ab"), AXIS[1], 11.18, {"a": "main", "b": "main"}, {"a": 0, "b": 0})
+        clockmux.arc_point(FakeBench(values, "ab"), key[-1], AXIS[1], 11.18, "main", 0.0)
 
 
 def test_arc_point_with_gclk_off_its_rail_fails():
     values = _arc_values(v1_b=1.8 * 0.97)
+    clockmux.arc_point(FakeBench(values, "ab"), "a", AXIS[1], 11.18, "main", 0.0)
     with pytest.raises(CharError, match="GCLK after the clock's rise ends at 1.746 V"):
-        clockmux.arc_point(FakeBench(values, "ab"), AXIS[1], 11.18, {"a": "main", "b": "main"}, {"a": 0, "b": 0})
+        clockmux.arc_point(FakeBench(values, "ab"), "b", AXIS[1], 11.18, "main", 0.0)
 
 
 def _variants(main, slow):
@@ -273,13 +346,13 @@ def test_setup_stimulus_moves_the_pin_before_the_clocks_fall():
     tests = _constraints({})
     tests.bench = bench
     tests.setup(SEL_FALL_0, AXIS[0], AXIS[0], 0.3)
-    sources, levels, measures = bench.runs[0]
-    clock, sel = sources["CLK0", "e"], sources["SEL", "e"]
+    k, sources, levels, measures = bench.runs[0]
+    clock, sel = sources["CLK0"], sources["SEL"]
     ramp = bench.ramp(AXIS[0])
     assert clock[0] == (0, 0) and clock[-1][1] == 0 and sel[0][1] == 1.8 and sel[-1][1] == 0
     fall_mid, sel_mid = clock[-1][0] - ramp / 2, sel[-1][0] - ramp / 2
     assert fall_mid - sel_mid == pytest.approx(0.3)
-    assert levels == {("CLK1", "e"): 1}
+    assert k == "e" and levels == {"CLK1": 1}
     assert any("targ v(xe.en0)" in m and "rise=1" in m for m in measures)
 
 
@@ -366,11 +439,12 @@ def _parts(slow_clock1=False):
               "side_states": {"CLK0": {"chosen": "main"}}, "leakage": {}}
     square = [[0.1] * 3 for _ in range(3)]
     common = {"transients": 100, "time_points": 20000, "seconds": 60.0}
-    parts = {"tables": tables | common}
+    parts = {"tables": tables | common | {"model_loads": 2}}
     for part, trials in clockmux.TRIALS.items():
         found = {(pin, ("CLK0", "CLK1")[clock], kind, edge): square for (pin, clock, edge) in trials
                  for kind in ("setup", "hold")}
-        parts[part] = {"constraints": found, "side_states": {}, "leakage": {f"{part}_state": 50.0}} | common
+        parts[part] = ({"constraints": found, "side_states": {}, "leakage": {f"{part}_state": 50.0}} | common
+                       | {"model_loads": len(clockmux.PARTS[part])})
     parts["reset"]["pulses"] = {(c, kind): [0.2] * 3 for c in ("CLK0", "CLK1") for kind in ("high", "low")}
     return parts
 
@@ -383,7 +457,7 @@ def test_assemble_takes_the_smaller_max_capacitance_of_both_clocks(slow_clock1):
     assert result.max_capacitance_pf * 1000 == pytest.approx(loads[3] * 0.3 / slower, rel=1e-6)
     assert result.max_transition_ns == 0.3
     assert len(result.constraints) == 12 and result.caps_pf["SEL"] == pytest.approx((3e-15 / 1.8 * 1e12,) * 2)
-    assert (result.transients, result.time_points, result.model_loads) == (400, 80000, 4)
+    assert (result.transients, result.time_points, result.model_loads) == (400, 80000, 11)
     assert sorted(result.leakage_nw) == ["reset_state", "select0_state", "select1_state"]
 
 
@@ -408,7 +482,7 @@ def test_log_of_a_mux_run_reads_back_with_its_time_points(tmp_path):
     result = clockmux.assemble(MUX, TT, SETTINGS, _parts())
     log = tmp_path / "characterise.log"
     log.write_text("\n".join(log_lines([TT], [MUX], {(MUX, "tt"): result})) + "\n")
-    assert budget.totals(log) == {"tt": (4, 400, 80000)}
+    assert budget.totals(log) == {"tt": (11, 400, 80000)}
     assert budget.over(budget.totals(log), ["tt"]) == []
 
 
@@ -432,4 +506,4 @@ def test_command_line_runs_the_mux_parts_and_logs_them(monkeypatch, tmp_path):
                         if isinstance(result, clockmux.MuxResult) else plain(name, area, ports, result))
     assert command.main(["--out", str(tmp_path), "--netlists", str(tmp_path / "nets"), MUX]) == 0
     assert sorted(called) == sorted((c, p, tmp_path / "nets") for c in ("tt", "ss") for p in clockmux.PARTS)
-    assert budget.totals(tmp_path / "characterise.log") == {"tt": (4, 400, 80000), "ss": (4, 400, 80000)}
+    assert budget.totals(tmp_path / "characterise.log") == {"tt": (11, 400, 80000), "ss": (11, 400, 80000)}

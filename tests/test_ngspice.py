@@ -183,7 +183,7 @@ def test_run_counts_transients_and_reads_values(monkeypatch):
     assert (got.transients, got.values) == (2, {"d": 1e-10})
 
 
-# real ngspice processes: three, none loads the kit's models
+# real ngspice processes: six, none loads the kit's models
 
 def test_real_run_in_a_temporary_folder(tmp_path):
     deck = "\n".join(["* rc", "v1 a 0 pwl(0 0 1n 1)", "r1 a b 1k", "c1 b 0 1p", ".control", "set num_threads=1",
@@ -211,7 +211,42 @@ def test_session_runs_transients_and_refuses_one_without_a_maximum_step(tmp_path
             session.tran(["tran 1p 2n"], [])
         assert session.transients == 1
         session.tran([ngspice.tran(0.001, 2, 0.01)], [])
-        assert session.time_points > 2 * first - 5
+        assert session.time_points > 2 * first - 5 and session.model_loads == 1
+
+
+def _rc(title, ohms):
+    return f"* {title}\nv1 a 0 pwl(0 0 1n 1)\nr1 a b {ohms}\nc1 b 0 1p\n.end\n"
+
+
+DELAY = "meas tran d trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1"
+
+
+def test_each_circuit_is_a_model_load_and_a_transient_solves_only_its_own(tmp_path):
+    decks = {"a": _rc("rc a", "1k"), "b": _rc("rc b", "2k"), "c": _rc("rc c", "3k")}
+    with ngspice.Session(decks, tmp_path, "rc") as session:
+        assert session.model_loads == 3 and session.circuit == "c"
+        assert sorted(p.name for p in tmp_path.glob("*.sp")) == ["rc.a.sp", "rc.b.sp", "rc.c.sp"]
+        delays = {k: session.tran([ngspice.tran(0.001, 4, 0.01)], [DELAY], k)["d"] for k in "bacb"}
+        # the delay grows with the circuit's resistor, so each transient ran its own circuit
+        assert delays["a"] < delays["b"] < delays["c"]
+        assert delays["b"] == pytest.approx(2 * delays["a"], rel=0.05)
+        assert session.points["b"] > session.points["a"] > 0 and session.points["c"] > 0
+        assert session.time_points == sum(session.points.values()) and session.transients == 4
+
+
+def test_a_missing_or_unnamed_circuit_fails(tmp_path):
+    with ngspice.Session({"a": _rc("rc a", "1k"), "b": _rc("rc b", "2k")}, tmp_path, "rc") as session:
+        with pytest.raises(SimError, match="no circuit 'x' in this session"):
+            session.tran([ngspice.tran(0.001, 4, 0.01)], [DELAY], "x")
+        with pytest.raises(SimError, match="names no circuit, and this session holds 2"):
+            session.tran([ngspice.tran(0.001, 4, 0.01)], [DELAY])
+        assert session.transients == 0
+    with pytest.raises(SimError, match="share a title"):
+        ngspice.Session({"a": _rc("rc", "1k"), "b": _rc("rc", "2k")}, tmp_path, "same")
+    with pytest.raises(SimError, match="no deck"):
+        ngspice.Session({}, tmp_path, "none")
+    with pytest.raises(SimError, match="could not read the deck bad.b.sp: Error: unknown subckt"):
+        ngspice.Session({"a": _rc("rc a", "1k"), "b": "* bad\nx1 a b nocell\n.end\n"}, tmp_path, "bad")
 
 
 # time-point counts
@@ -233,8 +268,12 @@ def test_garbled_time_points_fail(text):
 class _Answers(ngspice.Session):
     """A session whose ngspice is stood in by fixed answers, one a command batch."""
 
-    def __init__(self, answers, tmp_path):
-        self.name, self.out_path, self.time_points, self.transients = "t", tmp_path / "t.out", 0, 0
+    def __init__(self, answers, tmp_path, titles=None):
+        self.name, self.out_path, self.transients = "t", tmp_path / "t.out", 0
+        self.titles = titles or {"": "* t"}
+        self.points = {key: 0 for key in self.titles}
+        self.circuit = next(iter(self.titles))
+        self._numbers = {key: n for n, key in enumerate(reversed(self.titles), 1)}
         self.answers = list(answers)
 
     def send(self, *commands):
@@ -249,6 +288,34 @@ def test_session_without_a_growing_count_fails(tmp_path, after, match):
     assert session.tran(["tran"], []) == {} and session.time_points == 300
     with pytest.raises(SimError, match=match):
         session.tran(["tran"], [])
+
+
+def test_time_points_are_counted_per_circuit(tmp_path):
+    titles = {"a": "* t a", "b": "* t b"}
+    session = _Answers(["", "Transient timepoints = 300\n", "\t* t b\n", "", "Transient timepoints = 200\n",
+                        "\t* t a\n", "", "Transient timepoints = 300\n"], tmp_path, titles)
+    session.tran(["tran"], [], "a")
+    session.tran(["tran"], [], "b")
+    assert session.points == {"a": 300, "b": 200} and session.time_points == 500
+    with pytest.raises(SimError, match="not above the 300"):
+        session.tran(["tran"], [], "a")
+
+
+def test_a_circuit_that_setcirc_does_not_give_fails(tmp_path):
+    session = _Answers(["Warning: no such circuit \"2\"\n"], tmp_path, {"a": "* t a", "b": "* t b"})
+    with pytest.raises(SimError, match="setcirc 1 did not give circuit '\\* t b'"):
+        session.tran(["tran"], [], "b")
+
+
+@pytest.mark.parametrize("listing, match", [
+    ("List of circuits loaded:\n\nCurrent\t1\t* t b\n", "lists circuit '\\* t a' 0 times"),
+    ("Current\t1\t* t b\n\t2\t* t a\n\t3\t* t a\n", "lists circuit '\\* t a' 2 times"),
+    ("\t1\t* t b\n\t2\t* t a\n", "marks 0 circuits as current")])
+def test_a_circuit_list_without_each_circuit_once_fails(tmp_path, listing, match):
+    session = _Answers([], tmp_path, {"a": "* t a", "b": "* t b"})
+    assert session._listing("Current\t1\t* t b\n\t2\t* t a\n") == ({"a": 2, "b": 1}, "b")
+    with pytest.raises(SimError, match=match):
+        session._listing(listing)
 
 
 # ngspice is started from pulsetread/ngspice.py alone

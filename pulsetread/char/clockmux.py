@@ -7,7 +7,7 @@ from typing import Callable
 from ..ngspice import Corner, Session, tran
 from . import search
 from .combinational import LEAD_NS, cell_preamble
-from .constraints import FIRST_WINDOW_NS, NEXT_WINDOW_NS, SETTLE_NS
+from .constraints import FIRST_WINDOW_NS, NEXT_WINDOW_NS
 from .netlist import EXTRACTED, extracted
 from .settings import CharError, Settings
 from .stimulus import Bench, edge_at, pulse, pwl, settle_ns
@@ -52,20 +52,33 @@ class MuxResult:
 # under 0.6 ps; against 2 ps, 20 ps moved SEL's hold against CLK0 by 3.1 ps and 10 ps by 0.8 ps,
 # while RESET_B's setup and hold and the pulse widths moved under 1 ps at 20 ps
 STEP_NS = {"tables": 0.005, "select0": 0.01, "select1": 0.01, "reset": 0.02}
-# instance -> its start state in rules/char.toml; each part's deck holds only its own instances,
-# since every instance in a deck adds to the cost of every transient
+# instance -> its start state in rules/char.toml. Each instance of a part is a circuit of its
+# own in the part's session, since every instance in a circuit adds to the cost of every
+# transient of that circuit; each circuit is one model load.
 INSTANCES = {"a": "sel0", "b": "sel1", "c": "clear", "d": "idle0", "e": "idle1"}
 PARTS = {"tables": "ab", "select0": "ace", "select1": "bcd", "reset": "abc"}
+MODEL_LOADS = sum(len(instances) for instances in PARTS.values())
+# arc instance -> the clock it passes to GCLK
+ARC_CLOCKS = {"a": 0, "b": 1}
 # part -> the quiet instances whose leakage the Liberty gives, with any pin set apart from its state
 LEAKAGE = {"tables": (), "select0": (("e", ()),), "select1": (("d", ()),),
            "reset": (("c", ()), ("c", (("SEL", 1),)))}
 # arc side states at the middle point: (other clock high, SEL at the other level)
 VARIANTS = {"main": (0, 0), "other_high": (1, 0), "select_flipped": (0, 1), "both": (1, 1)}
 SIDE_SPREAD_NS = 0.002
-# a sampled clock stays high this long after its rise ramp, so its master settles first
+# a sampled clock stays high this long after its rise ramp, so its master settles first (0.25 ns
+# moved SEL's tables against CLK0 by up to 13 ps at tt)
 HIGH_NS = 0.5
-# a free delay is measured with the pin moved this long before the clock's fall
+# a free delay is measured with the pin moved this long before the clock's fall, in a run that
+# ends FREE_TAIL_NS after the fall
 FREE_NS = 1.5
+FREE_TAIL_NS = 1.5
+# A setup, hold or pulse-width trial ends TAIL_FREES free delays and TAIL_NS after its last edge.
+# Against 3 free delays and 0.5 ns (and a free-delay tail of 3 ns), these moved no entry of the
+# mux's tables by more than 0.8 ps at tt and ss on the extracted netlist, and cut the time
+# points of SEL's sessions by 13%.
+TAIL_FREES = 2
+TAIL_NS = 0.3
 FIRST_GUESS_NS = {"setup": 0.2, "hold": 0.0, "high": 0.2, "low": 0.2}
 
 
@@ -74,36 +87,37 @@ def roles(mux: dict) -> dict[str, str]:
     return {mux["clocks"][0]: "ck0", mux["clocks"][1]: "ck1", mux["select"]: "sel", mux["reset"]: "rb"}
 
 
-def deck(cell: str, netlist: Path, ports: list[str], setup, corner: Corner, instances: str,
+def deck(cell: str, netlist: Path, ports: list[str], setup, corner: Corner, k: str,
          lib: Path | None = None) -> str:
-    """The instances with quiet sources and their .ic start states; no .control, since the
-    session drives it."""
+    """Instance k's circuit: the instance with quiet sources and its .ic start state, titled
+    by the instance; no .control, since the session drives it."""
     (output,) = setup.function
     vdd = corner.vdd
     pins = roles(setup.mux)
+    state = INSTANCES[k]
+    nodes = {"VGND": "0", "VNB": "0", "VPWR": f"vp_{k}", "VPB": f"vb_{k}", output: f"g_{k}"}
+    nodes |= {pin: f"{role}_{k}" for pin, role in pins.items()}
+    missing = [p for p in ports if p not in nodes]
+    if missing:
+        raise CharError(f"{cell}: ports {missing} have no role in a clock mux")
+    absent = [p for p in nodes if p not in ports]
+    if absent:
+        raise CharError(f"{cell}: pins {absent} of rules/char.toml are not ports of the netlist")
     lines = cell_preamble(cell, netlist, corner, lib)
-    for k in instances:
-        state = INSTANCES[k]
-        nodes = {"VGND": "0", "VNB": "0", "VPWR": f"vp_{k}", "VPB": f"vb_{k}", output: f"g_{k}"}
-        nodes |= {pin: f"{role}_{k}" for pin, role in pins.items()}
-        missing = [p for p in ports if p not in nodes]
-        if missing:
-            raise CharError(f"{cell}: ports {missing} have no role in a clock mux")
-        absent = [p for p in nodes if p not in ports]
-        if absent:
-            raise CharError(f"{cell}: pins {absent} of rules/char.toml are not ports of the netlist")
-        lines += [f"vpwr_{k} vp_{k} 0 {vdd:g}", f"vpb_{k} vb_{k} 0 {vdd:g}"]
-        for pin, role in pins.items():
-            level = setup.pins[state][pin] * vdd
-            lines.append(f"v{role}_{k} {role}_{k} 0 pwl(0 {level:g} 1n {level:g})")
-        lines += [f"x{k} {' '.join(nodes[p] for p in ports)} {cell}", f"cl_{k} g_{k} 0 1f",
-                  ".ic " + " ".join(f"v(x{k}.{net})={v * vdd:g}" for net, v in setup.states[state].items())]
+    lines[0] += f", instance {k} ({state})"
+    lines += [f"vpwr_{k} vp_{k} 0 {vdd:g}", f"vpb_{k} vb_{k} 0 {vdd:g}"]
+    for pin, role in pins.items():
+        level = setup.pins[state][pin] * vdd
+        lines.append(f"v{role}_{k} {role}_{k} 0 pwl(0 {level:g} 1n {level:g})")
+    lines += [f"x{k} {' '.join(nodes[p] for p in ports)} {cell}", f"cl_{k} g_{k} 0 1f",
+              ".ic " + " ".join(f"v(x{k}.{net})={v * vdd:g}" for net, v in setup.states[state].items())]
     return "\n".join(lines + [".end", ""])
 
 
 class MuxBench(Bench):
-    """The open session of the mux's instances. Sources and levels are keyed by (pin, instance);
-    a pin given neither sits at its state's quiet level."""
+    """The open session of a part's instances, one circuit each. A transient drives one
+    instance; its sources and levels are keyed by pin, and a pin given neither sits at the
+    instance's quiet level."""
 
     def __init__(self, cell: str, corner: Corner, settings: Settings, session: Session | None, instances: str,
                  max_step_ns: float):
@@ -124,34 +138,36 @@ class MuxBench(Bench):
     def enable(self, clock: int, k: str) -> str:
         return f"x{k}.{self.mux['enables'][clock]}"
 
-    def run(self, sources: dict[tuple[str, str], list[tuple[float, float]]], loads: dict[str, float], end: float,
-            measures: list[str], levels: dict[tuple[str, str], int] | None = None) -> dict[str, float]:
+    def run(self, k: str, sources: dict[str, list[tuple[float, float]]], end: float, measures: list[str],
+            levels: dict[str, int] | None = None, load_ff: float | None = None) -> dict[str, float]:
+        """One transient of instance k's circuit alone."""
         levels = levels or {}
-        unknown = {k for _, k in [*sources, *levels]} - set(self.instances)
+        if k not in self.instances:
+            raise CharError(f"{self.where}: no instance {k!r} in this session")
+        unknown = (set(sources) | set(levels)) - set(self.roles)
         if unknown:
-            raise CharError(f"{self.where}: no instance {sorted(unknown)} in this session")
+            raise CharError(f"{self.where}: no input pin {sorted(unknown)}")
         commands = []
-        for k in self.instances:
-            for pin, role in self.roles.items():
-                points = sources.get((pin, k))
-                if points is None:
-                    level = levels.get((pin, k), self.quiet(k)[pin]) * self.vdd
-                    points = [(0, level), (1, level)]
-                commands.append(f"alter @v{role}_{k}[pwl] = [ {pwl(points)} ]")
-            commands.append(f"alter cl_{k} = {loads.get(k, self.settings.load_min_ff):g}f")
+        for pin, role in self.roles.items():
+            points = sources.get(pin)
+            if points is None:
+                level = self.pin_level(pin, k, levels) * self.vdd
+                points = [(0, level), (1, level)]
+            commands.append(f"alter @v{role}_{k}[pwl] = [ {pwl(points)} ]")
+        commands.append(f"alter cl_{k} = {self.settings.load_min_ff if load_ff is None else load_ff:g}f")
         commands.append(tran(self.max_step_ns, end, self.max_step_ns))
-        return self.session.tran(commands, [f"meas tran {m}" for m in measures])
+        return self.session.tran(commands, [f"meas tran {m}" for m in measures], k)
 
     def get(self, vals: dict[str, float], key: str, what: str) -> float:
         if key not in vals:
             raise CharError(f"{self.where}: {what} did not resolve{self.log_hint}")
         return vals[key]
 
-    def pin_level(self, pin: str, k: str, levels: dict[tuple[str, str], int]) -> int:
-        return levels.get((pin, k), self.quiet(k)[pin])
+    def pin_level(self, pin: str, k: str, levels: dict[str, int]) -> int:
+        return levels.get(pin, self.quiet(k)[pin])
 
 
-def when(bench: MuxBench, k: str, levels: dict[tuple[str, str], int]) -> tuple[str, int]:
+def when(bench: MuxBench, k: str, levels: dict[str, int]) -> tuple[str, int]:
     """The Liberty `when` of an instance at rest, over the inputs and GCLK, and GCLK's level."""
     mux, nets = bench.mux, bench.setup.states[INSTANCES[k]]
     pins = {pin: bench.pin_level(pin, k, levels) for pin in (*mux["clocks"], mux["select"], mux["reset"])}
@@ -160,50 +176,44 @@ def when(bench: MuxBench, k: str, levels: dict[tuple[str, str], int]) -> tuple[s
     return "&".join(terms), gclk
 
 
-def leakage(bench: MuxBench, levels: dict[tuple[str, str], int] | None = None) -> dict[str, float]:
-    """Each instance's supply power (W) at the end of one quiet transient, after the .ic start
-    has been released; every net of each instance's state must still sit at its start level and
-    GCLK at the level its pins and enables give (so a wrong state in rules/char.toml is caught)."""
+def leakage(bench: MuxBench, k: str, levels: dict[str, int] | None = None) -> float:
+    """Instance k's supply power (W) at the end of one quiet transient, after the .ic start has
+    been released; every net of its state must still sit at its start level and GCLK at the
+    level its pins and enables give (so a wrong state in rules/char.toml is caught)."""
     levels = levels or {}
     vdd, end = bench.vdd, 2.0
-    m = []
-    for k in bench.instances:
-        m += [f"i{k}p find i(vpwr_{k}) at={end:g}n", f"i{k}b find i(vpb_{k}) at={end:g}n",
-              f"g{k} find v(g_{k}) at={end:g}n"]
-        m += [f"n{k}_{net} find v(x{k}.{net}) at={end:g}n" for net in bench.setup.states[INSTANCES[k]]]
-    vals = bench.run({}, {}, end, m, levels)
-    out = {}
-    for k in bench.instances:
-        state = INSTANCES[k]
-        expected = [(f"n{k}_{net}", net, level) for net, level in bench.setup.states[state].items()]
-        expected.append((f"g{k}", bench.output, when(bench, k, levels)[1]))
-        for key, net, level in expected:
-            if not bench.settled(vals.get(key), level == 1):
-                got = f"{vals[key]:.4g} V" if key in vals else "nothing"
-                raise CharError(f"{bench.where}: start state {state} does not hold: net {net} ends at {got}, "
-                                f"not {level * vdd:g} V (rules/char.toml states)")
-        amps = vals.get(f"i{k}p"), vals.get(f"i{k}b")
-        if None in amps:
-            raise CharError(f"{bench.where}: leakage of state {state} did not resolve{bench.log_hint}")
-        watts = -vdd * sum(amps)
-        if watts < 0:
-            raise CharError(f"{bench.where}: leakage of state {state} comes out negative ({watts:.3g} W)")
-        out[k] = watts
-    return out
+    state = INSTANCES[k]
+    m = [f"i{k}p find i(vpwr_{k}) at={end:g}n", f"i{k}b find i(vpb_{k}) at={end:g}n", f"g{k} find v(g_{k}) at={end:g}n"]
+    m += [f"n{k}_{net} find v(x{k}.{net}) at={end:g}n" for net in bench.setup.states[state]]
+    vals = bench.run(k, {}, end, m, levels)
+    expected = [(f"n{k}_{net}", net, level) for net, level in bench.setup.states[state].items()]
+    expected.append((f"g{k}", bench.output, when(bench, k, levels)[1]))
+    for key, net, level in expected:
+        if not bench.settled(vals.get(key), level == 1):
+            got = f"{vals[key]:.4g} V" if key in vals else "nothing"
+            raise CharError(f"{bench.where}: start state {state} does not hold: net {net} ends at {got}, "
+                            f"not {level * vdd:g} V (rules/char.toml states)")
+    amps = vals.get(f"i{k}p"), vals.get(f"i{k}b")
+    if None in amps:
+        raise CharError(f"{bench.where}: leakage of state {state} did not resolve{bench.log_hint}")
+    watts = -vdd * sum(amps)
+    if watts < 0:
+        raise CharError(f"{bench.where}: leakage of state {state} comes out negative ({watts:.3g} W)")
+    return watts
 
 
 # arcs
 
-def variant_levels(bench: MuxBench, k: str, clock: int, variant: str) -> dict[tuple[str, str], int]:
+def variant_levels(bench: MuxBench, k: str, variant: str) -> dict[str, int]:
     other_high, flipped = VARIANTS[variant]
     select = bench.mux["select"]
-    return {(bench.mux["clocks"][1 - clock], k): other_high, (select, k): bench.quiet(k)[select] ^ flipped}
+    return {bench.mux["clocks"][1 - ARC_CLOCKS[k]]: other_high, select: bench.quiet(k)[select] ^ flipped}
 
 
-def arc_point(bench: MuxBench, slew: float, load: float, variants: dict[str, str], leak_w: dict[str, float],
-              charges: bool = False) -> dict[str, dict[str, float]]:
-    """One transient: each clock's instance (a for CLK0, b for CLK1) passes a clock pulse to
-    GCLK. Delays and transitions in ns, energies in pJ, input charges in C."""
+def arc_point(bench: MuxBench, k: str, slew: float, load: float, variant: str, leak_w: float,
+              charges: bool = False) -> dict[str, float]:
+    """One transient: the clock of instance k (a for CLK0, b for CLK1) passes a pulse to GCLK.
+    Delays and transitions in ns, energies in pJ, input charges in C."""
     settings, vdd, v = bench.settings, bench.vdd, bench.vth
     top = settings.cells[bench.cell].load_max_ff
     ramp = bench.ramp(slew)
@@ -211,50 +221,43 @@ def arc_point(bench: MuxBench, slew: float, load: float, variants: dict[str, str
     t1, t2 = LEAD_NS, LEAD_NS + half
     end = t2 + half
     step = bench.max_step_ns
+    pin = bench.mux["clocks"][ARC_CLOCKS[k]]
+    ck, g = bench.node(pin, k), f"g_{k}"
+    m = [f"dr_{k} trig v({ck}) val={v:g} rise=1 targ v({g}) val={v:g} rise=1",
+         f"sr_{k} trig v({g}) val={bench.lo:g} rise=1 targ v({g}) val={bench.hi:g} rise=1",
+         f"df_{k} trig v({ck}) val={v:g} fall=1 targ v({g}) val={v:g} fall=1",
+         f"sf_{k} trig v({g}) val={bench.hi:g} fall=1 targ v({g}) val={bench.lo:g} fall=1",
+         f"v1_{k} find v({g}) at={t2 - step:.6g}n", f"v2_{k} find v({g}) at={end - step:.6g}n"]
+    for src in ("vpwr", "vpb"):
+        m += [f"{src}1_{k} integ i({src}_{k}) from={t1:.6g}n to={t2:.6g}n",
+              f"{src}2_{k} integ i({src}_{k}) from={t2:.6g}n to={end:.6g}n"]
+    if charges:
+        m += [f"q1_{k} integ i(v{ck}) from={t1:.6g}n to={t2:.6g}n",
+              f"q2_{k} integ i(v{ck}) from={t2:.6g}n to={end:.6g}n"]
     clock = [(0, 0), (t1, 0), (t1 + ramp, vdd), (t2, vdd), (t2 + ramp, 0)]
-    sources, levels, m = {}, {}, []
-    for k, c in (("a", 0), ("b", 1)):
-        pin = bench.mux["clocks"][c]
-        sources[pin, k] = clock
-        levels |= variant_levels(bench, k, c, variants[k])
-        ck, g = bench.node(pin, k), f"g_{k}"
-        m += [f"dr_{k} trig v({ck}) val={v:g} rise=1 targ v({g}) val={v:g} rise=1",
-              f"sr_{k} trig v({g}) val={bench.lo:g} rise=1 targ v({g}) val={bench.hi:g} rise=1",
-              f"df_{k} trig v({ck}) val={v:g} fall=1 targ v({g}) val={v:g} fall=1",
-              f"sf_{k} trig v({g}) val={bench.hi:g} fall=1 targ v({g}) val={bench.lo:g} fall=1",
-              f"v1_{k} find v({g}) at={t2 - step:.6g}n", f"v2_{k} find v({g}) at={end - step:.6g}n"]
-        for src in ("vpwr", "vpb"):
-            m += [f"{src}1_{k} integ i({src}_{k}) from={t1:.6g}n to={t2:.6g}n",
-                  f"{src}2_{k} integ i({src}_{k}) from={t2:.6g}n to={end:.6g}n"]
-        if charges:
-            m += [f"q1_{k} integ i(v{ck}) from={t1:.6g}n to={t2:.6g}n",
-                  f"q2_{k} integ i(v{ck}) from={t2:.6g}n to={end:.6g}n"]
-    vals = bench.run(sources, {"a": load, "b": load}, end, m, levels)
-    out = {}
-    for k, c in (("a", 0), ("b", 1)):
-        at = f"{bench.mux['clocks'][c]} at slew {slew:g} ns, load {load:g} fF ({variants[k]})"
-        for key, high, what in ((f"v1_{k}", True, "GCLK after the clock's rise"),
-                                (f"v2_{k}", False, "GCLK after the clock's fall")):
-            if not bench.settled(bench.get(vals, key, f"{what}, {at}"), high):
-                raise CharError(f"{bench.where}: {what} ends at {vals[key]:.4g} V, {at}, not within "
-                                f"{settings.settle_pct:g}% of its rail")
+    vals = bench.run(k, {pin: clock}, end, m, variant_levels(bench, k, variant), load)
+    at = f"{pin} at slew {slew:g} ns, load {load:g} fF ({variant})"
+    for key, high, what in ((f"v1_{k}", True, "GCLK after the clock's rise"),
+                            (f"v2_{k}", False, "GCLK after the clock's fall")):
+        if not bench.settled(bench.get(vals, key, f"{what}, {at}"), high):
+            raise CharError(f"{bench.where}: {what} ends at {vals[key]:.4g} V, {at}, not within "
+                            f"{settings.settle_pct:g}% of its rail")
 
-        def energy(window: int) -> float:
-            q = sum(bench.get(vals, f"{src}{window}_{k}", f"supply charge, {at}") for src in ("vpwr", "vpb"))
-            span = t2 - t1 if window == 1 else end - t2
-            return -vdd * q - leak_w[k] * span * 1e-9
+    def energy(window: int) -> float:
+        q = sum(bench.get(vals, f"{src}{window}_{k}", f"supply charge, {at}") for src in ("vpwr", "vpb"))
+        span = t2 - t1 if window == 1 else end - t2
+        return -vdd * q - leak_w * span * 1e-9
 
-        figures = {name: bench.get(vals, f"{key}_{k}", f"{name}, {at}") * 1e9
-                   for name, key in (("cell_rise", "dr"), ("rise_transition", "sr"), ("cell_fall", "df"),
-                                     ("fall_transition", "sf"))}
-        # the load's C x vdd x swing comes off the rising output's energy
-        figures["rise_power"] = (energy(1) - load * 1e-15 * vdd * vals[f"v1_{k}"]) * 1e12
-        figures["fall_power"] = energy(2) * 1e12
-        if charges:
-            figures["charge_rise"] = -bench.get(vals, f"q1_{k}", f"clock pin charge, {at}")
-            figures["charge_fall"] = bench.get(vals, f"q2_{k}", f"clock pin charge, {at}")
-        out[k] = figures
-    return out
+    figures = {name: bench.get(vals, f"{key}_{k}", f"{name}, {at}") * 1e9
+               for name, key in (("cell_rise", "dr"), ("rise_transition", "sr"), ("cell_fall", "df"),
+                                 ("fall_transition", "sf"))}
+    # the load's C x vdd x swing comes off the rising output's energy
+    figures["rise_power"] = (energy(1) - load * 1e-15 * vdd * vals[f"v1_{k}"]) * 1e12
+    figures["fall_power"] = energy(2) * 1e12
+    if charges:
+        figures["charge_rise"] = -bench.get(vals, f"q1_{k}", f"clock pin charge, {at}")
+        figures["charge_fall"] = bench.get(vals, f"q2_{k}", f"clock pin charge, {at}")
+    return figures
 
 
 def choose_variant(middles: dict[str, tuple[float, float]]) -> str:
@@ -267,38 +270,38 @@ def choose_variant(middles: dict[str, tuple[float, float]]) -> str:
 
 
 def arcs(bench: MuxBench, loads_ff: tuple[float, ...], leak_w: dict[str, float]) -> tuple[dict, dict, dict]:
-    """CLK0 and CLK1 to GCLK, 7 x 7, in one transient a point, after the side states at the
-    middle point; the clocks' pin charges at the middle point."""
+    """CLK0 and CLK1 to GCLK, 7 x 7, one transient a point and clock, after the side states at
+    the middle point; the clocks' pin charges at the middle point."""
     settings, clocks = bench.settings, bench.mux["clocks"]
     mid = len(settings.slews_ns) // 2
-    side = {variant: arc_point(bench, settings.slews_ns[mid], loads_ff[mid], {"a": variant, "b": variant}, leak_w)
-            for variant in VARIANTS}
-    chosen, record = {}, {}
-    for k, clock in zip("ab", clocks):
-        middles = {variant: (side[variant][k]["cell_rise"], side[variant][k]["cell_fall"]) for variant in VARIANTS}
-        chosen[k] = choose_variant(middles)
-        record[clock] = {"chosen": chosen[k], **middles}
-    out = {clock: {name: [] for name in ARC_TABLES} for clock in clocks}
-    charges = {}
-    for i, slew in enumerate(settings.slews_ns):
-        for clock in clocks:
+    out, record, charges = {}, {}, {}
+    for k, c in ARC_CLOCKS.items():
+        clock = clocks[c]
+        middles = {}
+        for variant in VARIANTS:
+            point = arc_point(bench, k, settings.slews_ns[mid], loads_ff[mid], variant, leak_w[k])
+            middles[variant] = (point["cell_rise"], point["cell_fall"])
+        chosen = choose_variant(middles)
+        record[clock] = {"chosen": chosen, **middles}
+        out[clock] = {name: [] for name in ARC_TABLES}
+        for i, slew in enumerate(settings.slews_ns):
             for name in ARC_TABLES:
                 out[clock][name].append([])
-        for j, load in enumerate(loads_ff):
-            point = arc_point(bench, slew, load, chosen, leak_w, charges=i == j == mid)
-            for k, clock in zip("ab", clocks):
+            for j, load in enumerate(loads_ff):
+                point = arc_point(bench, k, slew, load, chosen, leak_w[k], charges=i == j == mid)
                 for name in ARC_TABLES:
-                    out[clock][name][i].append(point[k][name])
+                    out[clock][name][i].append(point[name])
                 if i == j == mid:
-                    charges[clock, "rise"] = point[k]["charge_rise"]
-                    charges[clock, "fall"] = point[k]["charge_fall"]
+                    charges[clock, "rise"] = point["charge_rise"]
+                    charges[clock, "fall"] = point["charge_fall"]
     return out, record, charges
 
 
 def inputs(bench: MuxBench, leak_w: dict[str, float]) -> tuple[dict, dict]:
-    """Input energies over the slew axis, one transient a slew: on a and b, the unselected clock
-    rises and falls, SEL moves away and back and RESET_B falls and rises, each in a window of its
-    own with both clocks low, so GCLK stays still. Pin charges at the middle slew."""
+    """Input energies over the slew axis, one transient a slew and instance: on a and b, the
+    unselected clock rises and falls, SEL moves away and back and RESET_B falls and rises, each
+    in a window of its own with both clocks low, so GCLK stays still. Pin charges at the middle
+    slew."""
     settings, vdd, mux = bench.settings, bench.vdd, bench.mux
     mid = len(settings.slews_ns) // 2
     top = settings.cells[bench.cell].load_max_ff
@@ -309,37 +312,34 @@ def inputs(bench: MuxBench, leak_w: dict[str, float]) -> tuple[dict, dict]:
         span = settle_ns(settings, ramp, 0, top)
         starts = [LEAD_NS + n * span for n in range(7)]
         end = starts[-1]
-        sources, moves, m = {}, [], []
-        for k, c in (("a", 1), ("b", 0)):
-            order = (mux["clocks"][c], mux["select"], mux["reset"])
-            for n, pin in enumerate(order):
+        at = f"input edges at slew {slew:g} ns"
+        found: dict[tuple[str, str], list[float]] = {}
+        for k, c in ARC_CLOCKS.items():
+            sources, moves, m = {}, [], [f"gm_{k} max v(g_{k}) from=0 to={end:.6g}n"]
+            for n, pin in enumerate((mux["clocks"][1 - c], mux["select"], mux["reset"])):
                 level = bench.quiet(k)[pin] * vdd
                 t0, t1 = starts[2 * n], starts[2 * n + 1]
-                sources[pin, k] = [(0, level), (t0, level), (t0 + ramp, vdd - level), (t1, vdd - level),
-                                   (t1 + ramp, level)]
-                rising = level == 0
-                first, second = ("rise", "fall") if rising else ("fall", "rise")
-                moves += [(k, 2 * n, pin, first), (k, 2 * n + 1, pin, second)]
-            m.append(f"gm_{k} max v(g_{k}) from=0 to={end:.6g}n")
-        for k, n, pin, edge in moves:
-            for src in ("vpwr", "vpb"):
-                m.append(f"{src}{n}_{k} integ i({src}_{k}) from={starts[n]:.6g}n to={starts[n + 1]:.6g}n")
-            if i == mid:
-                m.append(f"q{n}_{k} integ i(v{bench.node(pin, k)}) from={starts[n]:.6g}n to={starts[n + 1]:.6g}n")
-        vals = bench.run(sources, {}, end, m)
-        at = f"input edges at slew {slew:g} ns"
-        for k in "ab":
+                sources[pin] = [(0, level), (t0, level), (t0 + ramp, vdd - level), (t1, vdd - level),
+                                (t1 + ramp, level)]
+                first, second = ("rise", "fall") if level == 0 else ("fall", "rise")
+                moves += [(2 * n, pin, first), (2 * n + 1, pin, second)]
+            for n, pin, edge in moves:
+                for src in ("vpwr", "vpb"):
+                    m.append(f"{src}{n}_{k} integ i({src}_{k}) from={starts[n]:.6g}n to={starts[n + 1]:.6g}n")
+                if i == mid:
+                    m.append(f"q{n}_{k} integ i(v{bench.node(pin, k)}) from={starts[n]:.6g}n "
+                             f"to={starts[n + 1]:.6g}n")
+            vals = bench.run(k, sources, end, m)
             peak = bench.get(vals, f"gm_{k}", f"GCLK's peak, {at}")
             if peak > settings.glitch_pct / 100 * vdd:
                 raise CharError(f"{bench.where}: GCLK of state {INSTANCES[k]} rises to {peak:.4g} V in the {at}")
-        found: dict[tuple[str, str], list[float]] = {}
-        for k, n, pin, edge in moves:
-            q = sum(bench.get(vals, f"{src}{n}_{k}", f"supply charge, {at}") for src in ("vpwr", "vpb"))
-            found.setdefault((pin, edge), []).append((-vdd * q - leak_w[k] * span * 1e-9) * 1e12)
-            if i == mid:
-                q = bench.get(vals, f"q{n}_{k}", f"{pin} pin charge, {at}")
-                charge = -q if edge == "rise" else q
-                charges[pin, edge] = max(charges.get((pin, edge), charge), charge)
+            for n, pin, edge in moves:
+                q = sum(bench.get(vals, f"{src}{n}_{k}", f"supply charge, {at}") for src in ("vpwr", "vpb"))
+                found.setdefault((pin, edge), []).append((-vdd * q - leak_w[k] * span * 1e-9) * 1e12)
+                if i == mid:
+                    q = bench.get(vals, f"q{n}_{k}", f"{pin} pin charge, {at}")
+                    charge = -q if edge == "rise" else q
+                    charges[pin, edge] = max(charges.get((pin, edge), charge), charge)
         # the larger where two states give an edge
         for key, values in found.items():
             energies.setdefault(key, []).append(max(values))
@@ -384,8 +384,8 @@ class MuxConstraints:
         self.limit = 1 + bench.settings.pushout_pct / 100
         self.free: dict[tuple, float] = {}
 
-    def _levels(self, trial: Trial) -> dict[tuple[str, str], int]:
-        return {(pin, trial.instance): level for pin, level in trial.levels}
+    def _levels(self, trial: Trial) -> dict[str, int]:
+        return dict(trial.levels)
 
     def old(self, trial: Trial) -> int:
         """The enable's level before the clock's fall; the flop stores the other one when the
@@ -404,9 +404,9 @@ class MuxConstraints:
         move = fall + offset
         end = max(fall + clock_ramp / 2, move + pin_ramp / 2) + tail
         start = bench.pin_level(trial.pin, k, levels) * vdd
-        sources = {(clock_pin, k): [(0, 0), (LEAD_NS, 0), (LEAD_NS + clock_ramp, vdd), (fall - clock_ramp / 2, vdd),
-                                    (fall + clock_ramp / 2, 0)],
-                   (trial.pin, k): edge_at(move - pin_ramp / 2, pin_ramp, start, vdd - start)}
+        sources = {clock_pin: [(0, 0), (LEAD_NS, 0), (LEAD_NS + clock_ramp, vdd), (fall - clock_ramp / 2, vdd),
+                               (fall + clock_ramp / 2, 0)],
+                   trial.pin: edge_at(move - pin_ramp / 2, pin_ramp, start, vdd - start)}
         enable, new = bench.enable(trial.clock, k), 1 - self.old(trial)
         m = [f"e find v({enable}) at={end - bench.max_step_ns:.6g}n"]
         if kind == "setup":
@@ -414,7 +414,7 @@ class MuxConstraints:
                      f"targ v({enable}) val={v:g} {'rise' if new else 'fall'}=1")
         else:
             m.append(f"x {'max' if new else 'min'} v({enable}) from={fall - clock_ramp / 2:.6g}n to={end:.6g}n")
-        return bench.run(sources, {}, end, m, levels)
+        return bench.run(k, sources, end, m, levels)
 
     def free_delay(self, trial: Trial, clock_slew: float) -> float:
         """Clock fall to the enable's 50% crossing at the first load, with the pin moved
@@ -422,7 +422,7 @@ class MuxConstraints:
         key = (trial, clock_slew)
         if key not in self.free:
             bench = self.bench
-            vals = self.trial_run(trial, clock_slew, bench.settings.slews_ns[0], -FREE_NS, 3.0, "setup")
+            vals = self.trial_run(trial, clock_slew, bench.settings.slews_ns[0], -FREE_NS, FREE_TAIL_NS, "setup")
             new = 1 - self.old(trial)
             if "d" not in vals or not bench.settled(vals.get("e"), new == 1) or vals["d"] <= 0:
                 clock = bench.mux["clocks"][trial.clock]
@@ -436,7 +436,7 @@ class MuxConstraints:
         """The pin moved `value` before the clock's fall: the flop must store the new value, its
         enable crossing 50% within pushout_pct of its free delay and settling."""
         free = self.free_delay(trial, clock_slew)
-        vals = self.trial_run(trial, clock_slew, pin_slew, -value, 3 * free + SETTLE_NS, "setup")
+        vals = self.trial_run(trial, clock_slew, pin_slew, -value, TAIL_FREES * free + TAIL_NS, "setup")
         new = 1 - self.old(trial)
         return ("d" in vals and 0 < vals["d"] * 1e9 <= self.limit * free
                 and self.bench.settled(vals.get("e"), new == 1))
@@ -446,7 +446,7 @@ class MuxConstraints:
         enable moving less than glitch_pct of the swing."""
         bench = self.bench
         free = self.free_delay(trial, clock_slew)
-        vals = self.trial_run(trial, clock_slew, pin_slew, value, 3 * free + SETTLE_NS, "hold")
+        vals = self.trial_run(trial, clock_slew, pin_slew, value, TAIL_FREES * free + TAIL_NS, "hold")
         old = self.old(trial)
         if "x" not in vals:
             return False
@@ -454,10 +454,11 @@ class MuxConstraints:
         return swing < bench.settings.glitch_pct / 100 * bench.vdd and bench.settled(vals.get("e"), old == 1)
 
     # pulse widths: the clock's own cleared flop (c) must store its D, and its selected instance
-    # (a or b) must pass the pulse to GCLK and keep its enable
+    # (a or b) must pass the pulse to GCLK and keep its enable. Each is a transient of its own
+    # circuit, and the second runs only when the first passes.
 
-    def _pulse_levels(self, clock: int) -> dict[tuple[str, str], int]:
-        return {("SEL", "c"): clock, ("RESET_B", "c"): 1}
+    def _pulse_levels(self, clock: int) -> dict[str, int]:
+        return {"SEL": clock, "RESET_B": 1}
 
     def pulse_free(self, clock: int, slew: float) -> float:
         key = ("pulse", clock, slew)
@@ -466,8 +467,8 @@ class MuxConstraints:
             vdd, v = bench.vdd, bench.vth
             pin = bench.mux["clocks"][clock]
             ramp = bench.ramp(slew)
-            end = LEAD_NS + FREE_NS + 2 * ramp + 3.0
-            vals = bench.run({(pin, "c"): pulse(LEAD_NS, ramp, FREE_NS + ramp, 0, vdd)}, {}, end,
+            end = LEAD_NS + FREE_NS + 2 * ramp + FREE_TAIL_NS
+            vals = bench.run("c", {pin: pulse(LEAD_NS, ramp, FREE_NS + ramp, 0, vdd)}, end,
                              [f"d trig v({bench.node(pin, 'c')}) val={v:g} fall=1 "
                               f"targ v({bench.enable(clock, 'c')}) val={v:g} rise=1"], self._pulse_levels(clock))
             if "d" not in vals or vals["d"] <= 0:
@@ -495,20 +496,21 @@ class MuxConstraints:
             start = LEAD_NS + ramp + high
             wave = [(0, 0), (LEAD_NS, 0), (LEAD_NS + ramp, vdd)] + pulse(start, ramp, width, vdd, 0)[1:]
             gclk = ("fall=1", "rise=2", True)
-        end = start + width + ramp + 3 * free + SETTLE_NS
+        end = start + width + ramp + TAIL_FREES * free + TAIL_NS
         at = end - bench.max_step_ns
+        cleared = bench.run("c", {pin: wave}, end,
+                            [f"d trig v({bench.node(pin, 'c')}) val={v:g} fall=1 "
+                             f"targ v({bench.enable(clock, 'c')}) val={v:g} rise=1",
+                             f"ec find v({bench.enable(clock, 'c')}) at={at:.6g}n"], self._pulse_levels(clock))
+        if not ("d" in cleared and 0 < cleared["d"] * 1e9 <= self.limit * free
+                and bench.settled(cleared.get("ec"), True)):
+            return False
         g = f"g_{selected}"
-        vals = bench.run({(pin, "c"): wave, (pin, selected): wave}, {}, end,
-                         [f"d trig v({bench.node(pin, 'c')}) val={v:g} fall=1 "
-                          f"targ v({bench.enable(clock, 'c')}) val={v:g} rise=1",
-                          f"ec find v({bench.enable(clock, 'c')}) at={at:.6g}n",
-                          f"es find v({bench.enable(clock, selected)}) at={at:.6g}n",
-                          f"gs find v({g}) at={at:.6g}n",
-                          f"g1 when v({g})={v:g} {gclk[0]}", f"g2 when v({g})={v:g} {gclk[1]}"],
-                         self._pulse_levels(clock))
-        return ("d" in vals and 0 < vals["d"] * 1e9 <= self.limit * free and "g1" in vals and "g2" in vals
-                and vals["g2"] > vals["g1"] and bench.settled(vals.get("ec"), True)
-                and bench.settled(vals.get("es"), True) and bench.settled(vals.get("gs"), gclk[2]))
+        vals = bench.run(selected, {pin: wave}, end,
+                         [f"es find v({bench.enable(clock, selected)}) at={at:.6g}n", f"gs find v({g}) at={at:.6g}n",
+                          f"g1 when v({g})={v:g} {gclk[0]}", f"g2 when v({g})={v:g} {gclk[1]}"])
+        return ("g1" in vals and "g2" in vals and vals["g2"] > vals["g1"] and bench.settled(vals.get("es"), True)
+                and bench.settled(vals.get("gs"), gclk[2]))
 
 
 def grid(bench: Bench, name: str, test: Callable[[float, float, float], bool], axis, first_guess: float,
@@ -572,8 +574,9 @@ def constraint_tables(bench: MuxBench, tests: MuxConstraints, part: str) -> tupl
 
 def run_part(cell: str, corner: Corner, settings: Settings, workdir: Path, part: str,
              folder: Path = EXTRACTED, max_step_ns: float | None = None) -> dict:
-    """One session: the part's instances, their start states and leakage, then its tables or
-    constraint searches. The largest time step is the part's own unless one is given."""
+    """One session of the part's instances, each a circuit of its own: their start states and
+    leakage, then the part's tables or constraint searches. The largest time step is the
+    part's own unless one is given."""
     if part not in PARTS:
         raise CharError(f"{cell}: no part {part!r}; parts are {', '.join(PARTS)}")
     setup = settings.cells[cell]
@@ -581,14 +584,14 @@ def run_part(cell: str, corner: Corner, settings: Settings, workdir: Path, part:
         raise CharError(f"{cell}: rules/char.toml gives it no mux table")
     netlist, ports = extracted(cell, folder)
     instances = PARTS[part]
-    text = deck(cell, netlist, ports, setup, corner, instances)
-    with Session(text, workdir, f"{cell}.{corner.name}.{part}") as session:
+    decks = {k: deck(cell, netlist, ports, setup, corner, k) for k in instances}
+    with Session(decks, workdir, f"{cell}.{corner.name}.{part}") as session:
         bench = MuxBench(cell, corner, settings, session, instances, max_step_ns or STEP_NS[part])
-        quiet_w = leakage(bench)
+        quiet_w = {k: leakage(bench, k) for k in instances}
         leak = {}
         for k, extra in LEAKAGE[part]:
-            levels = {(pin, k): level for pin, level in extra}
-            watts = leakage(bench, levels)[k] if levels else quiet_w[k]
+            levels = dict(extra)
+            watts = leakage(bench, k, levels) if levels else quiet_w[k]
             leak[when(bench, k, levels)[0]] = watts * 1e9
         out: dict = {"leakage": leak}
         if part == "tables":
@@ -606,7 +609,8 @@ def run_part(cell: str, corner: Corner, settings: Settings, workdir: Path, part:
                                                        lambda s, x, c=c, kind=kind: tests.width(c, kind, s, x),
                                                        axis, FIRST_GUESS_NS[kind])
                                  for c, clock in enumerate(setup.mux["clocks"]) for kind in ("high", "low")}
-        out |= {"transients": session.transients, "time_points": session.time_points, "seconds": session.seconds}
+        out |= {"transients": session.transients, "time_points": session.time_points, "seconds": session.seconds,
+                "model_loads": session.model_loads}
     return out
 
 
@@ -649,4 +653,4 @@ def assemble(cell: str, corner: Corner, settings: Settings, parts: dict[str, dic
     return MuxResult(cell, corner, settings.slews_ns, loads_pf, tables["arcs"], settings.constraint_slews_ns,
                      constraints, pulses, caps, energies, leak, cmax, rating,
                      sum(p["transients"] for p in parts.values()), sum(p["time_points"] for p in parts.values()),
-                     sum(p["seconds"] for p in parts.values()), len(parts), side)
+                     sum(p["seconds"] for p in parts.values()), sum(p["model_loads"] for p in parts.values()), side)

@@ -148,7 +148,7 @@ start ngspice only through it.
 | Liberty file name | `pt_ck12__LABEL.lib`, built from the label |
 | deck preamble | the deck's title, the kit's models at the corner's process, the netlists, the temperature and the seed |
 | batch run | `ngspice -b` on a whole deck |
-| session | `ngspice -p`, driven command by command, so a search can choose its next point from the last result without another model load |
+| session | `ngspice -p`, driven command by command, so a search can choose its next point from the last result without another model load. A session can hold several circuits, each read once with its own model load (`source`). Each transient names the circuit it runs on (`setcirc`), and the time points are counted per circuit. |
 | values | the parsing of the values that ngspice prints |
 | guards | one hang guard and one error pattern for every run |
 
@@ -207,12 +207,14 @@ the Liberty file names, which the Makefile and `platform/pt_ck12/config.mk` incl
 - The clock mux (a `mux` entry and its `.ic` start states in `rules/char.toml`) runs as four
   ngspice sessions a corner in the same pool: its CLK0 and CLK1 to GCLK tables with the input
   energies and pin capacitances, SEL's setup and hold against each clock's fall (two sessions),
-  and RESET_B's release with the clock pulse widths (`pulsetread/char/clockmux.py`). SEL's setup
-  and hold tables are each taken in the side state (the other clock high with its master opposing,
-  or the other clock low) whose middle point gives the larger value. The largest time step is
-  20 ps for RESET_B and the pulse widths, 10 ps for SEL and 5 ps for the tables, each the
-  largest that moved no figure by more than 1 ps against a finer step at ss 125 C. The mux is
-  not in the Liberty yet.
+  and RESET_B's release with the clock pulse widths (`pulsetread/char/clockmux.py`). Each instance
+  of a session (one start state) is a circuit of its own, so a transient solves only the instance
+  it drives. The mux therefore takes 11 model loads a corner, two for the tables and three for
+  each other session. SEL's setup and hold tables are each taken in the side state (the other
+  clock high with its master opposing, or the other clock low) whose middle point gives the larger
+  value. The largest time step is 20 ps for RESET_B and the pulse widths, 10 ps for SEL and 5 ps
+  for the tables, each the largest that moved no figure by more than 1 ps against a finer step at
+  ss 125 C. The mux is not in the Liberty yet.
 - `build/lib/characterise.log` counts the model loads, transients and transient time points of
   each cell and corner. ngspice gives the time points through `rusage tranpoints` after every
   transient of a session and at the end of each batch deck, and a run that prints no count
