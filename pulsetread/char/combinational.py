@@ -44,6 +44,13 @@ class Point:
         return LEAD_NS, LEAD_NS + self.half_ns
 
 
+# The largest time step of every table transient. Against the former step (the ramp / 25 or the
+# half-period / 1000, 0.2 ps at least) it moved no delay or transition of clkinv_1, clkbuf_2 or
+# clkbuf_4 by more than 0.64 ps at tt or ss, where 10 ps moved them by up to 2.1 ps, and it takes
+# 190 thousand time points a corner for the three cells instead of 466 thousand.
+STEP_NS = 0.005
+
+
 def plan(settings: Settings, cell: str) -> list[list[Point]]:
     """The transient of each (slew, load) point: its ramp, half-period and time step."""
     lo, hi = settings.slew_pct
@@ -58,8 +65,7 @@ def plan(settings: Settings, cell: str) -> list[list[Point]]:
             # bounds the slow corners seen here, and the settle check catches a short window
             out = 2 * settings.max_transition_ns * load / top
             half = 1.5 * ramp + 3 * out + 0.3
-            step = max(0.0002, min(ramp / 25, half / 1000))
-            row.append(Point(slew, load, ramp, float(f"{half:.6g}"), float(f"{step:.3g}")))
+            row.append(Point(slew, load, ramp, float(f"{half:.6g}"), STEP_NS))
         grid.append(row)
     return grid
 
