@@ -123,15 +123,16 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - high
      - RESET_B acts through D at each side's falling edge. clkmux_switch also asserts and
        releases RESET_B at swept phases.
-     - ``plan:cell:pt_ck12__clkmux2_1`` and ``plan:bench:clkmux_switch``.
+     - The clear acts through each master's forward NAND and the open slave (doc/clkmux2.md,
+       "Circuit"); the swept RESET_B phases stand with ``plan:bench:clkmux_switch``.
    * - DR-10
      - A four-flop mux is about 38 um wide, so its middle diffusion lies about 19 um from a tap,
        beyond the 15 um latch-up limit. No tap spacing can fix this in a tapless cell.
      - high
      - Two-flop form of about 60 devices. ``site.max_cell_width_um`` = 27.5 in
        rules/template.toml. The device count and the width limit are revised by TR-3 and TR-4.
-     - ``test_wider_than_max_refused`` in tests/test_layout.py. The mux itself stands with
-       ``plan:cell:pt_ck12__clkmux2_1``.
+     - ``test_wider_than_max_refused`` in tests/test_layout.py. The mux is drawn in 59 sites
+       (27.14 um), the limit TR-4 derives from the tap distance.
    * - DR-11
      - pfet_01v8_hvt at W 0.42 L 0.5 stops ngspice at ss 125 C and ss -40 C. A long-L delay
        stage of that size would void every ss run.
@@ -213,8 +214,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        outside the first window, an edge 0.5 ns from the guess and a search that never
        brackets. pt_ck12__clkdiv2_1 runs as four ngspice sessions a corner from ``.ic`` starts
        (pulsetread/char/flop.py), and ``test_budget_of_this_run`` counts its model loads. The
-       mux's split over at most 4 processes and its timed transient stand with
-       ``plan:char:sequential``.
+       mux runs as four sessions a corner (pulsetread/char/clockmux.py); its timed transient
+       is in doc/clkmux2.md, "Characterisation". The 15 min budget is not met and stands as
+       ``plan:budget:char_minutes``.
    * - SR-7
      - RESET_B falling 0.1 ns before a CLK0 fall lets one whole pulse pass, which is correct,
        but GCLK then falls after the one-period mark. About 5% of reset phases fail a correct
@@ -319,4 +321,7 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        seeded near their edge, and a cap of 1.5 million transient time points a corner,
        counted from the characteriser's log.
      - ``test_budget_of_this_run`` in tests/test_char.py reads the time points of the run CI has
-       just made, and the budget's own tests hold the limit and one point past it.
+       just made, and the budget's own tests hold the limit and one point past it. In
+       ``make lib`` at be104b6 a corner took 1.20 million time points at tt and 1.27 million at
+       ss (the mux 0.67 and 0.72 million), with the three clock cells' tables at a 5 ps step.
+       The minutes of the budget are not met: ``plan:budget:char_minutes``.

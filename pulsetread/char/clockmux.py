@@ -181,25 +181,14 @@ def leakage(bench: MuxBench, k: str, levels: dict[str, int] | None = None) -> fl
     been released; every net of its state must still sit at its start level and GCLK at the
     level its pins and enables give (so a wrong state in rules/char.toml is caught)."""
     levels = levels or {}
-    vdd, end = bench.vdd, 2.0
+    end = 2.0
     state = INSTANCES[k]
     m = [f"i{k}p find i(vpwr_{k}) at={end:g}n", f"i{k}b find i(vpb_{k}) at={end:g}n", f"g{k} find v(g_{k}) at={end:g}n"]
     m += [f"n{k}_{net} find v(x{k}.{net}) at={end:g}n" for net in bench.setup.states[state]]
     vals = bench.run(k, {}, end, m, levels)
     expected = [(f"n{k}_{net}", net, level) for net, level in bench.setup.states[state].items()]
     expected.append((f"g{k}", bench.output, when(bench, k, levels)[1]))
-    for key, net, level in expected:
-        if not bench.settled(vals.get(key), level == 1):
-            got = f"{vals[key]:.4g} V" if key in vals else "nothing"
-            raise CharError(f"{bench.where}: start state {state} does not hold: net {net} ends at {got}, "
-                            f"not {level * vdd:g} V (rules/char.toml states)")
-    amps = vals.get(f"i{k}p"), vals.get(f"i{k}b")
-    if None in amps:
-        raise CharError(f"{bench.where}: leakage of state {state} did not resolve{bench.log_hint}")
-    watts = -vdd * sum(amps)
-    if watts < 0:
-        raise CharError(f"{bench.where}: leakage of state {state} comes out negative ({watts:.3g} W)")
-    return watts
+    return bench.held_leakage(state, vals, expected, (vals.get(f"i{k}p"), vals.get(f"i{k}b")), bench.log_hint)
 
 
 # arcs

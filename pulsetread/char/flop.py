@@ -155,7 +155,7 @@ def leakage(bench: Bench, states: dict[str, dict[str, int]]) -> dict[tuple[int, 
     """Each quiet state's leakage from the end of one transient, after the .ic start has been
     released; every net of each instance's state must still sit at its start level (so a wrong
     state in rules/char.toml is caught here)."""
-    vdd, end = bench.vdd, 2.0
+    end = 2.0
     m = []
     for k in bench.instances:
         m += [f"i{k}p find i(vpwr_{k}) at={end:g}n", f"i{k}b find i(vpb_{k}) at={end:g}n"]
@@ -164,18 +164,8 @@ def leakage(bench: Bench, states: dict[str, dict[str, int]]) -> dict[tuple[int, 
     vals = bench.run({}, {}, end, 0.002, m)
     out = {}
     for k in bench.instances:
-        for net, level in states[INSTANCES[k]].items():
-            key = f"n{k}_{net}"
-            if key not in vals or not bench.settled(vals[key], level == 1):
-                got = f"{vals[key]:.4g} V" if key in vals else "nothing"
-                raise CharError(f"{bench.where}: start state {INSTANCES[k]} does not hold: net {net} ends at {got}, "
-                                f"not {level * vdd:g} V (rules/char.toml states)")
-        amps = vals.get(f"i{k}p"), vals.get(f"i{k}b")
-        if None in amps:
-            raise CharError(f"{bench.where}: leakage of state {INSTANCES[k]} did not resolve")
-        watts = -vdd * sum(amps)
-        if watts < 0:
-            raise CharError(f"{bench.where}: leakage of state {INSTANCES[k]} comes out negative ({watts:.3g} W)")
+        expected = [(f"n{k}_{net}", net, level) for net, level in states[INSTANCES[k]].items()]
+        watts = bench.held_leakage(INSTANCES[k], vals, expected, (vals.get(f"i{k}p"), vals.get(f"i{k}b")))
         if k in LEAKAGE:
             out[LEAKAGE[k]] = watts * 1e9
     return out

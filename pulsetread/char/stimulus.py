@@ -76,6 +76,22 @@ class Bench:
         want = self.vdd if high else 0.0
         return abs(value - want) <= self.settings.settle_pct / 100 * self.vdd
 
+    def held_leakage(self, state: str, vals: dict[str, float], expected: list[tuple[str, str, int]],
+                     amps: tuple[float | None, float | None], hint: str = "") -> float:
+        """A start state's leakage (W) from the end of one run: every (measure, net, level) of
+        `expected` must sit at its level, and both supply currents must have resolved."""
+        for key, net, level in expected:
+            if not self.settled(vals.get(key), level == 1):
+                got = f"{vals[key]:.4g} V" if key in vals else "nothing"
+                raise CharError(f"{self.where}: start state {state} does not hold: net {net} ends at {got}, "
+                                f"not {level * self.vdd:g} V (rules/char.toml states)")
+        if None in amps:
+            raise CharError(f"{self.where}: leakage of state {state} did not resolve{hint}")
+        watts = -self.vdd * sum(amps)
+        if watts < 0:
+            raise CharError(f"{self.where}: leakage of state {state} comes out negative ({watts:.3g} W)")
+        return watts
+
     @staticmethod
     def step(span: float, points: int = 1000) -> float:
         """Largest time step: the pwl corners are breakpoints, so the input edges are exact

@@ -51,23 +51,26 @@ are in `doc/design_review.rst`.
 
 Rise and fall delay at the middle point of each 7 x 7 table (input transition 0.1225 ns, load
 11.18 fF for drive 1, 15.81 fF for drive 2 and 22.36 fF for drive 4), from `make lib` at commit
-4d17c5b (`lib/*.lib`). The clock cells are sized so that the two agree within 5% at the typical
+be104b6 (`lib/*.lib`). The clock cells are sized so that the two agree within 5% at the typical
 corner. Skew is (rise - fall) / the larger of the two.
 
 | cell | tt rise | tt fall | tt skew | ss rise | ss fall | ss skew | max_capacitance tt / ss |
 |---|---|---|---|---|---|---|---|
 | pt_ck12__clkinv_1 | 118.9 ps | 117.1 ps | +1.5% | 136.4 ps | 174.2 ps | -21.7% | 181 / 123 fF |
-| pt_ck12__clkbuf_2 | 154.7 ps | 153.8 ps | +0.6% | 214.9 ps | 210.8 ps | +2.0% | 325 / 253 fF |
+| pt_ck12__clkbuf_2 | 154.7 ps | 153.9 ps | +0.6% | 215.0 ps | 210.8 ps | +2.0% | 325 / 253 fF |
 | pt_ck12__clkbuf_4 | 171.9 ps | 172.0 ps | -0.1% | 246.3 ps | 230.5 ps | +6.4% | 622 / 492 fF |
 
 The divider's CLK to Q at its middle point (input transition 0.1225 ns, load 7.07 fF) is
 360.2 ps rising and 370.0 ps falling at tt, and 535.9 and 566.8 ps at ss (`lib/*.lib` at commit
-2cbd731; `doc/clkdiv2.md`).
+2cbd731; `doc/clkdiv2.md`). The clock mux's CLK0 to GCLK at its middle point (load 7.07 fF) is
+137.4 ps rising and 144.7 ps falling at tt and 193.2 and 189.0 ps at ss; CLK1 to GCLK is 150.0
+and 151.6 ps at tt and 211.0 and 199.1 ps at ss (`lib/*.lib` at commit be104b6;
+`doc/clkmux2.md`).
 
 The inverter's nfet loses more than its pfet at ss 125 C 1.60 V, so its fall is slower there.
 In the buffers the two stages cancel most of that. At both corners the arcs, pin capacitances,
-leakage and energies agree with signoff's own ngspice runs (its arcs check passed 54 of 54 items
-in `.ci/run` at commit 4d17c5b).
+leakage and energies agree with signoff's own ngspice runs (its arcs check passed 134 of 134
+items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
 
 ## Commands
 

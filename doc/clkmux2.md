@@ -143,13 +143,80 @@ NAND's devices on it and gclk, ga and gb unmatched.
 | GCLK | (31, 4) | 14.49, 1.53 |
 | CLK1 | (46, 4) | 21.39, 1.53 |
 
+## Characterisation
+
+`pulsetread/char/clockmux.py` runs the cell at each corner as four ngspice sessions, side by
+side in the characteriser's pool. Each instance of a session is a circuit of its own (`source`,
+then `setcirc` before each trial), so a transient solves only the instance it drives; each
+circuit is one model load, 11 a corner for the mux. Every transient starts its instance from an
+`.ic` state of `rules/char.toml`, and each session first checks that its states hold by
+themselves.
+
+| part | instances (start state) | gives |
+|---|---|---|
+| tables | sel0, sel1 | CLK0 to GCLK and CLK1 to GCLK, 7 x 7, with transitions and energies; input energies and pin capacitance of the four inputs |
+| select0 | sel0, clear, idle1 | SEL's setup and hold, both edges, against CLK0's fall (3 x 3) |
+| select1 | sel1, clear, idle0 | SEL's setup and hold, both edges, against CLK1's fall (3 x 3) |
+| reset | sel0, sel1, clear | RESET_B's release (setup and hold of its rise) against each clock's fall (3 x 3); min_pulse_width of CLK0 and CLK1, high and low; leakage of the clear state with SEL at each level |
+
+Largest time step: 5 ps in the tables, 10 ps in SEL's sessions, 20 ps for RESET_B and the pulse
+widths; each was the largest that moved no figure by more than 1 ps against a finer step at
+ss 125 C (TR-7). The tables' arcs are run at the middle point in four side states (the other
+clock low or high, SEL at either level), and the whole table in the state whose middle point is
+slowest when the states lie more than 2 ps apart.
+
+SEL's setup against one clock's fall is searched at the middle point in two side states, the
+other clock low and the other clock high with its master opposing; the table is then taken in
+the state whose middle point is larger (TR-6). The characteriser's result holds both middle
+figures and the state chosen (`MuxResult.side_states`), but neither the Liberty nor
+`characterise.log` writes them yet.
+The pass tests are the divider's: a setup passes when the enable moves to the new value with its
+delay from the clock's fall at most 10% over its free value and settles; a hold passes when the
+enable moves less than 10% of the swing and keeps the old value. A pulse width passes when the
+cleared instance takes its clock's fall within 10% of its free delay and the selected instance
+passes the pulse to GCLK and keeps its enable. Each constraint point is an edge search to 1 ps
+(`pulsetread/char/search.py`), from a 0.2 ns window at a table's first point and a 0.04 ns window
+around the neighbours' prediction after it.
+
+One mux transient at ss 125 C on the extracted netlist, timed before the tables were run (4 ns,
+20 ps largest step, one instance): 222 time points, 0.14 s for the transient and 9.9 s for the
+model load.
+
+## Figures
+
+From `make lib` at commit be104b6 (`lib/*.lib`, `build/lib/characterise.log`), at the middle slew
+(0.1225 ns) and, for delays, the middle load (7.07 fF).
+
+| figure | tt 27 C 1.80 V | ss 125 C 1.60 V |
+|---|---|---|
+| CLK0 to GCLK rise, fall | 137.4, 144.7 ps | 193.2, 189.0 ps |
+| CLK1 to GCLK rise, fall | 150.0, 151.6 ps | 211.0, 199.1 ps |
+| GCLK rise, fall transition (from CLK0) | 46.0, 40.9 ps | 63.9, 65.5 ps |
+| SEL setup, rise and fall, against CLK0's fall | 0.252, 0.707 ns | 0.402, 1.150 ns |
+| SEL setup, rise and fall, against CLK1's fall | 0.662, 0.311 ns | 1.094, 0.478 ns |
+| SEL hold, rise and fall, against CLK0's fall | -0.207, -0.338 ns | -0.328, -0.547 ns |
+| SEL hold, rise and fall, against CLK1's fall | -0.373, -0.256 ns | -0.613, -0.389 ns |
+| RESET_B release setup, hold, against CLK0's fall | 0.023, 0.015 ns | 0.127, -0.039 ns |
+| RESET_B release setup, hold, against CLK1's fall | 0.028, 0.014 ns | 0.132, -0.038 ns |
+| min_pulse_width CLK0 high, low | 0.283, 0.240 ns | 0.498, 0.330 ns |
+| min_pulse_width CLK1 high, low | 0.282, 0.240 ns | 0.495, 0.330 ns |
+| capacitance CLK0, CLK1, SEL, RESET_B | 14.5, 12.7, 6.7, 7.0 fF | 14.4, 12.6, 6.7, 7.0 fF |
+| max_capacitance of GCLK | 85.4 fF | 57.3 fF |
+| leakage, four states | 4.47 to 4.99 nW | 66.9 to 74.9 nW |
+| model loads, transients, time points | 11, 1,539, 665,260 | 11, 1,583, 717,137 |
+
+GCLK's fall less its rise is +7.3 ps (CLK0) and +1.7 ps (CLK1) at tt, and -4.2 ps and
+-11.9 ps at ss: a low pulse of CLK1 at ss loses about 12 ps through the cell, against the 62 ps
+that 98% of a 3.09 ns half-period leaves. The switching test of use case 1 is the next issue's
+bench (clkmux_switch), and stands in `signoff/pending`.
+
 ## Status
 
 | part | state |
 |---|---|
 | schematic | cells/pt_ck12__clkmux2_1/pt_ck12__clkmux2_1.cdl |
-| Verilog model | built, tested against the statetable |
-| Liberty writer and statetable | built, tested on stand-in figures |
-| layout, extraction | not drawn |
-| characterisation, Liberty and Verilog views | wait for the layout |
-| the block's mux, SEL input and GCLK output | wait for the layout |
+| layout | 59 sites; signoff's drc, lvs, pex, lef, abutment and original pass |
+| Liberty | tt and ss in lib/, statetable form; signoff's logic, liberty and arcs checks (see the README) |
+| Verilog model | the two flops, the clear and the gating, specify from the typical Liberty; tested against the statetable |
+| block | clock_fabric's mux between the two buffered clocks; routed, its LVS and DRC pass |
+| switching bench clkmux_switch, its fault and cases | not built (next issue), rows in `signoff/pending` |
