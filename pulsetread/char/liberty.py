@@ -93,13 +93,18 @@ def _timing(related: str, kind: str, sense: str | None = None) -> Group:
     return g
 
 
-def _flop_groups(cell: Group, ports: list[str], r: SeqResult) -> Group:
-    leak = r.leakage_nw
-    cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
-    for levels, value in sorted(leak.items()):
+def _leakage(cell: Group, states: list[tuple[str, float]]) -> None:
+    """cell_leakage_power as the mean of the states, and one leakage_power group a state in the
+    order given."""
+    cell.attributes.append(Attribute("cell_leakage_power", f"{sum(v for _, v in states) / len(states):.6g}"))
+    for when, value in states:
         g = Group("leakage_power", [])
-        g.attributes += [Attribute("when", quoted(_when(levels, r))), Attribute("value", f"{value:.6g}")]
+        g.attributes += [Attribute("when", quoted(when)), Attribute("value", f"{value:.6g}")]
         cell.groups.append(g)
+
+
+def _flop_groups(cell: Group, ports: list[str], r: SeqResult) -> Group:
+    _leakage(cell, [(_when(levels, r), value) for levels, value in sorted(r.leakage_nw.items())])
     ff = Group("ff", [quoted("IQ"), quoted("IQN")])
     ff.attributes += [Attribute("clocked_on", quoted(r.clock)), Attribute("next_state", quoted("IQN")),
                       Attribute("clear", quoted(f"!{r.clear}"))]
@@ -166,12 +171,7 @@ def cell_group(name: str, area_um2: float, ports: list[str],
         from .liberty_mux import mux_groups  # it builds on this module's groups
         return mux_groups(cell, ports, result)
     arc = result.arc
-    leak = result.leakage_nw
-    cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
-    for when, value in sorted(leak.items()):
-        g = Group("leakage_power", [])
-        g.attributes += [Attribute("when", quoted(when)), Attribute("value", f"{value:.6g}")]
-        cell.groups.append(g)
+    _leakage(cell, sorted(result.leakage_nw.items()))
     cell.groups += _pg_pins(ports)
     pin_in = _input_pin(arc.input, (result.cap_rise_pf, result.cap_fall_pf), result.slews_ns[-1])
     pin_out = Group("pin", [arc.output])

@@ -5,7 +5,7 @@ from liberty.types import Attribute, Group
 
 from . import statetable
 from .clockmux import CLOCKS, DATA_PINS, MuxResult
-from .liberty import CONSTRAINT, INPUT_POWER, PULSE, TEMPLATE, _grid, _input_pin, _pg_pins, _timing, quoted
+from .liberty import CONSTRAINT, INPUT_POWER, PULSE, TEMPLATE, _grid, _input_pin, _leakage, _pg_pins, _timing, quoted
 from .settings import CharError
 
 OUTPUT = "GCLK"
@@ -40,12 +40,7 @@ def mux_groups(cell: Group, ports: list[str], r: MuxResult) -> Group:
         raise CharError(f"{where}: the mux result has no leakage state")
 
     # leakage states and the two flops
-    leak = r.leakage_nw
-    cell.attributes.append(Attribute("cell_leakage_power", f"{sum(leak.values()) / len(leak):.6g}"))
-    for when, value in sorted(leak.items()):
-        g = Group("leakage_power", [])
-        g.attributes += [Attribute("when", quoted(when)), Attribute("value", f"{value:.6g}")]
-        cell.groups.append(g)
+    _leakage(cell, sorted(r.leakage_nw.items()))
     cell.groups.append(statetable.group(statetable.rows()))
     cell.groups += _pg_pins(ports)
     axis = r.constraint_slews_ns
