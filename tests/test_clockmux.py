@@ -10,6 +10,7 @@ from pulsetread.char import budget
 from pulsetread.char.settings import CharError
 from pulsetread.ngspice import Corner
 from pulsetread.rules import ROOT
+import char_toml
 
 SETTINGS = settings.load()
 MUX = "pt_ck12__clkmux2_1"
@@ -46,14 +47,6 @@ class Circuits:
 
 # settings
 
-def _char_toml(tmp_path, old: str, new: str):
-    text = (ROOT / "rules" / "char.toml").read_text()
-    assert old in text
-    path = tmp_path / "char.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
-
 def test_mux_settings():
     setup = SETTINGS.cells[MUX]
     assert setup.mux["clocks"] == ["CLK0", "CLK1"] and setup.mux["enables"] == ["en0", "en1"]
@@ -78,7 +71,7 @@ def test_mux_settings():
 ])
 def test_mux_settings_refused(tmp_path, old, new, message):
     with pytest.raises(CharError, match=message):
-        settings.load(_char_toml(tmp_path, old, new))
+        settings.load(char_toml.edited(tmp_path, old, new))
 
 
 # sessions and instances

@@ -9,6 +9,7 @@ from pulsetread.char.settings import CharError
 from pulsetread.ngspice import Corner
 from pulsetread.rules import ROOT
 from transitions import slower_transition_ns
+import char_toml
 
 SETTINGS = settings.load()
 CORNERS = ngspice.corners()
@@ -18,14 +19,6 @@ TT = Corner("tt", "tt", 1.8, 27.0)
 
 
 # settings
-
-def _char_toml(tmp_path, old: str, new: str):
-    text = (ROOT / "rules" / "char.toml").read_text()
-    assert old in text
-    path = tmp_path / "char.toml"
-    path.write_text(text.replace(old, new))
-    return path
-
 
 @pytest.mark.parametrize("old, new, message", [
     ('next_state = "IQN"', 'next_state = "D"', "toggling flop"),
@@ -39,7 +32,7 @@ def _char_toml(tmp_path, old: str, new: str):
 ])
 def test_flop_settings_refused(tmp_path, old, new, message):
     with pytest.raises(CharError, match=message):
-        settings.load(_char_toml(tmp_path, old, new))
+        settings.load(char_toml.edited(tmp_path, old, new))
 
 
 def test_constraint_slews_are_first_middle_last():
