@@ -261,3 +261,15 @@ def test_mux_width_with_no_entry_inside_every_table_is_a_comment(tmp_path):
     assert "// no $width(posedge CLK): no typical entry lies inside every corner's table" in lines
     assert "$width(negedge CLK, 0.450);" in lines
     assert not any(line.startswith("$width(posedge") for line in lines)
+
+
+def test_inside_value_is_none_where_specify_value_stops_and_a_nan_fails_both():
+    outside = TYPICAL + 10.0
+    assert verilog.inside_value("w", TYPICAL, {"tt": TYPICAL, "ss": outside}) is None
+    with pytest.raises(CharError, match="no typical entry lies inside"):
+        verilog.specify_value("w", TYPICAL, {"tt": TYPICAL, "ss": outside})
+    garbled = TYPICAL.copy()
+    garbled.flat[0] = np.nan
+    for pick in (verilog.inside_value, verilog.specify_value):
+        with pytest.raises(CharError, match="not a finite number"):
+            pick("w", TYPICAL, {"tt": TYPICAL, "ss": garbled})

@@ -14,14 +14,17 @@ from ..ngspice import SimError
 from ..rules import ROOT
 
 
-def specify_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray]) -> float:
+def inside_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray]) -> float | None:
     """The typical table's entry nearest its middle that lies inside every corner's table
     range, since signoff's liberty check wants each specify value there: the middle itself
     where it does, else the next nearest (the divider's CLK to Q, whose typical middle lies
     under the slow corner's whole table). Index distance decides, and between entries as near
-    as each other the value nearer the middle's. A table with none stops the writer rather
-    than being clipped."""
-    typical = np.atleast_2d(typical)
+    as each other the value nearer the middle's. None when no entry does; a table with an entry
+    that is not a finite number stops the writer."""
+    typical = np.atleast_2d(np.asarray(typical, dtype=float))
+    for corner, t in corners.items():
+        if not np.all(np.isfinite(np.asarray(t, dtype=float))):
+            raise CharError(f"{name}: {corner}'s table holds an entry that is not a finite number")
     n, m = typical.shape
     middle = float(typical[n // 2, m // 2])
     ranges = {corner: (float(np.min(t)), float(np.max(t))) for corner, t in corners.items()}
@@ -30,10 +33,22 @@ def specify_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray]
     for _, _, value in entries:
         if all(lo <= value <= hi for lo, hi in ranges.values()):
             return value
-    outside = next(c for c, (lo, hi) in ranges.items() if not lo <= middle <= hi)
-    lo, hi = ranges[outside]
-    raise CharError(f"{name}: no typical entry lies inside every corner's table; the middle {middle:.6g} ns "
-                    f"lies outside {outside}'s table ({lo:.6g} to {hi:.6g} ns)")
+    return None
+
+
+def specify_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray]) -> float:
+    """inside_value, where a table with no entry inside every corner's stops the writer rather
+    than being clipped."""
+    value = inside_value(name, typical, corners)
+    if value is None:
+        table = np.atleast_2d(np.asarray(typical, dtype=float))
+        middle = float(table[table.shape[0] // 2, table.shape[1] // 2])
+        ranges = {corner: (float(np.min(t)), float(np.max(t))) for corner, t in corners.items()}
+        outside = next(c for c, (lo, hi) in ranges.items() if not lo <= middle <= hi)
+        lo, hi = ranges[outside]
+        raise CharError(f"{name}: no typical entry lies inside every corner's table; the middle {middle:.6g} ns "
+                        f"lies outside {outside}'s table ({lo:.6g} to {hi:.6g} ns)")
+    return value
 
 
 def _cell(lib, name: str):
@@ -102,14 +117,14 @@ def specify_lines(libs: dict[str, object], typical: str, cell: str) -> list[str]
                 if group is None or not group.get_groups(table):
                     raise CharError(f"{where}: no such table at corner {corner}")
                 others[corner] = group.get_groups(table)[0].get_array("values")
-            try:
-                values[table] = specify_value(where, others[typical], others)
-            except CharError:
-                if kind not in NOT_IN_MODEL:
-                    raise
+            if kind in NOT_IN_MODEL:
                 # a pulse width whose corners' tables do not overlap has no $width
-                width_lines.append(f"// no $width({EDGES[table]} {pin}): no typical entry lies inside every corner's table")
-                values[table] = None
+                values[table] = inside_value(where, others[typical], others)
+                if values[table] is None:
+                    width_lines.append(f"// no $width({EDGES[table]} {pin}): no typical entry lies inside every "
+                                       "corner's table")
+            else:
+                values[table] = specify_value(where, others[typical], others)
         if kind in ("recovery_rising", "removal_rising"):
             recrem.setdefault((pin, related), {})[kind] = values["rise_constraint"]
         elif kind in SETUPHOLD:
