@@ -81,7 +81,8 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   empty HOME it took 357 s on 2 cores, making `.venv` included, and its Liberty, Verilog and LEF
   were byte-equal to the committed views. With the clock mux the characterisation takes 2,886 s
   of session time at tt and ss (`build/lib/characterise.log` of `make lib` at be104b6, the mux
-  2,223 s), and the Liberty that `.ci/run` built at c443b13 was byte-equal to `lib/*.lib`.
+  2,223 s), and the Liberty, Verilog and LEF that `.ci/run` built at e104496 were byte-equal to
+  the committed views.
 - `make block` depends on `make lib`, so on a clean tree it extracts and characterises the
   library before ORFS starts. It then runs ORFS on `block/clock_fabric/config.mk` with the
   platform `platform/pt_ck12/`, copies `6_final.odb` and `6_final.gds` to `build/block/`, and
@@ -90,11 +91,11 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   on 2 cores, measured in the review of commit 72ce84d.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
-  SIGNOFF FAIL or a failed test. In `.ci/run` at commit c443b13 (a clean clone, an empty HOME,
+  SIGNOFF FAIL or a failed test. In `.ci/run` at commit e104496 (a clean clone, an empty HOME,
   2 cores) signoff's last line was
   `SIGNOFF OPEN pt_ck12 (not signed off): 12 passed; open: spec; not applicable: goals, faults`,
-  the open spec items being the mux bench's rows of `signoff/pending`, pytest passed 522 tests,
-  and the whole run took 1,923 s.
+  the open spec items being the mux bench's rows of `signoff/pending`, pytest passed 523 tests,
+  and the whole run took 1,734 s.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
   __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
@@ -283,11 +284,15 @@ Delay and energy beside the same kit cells are in `doc/reports/compare.md`.
 | pt_ck12__clkbuf_2 | 11.261 um^2 | sky130_fd_sc_hd__clkbuf_2 | 5.00 um^2 | 2.25 |
 | pt_ck12__clkbuf_4 | 15.014 um^2 | sky130_fd_sc_hd__clkbuf_4 | 7.51 um^2 | 2.00 |
 | pt_ck12__clkdiv2_1 | 48.797 um^2 | sky130_fd_sc_hd__dfrtp_1 | 25.02 um^2 | 1.95 |
+| pt_ck12__clkmux2_1 | 110.73 um^2 | sky130_fd_sc_hd__mux2_1 | 11.26 um^2 | 9.83 |
 
 The buffers pay one site for the join that lets stage 1 have a wider pfet than stage 2. The
 divider's row is from the whole `signoff run` at commit 2cbd731 (hand check 11.96 x 4.08 =
-48.7968). Its four transmission gates stand as two isolated pairs, since a transmission gate
-fills both pad rows and a neighbour at the 0.46 um pitch then has no room for its own pad.
+48.7968), and the mux's from the whole `signoff run` of `.ci/run` at e104496 (hand check
+27.14 x 4.08 = 110.7312). The kit's mux2_1 is not glitch-free: the mux holds two flops with
+their cross terms and a clear, 70 devices. The divider's four transmission gates stand as two
+isolated pairs, since a transmission gate fills both pad rows and a neighbour at the 0.46 um
+pitch then has no room for its own pad.
 `doc/clkdiv2.md` gives the layout.
 
 ## The proof block
