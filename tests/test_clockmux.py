@@ -269,6 +269,33 @@ def test_side_states_two_ps_apart_take_the_slowest(rise, fall):
     assert clockmux.choose_variant(faster) in ("main", "other_high", "both")
 
 
+class SideBench(FakeBench):
+    """Arc transients whose delay grows with the load, 5 ps more where SEL is flipped."""
+
+    def run(self, k, sources, end, measures, levels=None, load_ff=None):
+        self.runs.append((k, sources, levels or {}, load_ff))
+        flipped = (levels or {})["SEL"] != self.quiet(k)["SEL"]
+        delay = 0.15 + 0.001 * load_ff + 0.005 * flipped
+        return _arc_values(**{f"dr_{k}": delay, f"df_{k}": delay})
+
+
+def test_arcs_take_the_chosen_side_state_as_their_middle_point_without_running_it_again():
+    bench = SideBench(_arc_values(), "ab")
+    loads = (1.0, 2.0, 3.0, 7.0, 10.0, 20.0, 50.0)
+    out, record, charges = clockmux.arcs(bench, loads, {"a": 0.0, "b": 0.0})
+    n, mid = len(SETTINGS.slews_ns), len(SETTINGS.slews_ns) // 2
+    # four side states and the 48 other table points, a clock
+    assert len(bench.runs) == 2 * (len(clockmux.VARIANTS) + n * len(loads) - 1)
+    for clock, k in (("CLK0", "a"), ("CLK1", "b")):
+        assert record[clock]["chosen"] == "select_flipped"
+        assert out[clock]["cell_rise"][mid][mid] == pytest.approx((0.15 + 0.007 + 0.005) * 1e9)
+        assert out[clock]["cell_rise"][0][0] == pytest.approx((0.15 + 0.001 + 0.005) * 1e9)
+        assert (clock, "rise") in charges and (clock, "fall") in charges
+        middle_runs = [r for r in bench.runs if r[0] == k and r[3] == loads[mid]
+                       and r[1][clock][2][0] - r[1][clock][1][0] == pytest.approx(bench.ramp(SETTINGS.slews_ns[mid]))]
+        assert len(middle_runs) == len(clockmux.VARIANTS)
+
+
 def test_input_edges_that_move_gclk_fail():
     values = {f"gm_{k}": 0.0 for k in "ab"} | {"gm_b": 0.5}
     for n in range(6):

@@ -34,7 +34,7 @@ def table(lib, pin, related, kind, name):
 
 def power(lib, pin, name):
     p = lib.get_groups("cell", CELL)[0].get_groups("pin", pin)[0]
-    (group,) = [g for g in p.get_groups("internal_power")]
+    (group,) = p.get_groups("internal_power")
     return float(np.ravel(group.get_groups(name)[0].get_array("values"))[3])
 
 

@@ -183,12 +183,10 @@ def leakage(bench: MuxBench, k: str, levels: dict[str, int] | None = None) -> fl
     levels = levels or {}
     end = 2.0
     state = INSTANCES[k]
-    m = [f"i{k}p find i(vpwr_{k}) at={end:g}n", f"i{k}b find i(vpb_{k}) at={end:g}n", f"g{k} find v(g_{k}) at={end:g}n"]
-    m += [f"n{k}_{net} find v(x{k}.{net}) at={end:g}n" for net in bench.setup.states[state]]
+    m = bench.held_measures(k, bench.setup.states[state], end) + [f"g{k} find v(g_{k}) at={end:g}n"]
     vals = bench.run(k, {}, end, m, levels)
-    expected = [(f"n{k}_{net}", net, level) for net, level in bench.setup.states[state].items()]
-    expected.append((f"g{k}", bench.output, when(bench, k, levels)[1]))
-    return bench.held_leakage(state, vals, expected, (vals.get(f"i{k}p"), vals.get(f"i{k}b")), bench.log_hint)
+    return bench.held_leakage(k, state, vals, bench.setup.states[state],
+                              [(f"g{k}", bench.output, when(bench, k, levels)[1])], bench.log_hint)
 
 
 # arcs
@@ -260,16 +258,16 @@ def choose_variant(middles: dict[str, tuple[float, float]]) -> str:
 
 def arcs(bench: MuxBench, loads_ff: tuple[float, ...], leak_w: dict[str, float]) -> tuple[dict, dict, dict]:
     """CLK0 and CLK1 to GCLK, 7 x 7, one transient a point and clock, after the side states at
-    the middle point; the clocks' pin charges at the middle point."""
+    the middle point, whose chosen state's transient is the table's middle point; the clocks'
+    pin charges at the middle point."""
     settings, clocks = bench.settings, bench.mux["clocks"]
     mid = len(settings.slews_ns) // 2
     out, record, charges = {}, {}, {}
     for k, c in ARC_CLOCKS.items():
         clock = clocks[c]
-        middles = {}
-        for variant in VARIANTS:
-            point = arc_point(bench, k, settings.slews_ns[mid], loads_ff[mid], variant, leak_w[k])
-            middles[variant] = (point["cell_rise"], point["cell_fall"])
+        side = {variant: arc_point(bench, k, settings.slews_ns[mid], loads_ff[mid], variant, leak_w[k], charges=True)
+                for variant in VARIANTS}
+        middles = {variant: (point["cell_rise"], point["cell_fall"]) for variant, point in side.items()}
         chosen = choose_variant(middles)
         record[clock] = {"chosen": chosen, **middles}
         out[clock] = {name: [] for name in ARC_TABLES}
@@ -277,7 +275,7 @@ def arcs(bench: MuxBench, loads_ff: tuple[float, ...], leak_w: dict[str, float])
             for name in ARC_TABLES:
                 out[clock][name].append([])
             for j, load in enumerate(loads_ff):
-                point = arc_point(bench, k, slew, load, chosen, leak_w[k], charges=i == j == mid)
+                point = side[chosen] if i == j == mid else arc_point(bench, k, slew, load, chosen, leak_w[k])
                 for name in ARC_TABLES:
                     out[clock][name][i].append(point[name])
                 if i == j == mid:

@@ -156,16 +156,11 @@ def leakage(bench: Bench, states: dict[str, dict[str, int]]) -> dict[tuple[int, 
     released; every net of each instance's state must still sit at its start level (so a wrong
     state in rules/char.toml is caught here)."""
     end = 2.0
-    m = []
-    for k in bench.instances:
-        m += [f"i{k}p find i(vpwr_{k}) at={end:g}n", f"i{k}b find i(vpb_{k}) at={end:g}n"]
-        for net in states[INSTANCES[k]]:
-            m.append(f"n{k}_{net} find v(x{k}.{net}) at={end:g}n")
+    m = [line for k in bench.instances for line in bench.held_measures(k, states[INSTANCES[k]], end)]
     vals = bench.run({}, {}, end, 0.002, m)
     out = {}
     for k in bench.instances:
-        expected = [(f"n{k}_{net}", net, level) for net, level in states[INSTANCES[k]].items()]
-        watts = bench.held_leakage(INSTANCES[k], vals, expected, (vals.get(f"i{k}p"), vals.get(f"i{k}b")))
+        watts = bench.held_leakage(k, INSTANCES[k], vals, states[INSTANCES[k]])
         if k in LEAKAGE:
             out[LEAKAGE[k]] = watts * 1e9
     return out

@@ -76,15 +76,25 @@ class Bench:
         want = self.vdd if high else 0.0
         return abs(value - want) <= self.settings.settle_pct / 100 * self.vdd
 
-    def held_leakage(self, state: str, vals: dict[str, float], expected: list[tuple[str, str, int]],
-                     amps: tuple[float | None, float | None], hint: str = "") -> float:
-        """A start state's leakage (W) from the end of one run: every (measure, net, level) of
-        `expected` must sit at its level, and both supply currents must have resolved."""
+    @staticmethod
+    def held_measures(k: str, nets, end: float) -> list[str]:
+        """Instance k's two supply currents and each net of its start state at `end` ns, for
+        held_leakage."""
+        return ([f"i{k}p find i(vpwr_{k}) at={end:g}n", f"i{k}b find i(vpb_{k}) at={end:g}n"]
+                + [f"n{k}_{net} find v(x{k}.{net}) at={end:g}n" for net in nets])
+
+    def held_leakage(self, k: str, state: str, vals: dict[str, float], levels: dict[str, int],
+                     extra: list[tuple[str, str, int]] = (), hint: str = "") -> float:
+        """Instance k's leakage (W) from the end of one run of held_measures: every net of
+        `levels`, and every (measure, net, level) of `extra`, must sit at its level, and both
+        supply currents must have resolved."""
+        expected = [(f"n{k}_{net}", net, level) for net, level in levels.items()] + list(extra)
         for key, net, level in expected:
             if not self.settled(vals.get(key), level == 1):
                 got = f"{vals[key]:.4g} V" if key in vals else "nothing"
                 raise CharError(f"{self.where}: start state {state} does not hold: net {net} ends at {got}, "
                                 f"not {level * self.vdd:g} V (rules/char.toml states)")
+        amps = vals.get(f"i{k}p"), vals.get(f"i{k}b")
         if None in amps:
             raise CharError(f"{self.where}: leakage of state {state} did not resolve{hint}")
         watts = -self.vdd * sum(amps)

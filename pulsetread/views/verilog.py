@@ -14,6 +14,17 @@ from ..ngspice import SimError
 from ..rules import ROOT
 
 
+def _table_and_ranges(name: str, typical, corners: dict) -> tuple[np.ndarray, float, dict[str, tuple[float, float]]]:
+    """The typical table, its middle entry and each corner's (least, greatest) entry; a table
+    with an entry that is not a finite number stops the writer."""
+    for corner, t in corners.items():
+        if not np.all(np.isfinite(np.asarray(t, dtype=float))):
+            raise CharError(f"{name}: {corner}'s table holds an entry that is not a finite number")
+    table = np.atleast_2d(np.asarray(typical, dtype=float))
+    middle = float(table[table.shape[0] // 2, table.shape[1] // 2])
+    return table, middle, {corner: (float(np.min(t)), float(np.max(t))) for corner, t in corners.items()}
+
+
 def inside_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray]) -> float | None:
     """The typical table's entry nearest its middle that lies inside every corner's table
     range, since signoff's liberty check wants each specify value there: the middle itself
@@ -21,13 +32,8 @@ def inside_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray])
     under the slow corner's whole table). Index distance decides, and between entries as near
     as each other the value nearer the middle's. None when no entry does; a table with an entry
     that is not a finite number stops the writer."""
-    typical = np.atleast_2d(np.asarray(typical, dtype=float))
-    for corner, t in corners.items():
-        if not np.all(np.isfinite(np.asarray(t, dtype=float))):
-            raise CharError(f"{name}: {corner}'s table holds an entry that is not a finite number")
+    typical, middle, ranges = _table_and_ranges(name, typical, corners)
     n, m = typical.shape
-    middle = float(typical[n // 2, m // 2])
-    ranges = {corner: (float(np.min(t)), float(np.max(t))) for corner, t in corners.items()}
     entries = sorted(((abs(i - n // 2) + abs(j - m // 2), abs(float(typical[i, j]) - middle), float(typical[i, j]))
                       for i in range(n) for j in range(m)))
     for _, _, value in entries:
@@ -41,9 +47,8 @@ def specify_value(name: str, typical: np.ndarray, corners: dict[str, np.ndarray]
     than being clipped."""
     value = inside_value(name, typical, corners)
     if value is None:
-        table = np.atleast_2d(np.asarray(typical, dtype=float))
-        middle = float(table[table.shape[0] // 2, table.shape[1] // 2])
-        ranges = {corner: (float(np.min(t)), float(np.max(t))) for corner, t in corners.items()}
+        _, middle, ranges = _table_and_ranges(name, typical, corners)
+        # the middle is an entry, so some corner's table leaves it out
         outside = next(c for c, (lo, hi) in ranges.items() if not lo <= middle <= hi)
         lo, hi = ranges[outside]
         raise CharError(f"{name}: no typical entry lies inside every corner's table; the middle {middle:.6g} ns "
@@ -74,11 +79,11 @@ FORMS = {
     "rising_edge": ("(posedge {related} => ({pin} : {related})) = ({0:.3f}, {1:.3f});", ("cell_rise", "cell_fall")),
     "clear": ("(negedge {related} => ({pin} +: {related})) = ({0:.3f});", ("cell_fall",)),
 }
-# The divider's pulse widths stay in the Liberty for timing analysis and get no $width: at
-# 1.5 ns slew the clock's low width is 0.5714 ns at tt and 0.5705 ns at ss, one search step
-# apart, so no typical entry lies inside the ss table and the writer would have to stop. The
-# clock mux, described by a statetable, gets a $width for each level where a typical entry
-# lies inside every corner's table, and a comment line where none does.
+# Only a cell described by a statetable (the clock mux) gets $width lines: one for each level
+# where a typical entry lies inside every corner's table, and a comment line where none does.
+# The divider's pulse widths stay in the Liberty for timing analysis only; at 1.5 ns slew its
+# clock's low width is 0.5714 ns at tt and 0.5705 ns at ss, and no typical entry lies inside
+# the ss table.
 NOT_IN_MODEL = ("min_pulse_width",)
 SETUPHOLD = ("setup_falling", "hold_falling")
 EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
