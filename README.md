@@ -81,8 +81,9 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   empty HOME it took 357 s on 2 cores, making `.venv` included, and its Liberty, Verilog and LEF
   were byte-equal to the committed views. With the clock mux the characterisation takes 2,886 s
   of session time at tt and ss (`build/lib/characterise.log` of `make lib` at be104b6, the mux
-  2,223 s), and the Liberty, Verilog and LEF that `.ci/run` built at e104496 were byte-equal to
-  the committed views.
+  2,223 s), and the Liberty, Verilog and LEF that `.ci/run` built at db7e3d0 were byte-equal to
+  the committed views (the mux there took 1,537 and 1,581 transients at tt and ss, the arcs'
+  middle point now being the chosen side state's transient).
 - `make block` depends on `make lib`, so on a clean tree it extracts and characterises the
   library before ORFS starts. It then runs ORFS on `block/clock_fabric/config.mk` with the
   platform `platform/pt_ck12/`, copies `6_final.odb` and `6_final.gds` to `build/block/`, and
@@ -91,11 +92,11 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   on 2 cores, measured in the review of commit 72ce84d.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
-  SIGNOFF FAIL or a failed test. In `.ci/run` at commit e104496 (a clean clone, an empty HOME,
+  SIGNOFF FAIL or a failed test. In `.ci/run` at commit db7e3d0 (a clean clone, an empty HOME,
   2 cores) signoff's last line was
   `SIGNOFF OPEN pt_ck12 (not signed off): 12 passed; open: spec; not applicable: goals, faults`,
-  the open spec items being the mux bench's rows of `signoff/pending`, pytest passed 523 tests,
-  and the whole run took 1,734 s.
+  the open spec items being the mux bench's rows of `signoff/pending`, pytest passed 524 tests,
+  and the whole run took 1,821 s.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
   __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
