@@ -16,6 +16,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
 from pulsetread import ngspice  # noqa: E402
+from pulsetread.char import settings  # noqa: E402
 from pulsetread.char.netlist import subckt_ports  # noqa: E402
 from pulsetread.char.settings import CharError  # noqa: E402
 from pulsetread.ngspice import SimError  # noqa: E402
@@ -70,10 +71,18 @@ FEEDBACK = "sky130_fd_sc_hd__clkinv_1"
 DIVIDER_PORTS = {DIVIDER.own: ("CLK", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR"),
                  DIVIDER.kit: ("CLK", "D", "Q", "RESET_B", "VGND", "VNB", "VPB", "VPWR")}
 AREA_PARTS = {DIVIDER.kit: (DIVIDER.kit, FEEDBACK)}
+# the mux starts in STATE of rules/char.toml, whose pin levels must be CLK0 low and MUX_HELD
+MUX = Pair("pt_ck12__clkmux2_1", "sky130_fd_sc_hd__clkbuf_2", 10.0)
+MUX_PORTS = ("CLK0", "CLK1", "GCLK", "RESET_B", "SEL", "VGND", "VNB", "VPB", "VPWR")
+MUX_CLOCK = "CLK0"
+MUX_HELD = {"CLK1": 0, "RESET_B": 1, "SEL": 0}
+STATE = "sel0"
+CHAR_SETTINGS = settings.SETTINGS
+ROWS = (*PAIRS, MUX)
 
-CELLS = tuple(name for pair in (*PAIRS, DIVIDER) for name in (pair.own, pair.kit))
-OWN_CELLS = {pair.own for pair in (*PAIRS, DIVIDER)}
-LOAD_FF = {name: pair.load_ff for pair in (*PAIRS, DIVIDER) for name in (pair.own, pair.kit)}
+CELLS = tuple(dict.fromkeys(name for pair in (*ROWS, DIVIDER) for name in (pair.own, pair.kit)))
+OWN_CELLS = {pair.own for pair in (*ROWS, DIVIDER)}
+LOAD_FF = {name: pair.load_ff for pair in (*ROWS, DIVIDER) for name in (pair.own, pair.kit)}
 PORTS = ("A", "VGND", "VNB", "VPB", "VPWR")
 
 CORNERS = {c.name: c for c in ngspice.corners()}
@@ -107,6 +116,7 @@ class Cell(NamedTuple):
     netlist: Path
     ports: tuple[str, ...]
     feedback: Cell | None = None
+    start_nets: dict[str, int] | None = None    # internal net -> 0 or 1, by .ic
 
     @property
     def inverting(self) -> bool:
@@ -115,6 +125,10 @@ class Cell(NamedTuple):
     @property
     def divider(self) -> bool:
         return self.name in DIVIDER_PORTS
+
+    @property
+    def mux(self) -> bool:
+        return self.name == MUX.own
 
 
 def kit_lef() -> Path:
@@ -135,6 +149,25 @@ def lef_areas(path: Path) -> dict[str, float]:
     return areas
 
 
+def mux_start(path: Path | None = None) -> dict[str, int]:
+    """Internal net -> level of the mux's STATE in rules/char.toml, a state in which CLK0
+    passes to GCLK; CharError otherwise."""
+    path = path or CHAR_SETTINGS
+    setup = settings.load(path).cells.get(MUX.own)
+    if setup is None or setup.mux is None:
+        raise CharError(f"{path}: no [cell.{MUX.own}] with a mux")
+    nets, pins = setup.states[STATE], setup.pins[STATE]
+    levels = {MUX_CLOCK: 0, **MUX_HELD}
+    if pins != levels:
+        raise CharError(f"{path}: cell.{MUX.own}.states.{STATE}.pins: want "
+                        f"{', '.join(f'{pin} = {level}' for pin, level in levels.items())}")
+    clocks, enables = setup.mux["clocks"], setup.mux["enables"]
+    if MUX_CLOCK not in clocks or nets[enables[clocks.index(MUX_CLOCK)]] != 1:
+        raise CharError(f"{path}: cell.{MUX.own}.states.{STATE}: the enable of {MUX_CLOCK}'s flop "
+                        f"does not start high")
+    return dict(nets)
+
+
 def read_cell(name: str, netlists: Path) -> Cell:
     """The extracted netlist of name, its ports checked; CompareError if unusable."""
     path = (netlists / f"{name}.spice").resolve()  # ngspice runs in a temporary folder
@@ -145,6 +178,14 @@ def read_cell(name: str, netlists: Path) -> Cell:
         ports = tuple(subckt_ports(path, name))
     except CharError as e:
         raise CompareError(f"{name}: every figure: {e}") from None
+    if name == MUX.own:
+        if sorted(ports) != sorted(MUX_PORTS):
+            raise CompareError(f"{name}: every figure: ports {' '.join(ports)} in {path}, "
+                               f"not {' '.join(MUX_PORTS)} in any order")
+        try:
+            return Cell(name, path, ports, start_nets=mux_start())
+        except CharError as e:
+            raise CompareError(f"{name}: every figure: {e}") from None
     if name in DIVIDER_PORTS:
         want = DIVIDER_PORTS[name]
         if sorted(ports) != sorted(want):
@@ -224,7 +265,15 @@ def deck(cells: list[Cell], corner: ngspice.Corner) -> str:
         lines += [f"* {cell.name}",
                   f"vpwr{i} vpwr{i} 0 {vdd:g}",
                   f"vpb{i} vpb{i} 0 {vdd:g}"]
-        if not cell.divider:
+        if cell.mux:
+            nets = {MUX_CLOCK: f"a{i}", "CLK1": f"c{i}", "SEL": f"s{i}", "RESET_B": f"rb{i}",
+                    "GCLK": f"y{i}", "VGND": "0", "VNB": "0", "VPB": f"vpb{i}", "VPWR": f"vpwr{i}"}
+            lines.append(f"va{i} a{i} 0 {ramp}")
+            lines += [f"v{nets[pin]} {nets[pin]} 0 {level * vdd:g}" for pin, level in MUX_HELD.items()]
+            lines += [f"x{i} {_connect(cell.ports, nets)} {cell.name}",
+                      ".ic " + " ".join(f"v(x{i}.{net})={level * vdd:g}"
+                                        for net, level in cell.start_nets.items())]
+        elif not cell.divider:
             lines += [f"va{i} a{i} 0 {ramp}",
                       f"x{i} a{i} 0 0 vpb{i} vpwr{i} y{i} {cell.name}"]
         else:
@@ -426,7 +475,7 @@ def run_corner(corner_key: str, names=CELLS, netlists: Path = NETLISTS) -> dict[
     except (MeasureError, CompareError) as e:
         raise CompareError("\n".join(f"{corner_key}: {line}" for line in str(e).splitlines())) from None
 
-    for pair, ratios in [(pair, RATIOS) for pair in PAIRS] + [(DIVIDER, DIVIDER_RATIOS)]:
+    for pair, ratios in [(pair, RATIOS) for pair in ROWS] + [(DIVIDER, DIVIDER_RATIOS)]:
         own, kit = result.get(pair.own), result.get(pair.kit)
         if own is None or kit is None:
             continue
@@ -442,7 +491,7 @@ def _label(name: str) -> str:
 
 def _table(result: dict[str, dict], pairs, columns, ratios, ratio_headings) -> list[str]:
     """A figure table of the pairs' cells, then a table of ratios ours/kit."""
-    names = [name for pair in pairs for name in (pair.own, pair.kit) if name in result]
+    names = dict.fromkeys(name for pair in pairs for name in (pair.own, pair.kit) if name in result)
     headings = ["cell", "load (fF)", *(heading for _, heading, _ in columns), "area (um^2)"]
     lines = ["| " + " | ".join(headings) + " |", "|" + "---|" * len(headings)]
     for name in names:
@@ -472,11 +521,12 @@ def _table(result: dict[str, dict], pairs, columns, ratios, ratio_headings) -> l
 
 
 def format_table(corner_key: str, result: dict[str, dict]) -> list[str]:
-    """Markdown tables of one corner: figures, then ratios ours/kit, for the buffers and the divider."""
+    """Markdown tables of one corner: figures, then ratios ours/kit, for the buffers with the
+    mux and for the divider."""
     corner = CORNERS[corner_key]
     lines = [f"## Corner {corner_key} ({corner.temp:g} C, {corner.vdd:.2f} V)", ""]
-    if any(name in result for pair in PAIRS for name in (pair.own, pair.kit)):
-        lines += _table(result, PAIRS, COLUMNS, RATIOS,
+    if any(name in result for pair in ROWS for name in (pair.own, pair.kit)):
+        lines += _table(result, ROWS, COLUMNS, RATIOS,
                         ["delay rise", "delay fall", "energy a cycle", "area"])
     if DIVIDER.own in result or DIVIDER.kit in result:
         lines += _table(result, (DIVIDER,), DIVIDER_COLUMNS, DIVIDER_RATIOS,
@@ -508,7 +558,7 @@ def report(results: dict[str, dict], command: str, revision: str, seconds: float
         simulated += f" Left out of this run (--cells): {', '.join(left_out)}."
     text = [
         "# Clock cells beside sky130_fd_sc_hd", "",
-        "The pt_ck12 clock inverter, buffers and divider are simulated beside the nearest cells "
+        "The pt_ck12 clock inverter, buffers, clock mux and divider are simulated beside the nearest cells "
         "of sky130_fd_sc_hd, each from the netlist that `signoff extract signoff/pt_ck12.toml CELL` "
         "writes to `build/extracted/CELL.spice`. "
         f"Each inverter and buffer is driven by a straight ramp of {SLEW_NS * 1e3:.2f} ps (20 to 80%, "
@@ -521,6 +571,17 @@ def report(results: dict[str, dict], command: str, revision: str, seconds: float
         "`make compare` extracts the cells and then writes this report. "
         f"{simulated} "
         "The bench is a comparison, not a pass mark.", "",
+        f"The glitch-free clock mux {MUX.own} runs in the same ngspice process as the buffers. "
+        f"Its {MUX_CLOCK} is driven by the buffers' ramp with the same timing, CLK1 and SEL are held "
+        f"low and RESET_B high, and GCLK drives {MUX.load_ff:g} fF. Its internal nets start at the "
+        f"levels of the state {STATE} in `rules/char.toml`, set by `.ic`, so the flop of {MUX_CLOCK} "
+        f"starts enabled and {MUX_CLOCK} passes to GCLK from the first edge. Its figures are "
+        f"measured as the buffers' are, from {MUX_CLOCK} to GCLK, and its input C is that of "
+        f"{MUX_CLOCK}. GCLK must be within {SETTLED_SHARE:.0%} of its level at the end of each half "
+        "period, or the run fails. The mux's row closes the buffers' table, and its ratio row sits "
+        f"beside {MUX.kit}, whose figures are those of its row above at the same slew and load. "
+        f"{MUX.kit} is a buffer. It selects no clock and is not glitch-free, so these ratios show "
+        "what the mux's selection costs on one clock path. They are not a pass mark.", "",
         f"The divider {DIVIDER.own} is compared with {DIVIDER.kit} wired as a divide-by-2, its Q "
         f"driving the A input of a {FEEDBACK} whose Y drives D. Both dividers run in the same "
         "ngspice process as the buffers, as a second group of instances with a stimulus of their own. "

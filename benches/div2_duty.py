@@ -3,18 +3,17 @@ from __future__ import annotations
 
 import argparse
 import math
-import os
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
+from benches.common import BenchError, Given, corner_liberty, crossings, max_capacitance_ff, read_waves  # noqa: E402
 from pulsetread import ngspice  # noqa: E402
-from pulsetread.char import liberty  # noqa: E402
 from pulsetread.char.netlist import subckt_ports  # noqa: E402
 from pulsetread.char.settings import CharError  # noqa: E402
-from pulsetread.ngspice import Corner, SimError  # noqa: E402
+from pulsetread.ngspice import SimError  # noqa: E402
 
 CELL = "pt_ck12__clkdiv2_1"
 OUTPUT = "Q"
@@ -33,7 +32,7 @@ WAVES = "div2_duty.waves"
 # instance -> (output node, load name)
 LOADS = {"x0": ("q0", "2ff"), "x1": ("q1", "max")}
 
-class DutyError(SimError):
+class DutyError(BenchError):
     """No duty figure: the message says which load and why."""
 
 
@@ -46,22 +45,6 @@ def end_ns() -> float:
     # the last counted output rise comes a clk-to-Q after this clock rise
     last_rise = LEAD_NS + RAMP_NS / 2 + (RESET_RISES + 2 * (SKIP_PERIODS + PERIODS)) * CLK_PERIOD_NS
     return last_rise + CLK_PERIOD_NS / 2
-
-
-def crossings(times, volts, level: float) -> tuple[list[float], list[float]]:
-    """Rising and falling crossings of level, interpolated between samples."""
-    if len(times) != len(volts) or len(times) < 2:
-        raise DutyError(f"a waveform of {len(times)} times and {len(volts)} values")
-    rises, falls = [], []
-    for i in range(len(times) - 1):
-        t0, t1, v0, v1 = times[i], times[i + 1], volts[i], volts[i + 1]
-        if not all(map(math.isfinite, (t0, t1, v0, v1))) or t1 <= t0:
-            raise DutyError(f"sample {i + 1}: time {t1!r} after {t0!r}, value {v1!r}: not a waveform")
-        if (v0 >= level) == (v1 >= level):
-            continue
-        t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-        (rises if v1 >= level else falls).append(t)
-    return rises, falls
 
 
 def duty_pct(times, volts, vdd: float, after_ns: float, load: str,
@@ -95,59 +78,6 @@ def worse(duties: dict[str, float]) -> tuple[str, float]:
     if bad:
         raise DutyError(f"load {bad[0]}: duty {duties[bad[0]]!r} is not a number")
     return max(duties.items(), key=lambda item: (abs(item[1] - 50.0), -item[1]))
-
-
-def read_waves(path: Path, names: list[str]) -> tuple[list[float], dict[str, list[float]]]:
-    """Times in ns and node voltages of a wrdata file written with wr_singlescale and wr_vecnames."""
-    try:
-        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
-    except OSError as e:
-        raise DutyError(f"cannot read the waveforms {path} ({e.strerror})") from e
-    except UnicodeDecodeError as e:
-        raise DutyError(f"{path}: not text ({e.reason})") from e
-    want = ["time", *(f"v({name})" for name in names)]
-    if not lines or [word.lower() for word in lines[0]] != want:
-        raise DutyError(f"{path}: header {' '.join(lines[0]) if lines else '(empty file)'}, want {' '.join(want)}")
-    rows = []
-    for n, words in enumerate(lines[1:], 2):
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            row = []
-        if len(row) != len(want) or not all(map(math.isfinite, row)):
-            raise DutyError(f"{path}: line {n} is not {len(want)} numbers: {' '.join(words)[:80]}")
-        rows.append(row)
-    if len(rows) < 2:
-        raise DutyError(f"{path}: {len(rows)} samples")
-    columns = list(zip(*rows))
-    return [t * 1e9 for t in columns[0]], {name: list(column) for name, column in zip(names, columns[1:])}
-
-
-def max_capacitance_ff(path: Path, cell: str = CELL, pin: str = OUTPUT) -> float:
-    lib = liberty.read(path)
-    unit = lib.get("capacitive_load_unit")
-    if unit is None or [str(word).strip('"').lower() for word in unit] != ["1", "pf"]:
-        raise CharError(f"{path}: capacitive_load_unit {unit}, want (1, pf)")
-    found = lib.get_groups("cell", cell)
-    if len(found) != 1:
-        raise CharError(f"{path}: {len(found)} groups of cell {cell}, want one")
-    pins = [group for group in found[0].get_groups("pin") if group.args[0] == pin]
-    if len(pins) != 1 or pins[0].get("max_capacitance") is None:
-        raise CharError(f"{path}: cell {cell} has no pin {pin} with a max_capacitance")
-    try:
-        value = float(pins[0]["max_capacitance"])
-    except (TypeError, ValueError):
-        value = math.nan
-    if not math.isfinite(value) or value <= 0:
-        raise CharError(f"{path}: {cell} pin {pin} max_capacitance {pins[0]['max_capacitance']}, not a load")
-    return value * 1000.0
-
-
-def corner_liberty(corner: str, lib_dir: Path) -> Path:
-    for row in ngspice.corners():
-        if row.name == corner:
-            return Path(lib_dir) / row.liberty
-    raise CharError(f"corner {corner!r} is not a [[corner]] of {ngspice.LIMITS}")
 
 
 def deck(header: Path, netlist: Path, vdd: float, max_load_ff: float) -> str:
@@ -189,37 +119,14 @@ def simulate(header: Path, netlist: Path, vdd: float, max_load_ff: float, workdi
     return {load: duty_pct(times, waves[node], vdd, release_ns(), load) for node, load in LOADS.values()}
 
 
-def kit_header(corner: Corner) -> str:
-    """The models and conditions that signoff's $SIGNOFF_HEADER gives, for runs outside signoff."""
-    lines = ngspice.preamble(f"div2_duty at {corner.label}", corner)
-    return "\n".join(lines[1:] + [f".param vdd={corner.vdd:g}", ""])
-
-
-def _given(value: str | None, what: str) -> str:
-    if not value:
-        raise DutyError(f"{what} is not set (signoff sets it for a command bench)")
-    return value
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="benches/div2_duty.py")
     ap.add_argument("--lib-dir", type=Path, default=ROOT / "build" / "lib")
     args = ap.parse_args(argv)
     try:
-        env = os.environ
-        folder = Path(_given(env.get("SIGNOFF_DIR"), "SIGNOFF_DIR"))
-        header = Path(_given(env.get("SIGNOFF_HEADER"), "SIGNOFF_HEADER"))
-        netlist = Path(_given(env.get("SIGNOFF_NETLIST"), "SIGNOFF_NETLIST"))
-        corner = _given(env.get("SIGNOFF_CORNER"), "SIGNOFF_CORNER")
-        try:
-            vdd = float(_given(env.get("SIGNOFF_VDD"), "SIGNOFF_VDD"))
-        except ValueError as e:
-            raise DutyError(f"SIGNOFF_VDD {env['SIGNOFF_VDD']!r} is not a voltage") from e
-        for path in (header, netlist):
-            if not path.is_file():
-                raise DutyError(f"no file {path}")
-        max_load_ff = max_capacitance_ff(corner_liberty(corner, args.lib_dir))
-        duties = simulate(header, netlist, vdd, max_load_ff, folder)
+        given = Given()
+        max_load_ff = max_capacitance_ff(corner_liberty(given.corner, args.lib_dir), CELL, OUTPUT)
+        duties = simulate(given.header, given.netlist, given.vdd, max_load_ff, given.folder)
         load, value = worse(duties)
     except SimError as e:
         print(f"div2_duty: {e}", file=sys.stderr)

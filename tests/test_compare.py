@@ -8,19 +8,22 @@ import numpy as np
 
 from benches import compare
 from pulsetread import ngspice
-from pulsetread.char import liberty
+from pulsetread.char import liberty, settings
 from pulsetread.rules import ROOT
+from char_toml import edited
 
 EXPECTED = {"dr0": "cell_a: delay_rise_ps", "df0": "cell_a: delay_fall_ps"}
 DIVIDER_PORTS = "CLK Q RESET_B VGND VNB VPB VPWR"
 KIT_DIVIDER_PORTS = "CLK D RESET_B VGND VNB VPB VPWR Q"
+MUX = "pt_ck12__clkmux2_1"
+MUX_PORTS = "CLK0 CLK1 GCLK RESET_B SEL VGND VNB VPB VPWR"
 
 
 @pytest.fixture(scope="module")
 def runs():
-    """clkbuf_2 with the kit's divider at tt, clkinv_1 at ss (whose edges differ by about a
-    fifth), and our divider at ss: the three ngspice processes of this file, two at a time.
-    A run that fails fails only the tests that read it."""
+    """clkbuf_2 and the mux with the kit's divider at tt, clkinv_1 at ss (whose edges differ
+    by about a fifth), and our divider at ss: the three ngspice processes of this file, two at
+    a time. A run that fails fails only the tests that read it."""
     started = []
     real = ngspice.batch
 
@@ -28,7 +31,7 @@ def runs():
         started.append(deck)
         return real(deck, workdir, name)
 
-    jobs = {"tt": ("tt", ["pt_ck12__clkbuf_2", "sky130_fd_sc_hd__dfrtp_1"]),
+    jobs = {"tt": ("tt", ["pt_ck12__clkbuf_2", "sky130_fd_sc_hd__dfrtp_1", MUX]),
             "ss": ("ss", ["pt_ck12__clkinv_1"]),
             "ss_divider": ("ss", ["pt_ck12__clkdiv2_1"])}
     with pytest.MonkeyPatch.context() as mp, ThreadPoolExecutor(2) as pool:
@@ -66,11 +69,18 @@ def _lookup(group, slew_ns: float, load_pf: float) -> float:
                  + (1 - tx) * ty * v[i, j + 1] + tx * ty * v[i + 1, j + 1])
 
 
+# cell -> the input that the bench drives and the output it measures
+BENCH_PINS = {"pt_ck12__clkbuf_2": ("A", "X"), "pt_ck12__clkinv_1": ("A", "Y"), MUX: ("CLK0", "GCLK")}
+
+
 def _liberty_arc(corner_name: str, cell: str):
     corner = next(c for c in ngspice.corners() if c.name == corner_name)
     lib = liberty.read(ROOT / "build" / "lib" / corner.liberty)
-    pin = [p for p in lib.get_groups("cell", cell)[0].get_groups("pin") if p.get_groups("timing")][0]
-    return corner, pin.get_groups("timing")[0], pin.get_groups("internal_power")[0]
+    related, output = BENCH_PINS[cell]
+    pin = lib.get_groups("cell", cell)[0].get_groups("pin", output)[0]
+    timing = [g for g in pin.get_groups("timing") if g["related_pin"] == related]
+    power = [g for g in pin.get_groups("internal_power") if g["related_pin"] == related]
+    return corner, timing[0], power[0]
 
 
 def test_parser_reads_printed_measurements():
@@ -138,7 +148,7 @@ def test_energy_holds_the_load_and_more(clkbuf_tt):
     assert 0 < clkbuf_tt["energy_cycle_fJ"] - load_energy_fj < clkbuf_tt["energy_cycle_fJ"]
 
 
-@pytest.mark.parametrize("corner, cell", [("tt", "pt_ck12__clkbuf_2"), ("ss", "pt_ck12__clkinv_1")])
+@pytest.mark.parametrize("corner, cell", [("tt", "pt_ck12__clkbuf_2"), ("ss", "pt_ck12__clkinv_1"), ("tt", MUX)])
 def test_delays_agree_with_liberty(runs, corner, cell):
     """A second simulation of the bench against this run's Liberty, same slew and load,
     within 5% on each edge; clkinv_1's edges differ by about 20% at ss, so a swapped edge fails."""
@@ -150,24 +160,26 @@ def test_delays_agree_with_liberty(runs, corner, cell):
             assert got[figure] == pytest.approx(value, rel=0.05), (figure, got, value)
 
 
-@pytest.mark.parametrize("corner, cell", [("tt", "pt_ck12__clkbuf_2"), ("ss", "pt_ck12__clkinv_1")])
+@pytest.mark.parametrize("corner, cell", [("tt", "pt_ck12__clkbuf_2"), ("ss", "pt_ck12__clkinv_1"), ("tt", MUX)])
 def test_input_capacitance_agrees_with_liberty(runs, corner, cell):
     """The bench's input charge over swing (10 fF load) against the Liberty's pin capacitance
     (taken at the table's middle load), within 5% on each edge."""
     corner_row = next(c for c in ngspice.corners() if c.name == corner)
     lib = liberty.read(ROOT / "build" / "lib" / corner_row.liberty)
-    pin = lib.get_groups("cell", cell)[0].get_groups("pin", "A")[0]
+    pin = lib.get_groups("cell", cell)[0].get_groups("pin", BENCH_PINS[cell][0])[0]
     got = _run_of(runs, corner, cell)
     for edge in ("rise", "fall"):
         assert got[f"cin_{edge}_fF"] == pytest.approx(float(pin[f"{edge}_capacitance"]) * 1000, rel=0.05)
 
 
-def test_energy_agrees_with_liberty(clkbuf_tt):
+@pytest.mark.parametrize("cell", ["pt_ck12__clkbuf_2", MUX])
+def test_energy_agrees_with_liberty(runs, cell):
     """Energy a cycle less the load's C V^2 against the Liberty's rise plus fall internal energy."""
-    corner, _, power = _liberty_arc("tt", "pt_ck12__clkbuf_2")
-    internal_fj = sum(_lookup(power.get_groups(kind)[0], compare.SLEW_NS, clkbuf_tt["load_fF"] / 1000)
+    got = _run_of(runs, "tt", cell)
+    corner, _, power = _liberty_arc("tt", cell)
+    internal_fj = sum(_lookup(power.get_groups(kind)[0], compare.SLEW_NS, got["load_fF"] / 1000)
                       for kind in ("rise_power", "fall_power")) * 1000
-    bench_fj = clkbuf_tt["energy_cycle_fJ"] - clkbuf_tt["load_fF"] * corner.vdd ** 2
+    bench_fj = got["energy_cycle_fJ"] - got["load_fF"] * corner.vdd ** 2
     assert bench_fj == pytest.approx(internal_fj, rel=0.10), (bench_fj, internal_fj)
 
 
@@ -187,7 +199,8 @@ def _netlists(folder, cells=("pt_ck12__clkdiv2_1", "sky130_fd_sc_hd__dfrtp_1", "
               ports=None):
     """Empty subcircuits with the cells' ports, for runs whose ngspice is a stand-in."""
     ports = {"pt_ck12__clkdiv2_1": DIVIDER_PORTS, "sky130_fd_sc_hd__dfrtp_1": KIT_DIVIDER_PORTS,
-             "sky130_fd_sc_hd__clkinv_1": "A VGND VNB VPB VPWR Y"} | (ports or {})
+             "sky130_fd_sc_hd__clkinv_1": "A VGND VNB VPB VPWR Y", MUX: MUX_PORTS,
+             "sky130_fd_sc_hd__clkbuf_2": "A VGND VNB VPB VPWR X"} | (ports or {})
     for cell in cells:
         (folder / f"{cell}.spice").write_text(f".subckt {cell} {ports[cell]}\n.ends\n")
     return folder
@@ -342,3 +355,120 @@ def test_kit_divider_whose_inverter_stops_ngspice_is_reported(tmp_path, monkeypa
     table = "\n".join(compare.format_table("tt", result))
     assert "| sky130_fd_sc_hd__dfrtp_1 + sky130_fd_sc_hd__clkinv_1 | 10 | does not simulate" in table
     assert "no ratio, sky130_fd_sc_hd__dfrtp_1 does not simulate" in table
+
+
+def _buffer_printout(i: int, vdd: float = 1.8, **changed) -> str:
+    """What ngspice prints for buffer or mux number i (non-inverting): 150 ps delays, 14.4 fF
+    input C; a measurement given as None was never found, so ngspice prints no value for it,
+    and one given as text is printed as it stands."""
+    values = {"dr": 150e-12, "df": 160e-12, "tr": 55e-12, "tf": 48e-12, "e": 1.15e-13,
+              "qr": -14.4e-15 * vdd, "qf": 14.4e-15 * vdd, "vr": vdd, "vf": 0.0} | changed
+    return "".join(f"{key}{i} = {value if isinstance(value, str) else format(value, 'e')}\n"
+                   for key, value in values.items() if value is not None)
+
+
+def _ic_line(instance: str) -> str:
+    nets = settings.load().cells[MUX].states["sel0"]
+    return ".ic " + " ".join(f"v({instance}.{net})={level * 1.8:g}" for net, level in nets.items())
+
+
+def test_mux_deck_beside_the_kit_buffer(tmp_path, monkeypatch):
+    """Stand-in ngspice for the mux and the kit's clkbuf_2 at tt: one process, CLK0 driven by
+    the buffer's ramp, the other inputs held, the start state of sel0 by .ic, the same load;
+    the mux's ratios are taken against clkbuf_2 and sit in the buffers' tables."""
+    netlists = _netlists(tmp_path, cells=[MUX, "sky130_fd_sc_hd__clkbuf_2"])
+    decks = []
+    printout = _buffer_printout(0) + _buffer_printout(1, dr=100e-12, e=1.0e-13)
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: decks.append(deck) or (0, printout))
+    result = compare.run_corner("tt", [MUX, "sky130_fd_sc_hd__clkbuf_2"], netlists)
+    (deck,) = decks
+    lines = deck.splitlines()
+    ramp = [line.split(" ", 3)[3] for line in lines if line.startswith("va")]
+    assert len(ramp) == 2 and ramp[0] == ramp[1]
+    assert {"vc0 c0 0 0", "vs0 s0 0 0", "vrb0 rb0 0 1.8"} <= set(lines)
+    assert "x0 a0 c0 y0 rb0 s0 0 0 vpb0 vpwr0 pt_ck12__clkmux2_1" in lines
+    assert "x1 a1 0 0 vpb1 vpwr1 y1 sky130_fd_sc_hd__clkbuf_2" in lines
+    assert [line for line in lines if line.startswith(".ic")] == [_ic_line("x0")]
+    assert lines.index(_ic_line("x0")) < lines.index(".control")
+    assert {"cl0 y0 0 10f", "cl1 y1 0 10f"} <= set(lines)
+    assert "meas tran dr0 trig v(a0) val=0.9 rise=1 targ v(y0) val=0.9 rise=1" in lines
+    ngspice.check_tran(deck, "mux deck")
+
+    mux = result[MUX]
+    assert mux["delay_rise_ps"] == pytest.approx(150) and mux["cin_rise_fF"] == pytest.approx(14.4)
+    assert mux["delay_rise_ratio"] == pytest.approx(1.5) and mux["energy_ratio"] == pytest.approx(1.15)
+    assert mux["area_ratio"] == pytest.approx(mux["area_um2"] / result["sky130_fd_sc_hd__clkbuf_2"]["area_um2"])
+    table = "\n".join(compare.format_table("tt", result))
+    assert table.count("| sky130_fd_sc_hd__clkbuf_2 | 10 |") == 1
+    assert "| pt_ck12__clkmux2_1 | 10 | 150.0 | 160.0 |" in table
+    assert "| pt_ck12__clkmux2_1 | sky130_fd_sc_hd__clkbuf_2 | 1.50 | 1.00 | 1.15 |" in table
+
+
+def test_bench_runs_clkbuf_2_once_for_both_rows():
+    assert compare.CELLS.count("sky130_fd_sc_hd__clkbuf_2") == 1 and MUX in compare.CELLS
+
+
+def test_mux_ports_are_wired_by_name(tmp_path, monkeypatch):
+    netlists = _netlists(tmp_path, cells=[MUX], ports={MUX: "VPWR GCLK SEL VGND CLK1 RESET_B VNB CLK0 VPB"})
+    decks = []
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: decks.append(deck) or (0, _buffer_printout(0)))
+    compare.run_corner("tt", [MUX], netlists)
+    assert "x0 vpwr0 y0 s0 0 c0 rb0 0 a0 vpb0 pt_ck12__clkmux2_1" in decks[0].splitlines()
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("pins = {CLK0 = 0, CLK1 = 0, SEL = 0, RESET_B = 1}", "pins = {CLK0 = 0, CLK1 = 1, SEL = 0, RESET_B = 1}",
+     "states.sel0.pins: want CLK0 = 0, CLK1 = 0, RESET_B = 1, SEL = 0"),
+    ("sa0 = 0, en0 = 1, sf0 = 0, ma1 = 0", "sa0 = 0, en0 = 0, sf0 = 0, ma1 = 0",
+     "states.sel0: the enable of CLK0's flop does not start high"),
+    ("sa0 = 0, en0 = 1, sf0 = 0, ma1 = 0", 'sa0 = 0, en0 = "1", sf0 = 0, ma1 = 0',
+     "states.sel0.nets: want each name at 0 or 1"),
+    ("[cell.pt_ck12__clkmux2_1.states.sel0]\n", "[cell.pt_ck12__clkmux2_1.states.sel0\n", "not TOML"),
+    ("[cell.pt_ck12__clkmux2_1.states.sel0]\n", "[cell.pt_ck12__clkmux2_1.states.sel9]\n",
+     "states must give sel0"),
+])
+def test_mux_start_state_that_is_garbled_fails(tmp_path, monkeypatch, capsys, old, new, says):
+    """A sel0 in rules/char.toml that does not pass CLK0, or that the settings reader refuses:
+    no ngspice, and the run fails naming the mux."""
+    netlists = _netlists(tmp_path, cells=[MUX])
+    monkeypatch.setattr(compare, "CHAR_SETTINGS", edited(tmp_path, old, new))
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: pytest.fail("ngspice started"))
+    assert compare.main(["--corner", "tt", "--cells", MUX, "--netlists", str(netlists)]) == 1
+    err = capsys.readouterr().err
+    assert f"tt: {MUX}: every figure: {tmp_path / 'char.toml'}" in err and says in err
+
+
+def test_mux_without_sel_fails_naming_the_cell(tmp_path, monkeypatch):
+    netlists = _netlists(tmp_path, cells=[MUX], ports={MUX: "CLK0 CLK1 GCLK RESET_B VGND VNB VPB VPWR"})
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: pytest.fail("ngspice started"))
+    with pytest.raises(compare.CompareError, match=f"tt: {MUX}: every figure: ports CLK0 CLK1 GCLK RESET_B VGND"):
+        compare.run_corner("tt", [MUX], netlists)
+
+
+def test_missing_mux_netlist_fails_naming_the_cell(tmp_path, monkeypatch):
+    netlists = _netlists(tmp_path, cells=["sky130_fd_sc_hd__clkbuf_2"])
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: pytest.fail("ngspice started"))
+    with pytest.raises(compare.CompareError, match=f"tt: {MUX}: every figure: no netlist"):
+        compare.run_corner("tt", [MUX, "sky130_fd_sc_hd__clkbuf_2"], netlists)
+
+
+@pytest.mark.parametrize("changed, says", [
+    ({"df": None}, f"tt: {MUX}: delay_fall_ps: ngspice printed no df0"),
+    ({"tr": "nan"}, f"tt: {MUX}: transition_rise_ps: ngspice printed tr0 = nan, not a number"),
+    ({"vf": 0.9}, f"tt: {MUX}: every figure: output 0.900 V at the end of a half period, not settled to 0 V"),
+    ({"vr": 0.0, "dr": None}, f"tt: {MUX}: delay_rise_ps: ngspice printed no dr0"),
+])
+def test_mux_with_a_missing_figure_or_no_settling_fails(tmp_path, monkeypatch, capsys, changed, says):
+    """GCLK that does not follow CLK0, or a figure ngspice did not print: no figure, and the run fails."""
+    netlists = _netlists(tmp_path, cells=[MUX])
+    monkeypatch.setattr(ngspice, "batch", lambda deck, workdir, name: (0, _buffer_printout(0, **changed)))
+    assert compare.main(["--corner", "tt", "--cells", MUX, "--netlists", str(netlists)]) == 1
+    out, err = capsys.readouterr()
+    assert "delay" not in out and says in err
+
+
+def test_report_says_how_the_mux_is_driven():
+    text = compare.report({}, "command", "0000000", 1.0)
+    assert "CLK1 and SEL are held low and RESET_B high" in text
+    assert "state sel0 in `rules/char.toml`, set by `.ic`" in text
+    assert "sky130_fd_sc_hd__clkbuf_2 is a buffer. It selects no clock and is not glitch-free" in text

@@ -1,17 +1,16 @@
 from __future__ import annotations
 
-import bisect
 import re
 
-import numpy as np
 import pytest
 
-from benches import div2_duty
+from benches import common, div2_duty
 from benches.div2_duty import DutyError
 from pulsetread import ngspice
 from pulsetread.char import liberty
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
+from tables import bilinear
 
 CASES = ROOT / "tests" / "cases" / "div2_duty"
 VDD = 1.8
@@ -88,17 +87,6 @@ def test_q_at_the_clock_rate_fails():
         duty_of([2.5] * 20, period_ns=5.0)
 
 
-def test_crossings_interpolate_and_refuse_a_broken_time_axis():
-    rises, falls = div2_duty.crossings([0.0, 1.0, 2.0, 3.0], [0.0, 1.0, 1.0, 0.0], 0.25)
-    assert rises == pytest.approx([0.25]) and falls == pytest.approx([2.75])
-    with pytest.raises(DutyError, match="not a waveform"):
-        div2_duty.crossings([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], 0.5)
-    with pytest.raises(DutyError, match="not a waveform"):
-        div2_duty.crossings([0.0, 1.0, 2.0], [0.0, float("nan"), 0.0], 0.5)
-    with pytest.raises(DutyError):
-        div2_duty.crossings([0.0, 1.0], [0.0], 0.5)
-
-
 # the worse of the two loads
 
 @pytest.mark.parametrize("highs, worse_duty", [((5.2, 4.95), 52.0), ((4.8, 5.05), 48.0), ((5.1, 4.85), 48.5)])
@@ -121,79 +109,6 @@ def test_worse_refuses_no_load_and_nan():
         div2_duty.worse({})
     with pytest.raises(DutyError, match="not a number"):
         div2_duty.worse({"2ff": 50.0, "max": float("nan")})
-
-
-# the waveform file
-
-def _waves(path, text):
-    path.write_text(text)
-    return div2_duty.read_waves(path, ["q0", "q1"])
-
-
-def test_waves_are_read_in_ns(tmp_path):
-    times, waves = _waves(tmp_path / "w", " time v(q0) v(q1)\n 0.0 0.0 1.8\n 1.0e-9 1.8 0.0\n")
-    assert times == pytest.approx([0.0, 1.0])
-    assert waves == {"q0": [0.0, 1.8], "q1": [1.8, 0.0]}
-
-
-@pytest.mark.parametrize("text, match", [
-    ("", "empty file"),
-    (" time v(q0)\n 0 0\n 1e-9 1\n", "header"),
-    (" time v(q0) v(q2)\n 0 0 0\n 1e-9 1 1\n", "header"),
-    (" time v(q0) v(q1)\n 0 0 0\n 1e-9 1.8 x\n", "line 3"),
-    (" time v(q0) v(q1)\n 0 0 0\n 1e-9 1.8\n", "line 3"),
-    (" time v(q0) v(q1)\n 0 0 0\n 1e-9 1.8 nan\n", "line 3"),
-    (" time v(q0) v(q1)\n 0 0 0\n", "1 samples"),
-])
-def test_garbled_waves_fail(tmp_path, text, match):
-    with pytest.raises(DutyError, match=match):
-        _waves(tmp_path / "w", text)
-
-
-def test_missing_or_binary_waves_fail(tmp_path):
-    with pytest.raises(DutyError, match="cannot read"):
-        div2_duty.read_waves(tmp_path / "none", ["q0", "q1"])
-    (tmp_path / "bin").write_bytes(b"\xff\xfe\x00\x81")
-    with pytest.raises(DutyError, match="not text"):
-        div2_duty.read_waves(tmp_path / "bin", ["q0", "q1"])
-
-
-# the load from the corner's Liberty
-
-@pytest.mark.parametrize("corner, load_ff", [("tt", 181.0), ("ss", 123.0)])
-def test_max_capacitance_of_the_corner(corner, load_ff):
-    path = div2_duty.corner_liberty(corner, CASES)
-    assert path.parent == CASES
-    assert div2_duty.max_capacitance_ff(path) == pytest.approx(load_ff)
-
-
-def test_unknown_corner_fails():
-    with pytest.raises(CharError, match="ff"):
-        div2_duty.corner_liberty("ff", CASES)
-
-
-@pytest.mark.parametrize("change, match", [
-    (("max_capacitance : 0.181;", ""), "no pin Q with a max_capacitance"),
-    (("pin (Q)", "pin (X)"), "no pin Q"),
-    (("cell (pt_ck12__clkdiv2_1)", "cell (pt_ck12__clkinv_1)"), "0 groups of cell"),
-    (("(1, pf)", "(1, ff)"), "capacitive_load_unit"),
-    (("max_capacitance : 0.181;", "max_capacitance : -0.181;"), "not a load"),
-])
-def test_unusable_liberty_fails(tmp_path, change, match):
-    text = (CASES / "pt_ck12__tt_027C_1v80.lib").read_text()
-    assert change[0] in text
-    (tmp_path / "x.lib").write_text(text.replace(*change))
-    with pytest.raises(CharError, match=match):
-        div2_duty.max_capacitance_ff(tmp_path / "x.lib")
-
-
-def test_missing_or_garbled_liberty_fails(tmp_path):
-    with pytest.raises(CharError, match="cannot read"):
-        div2_duty.max_capacitance_ff(tmp_path / "none.lib")
-    text = (CASES / "pt_ck12__tt_027C_1v80.lib").read_text()
-    (tmp_path / "cut.lib").write_text(text[:text.index("pin (Q)") + 12])
-    with pytest.raises(CharError, match="not readable"):
-        div2_duty.max_capacitance_ff(tmp_path / "cut.lib")
 
 
 # the deck
@@ -276,19 +191,6 @@ def test_command_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
 
 # the bench against the Liberty, at tt 27 C
 
-def bilinear(index_1, index_2, values, x, y):
-    """A Liberty table read as a timer reads it, inside the table only."""
-    index_1, index_2, values = (np.asarray(a, dtype=float) for a in (index_1, index_2, values))
-    if not (index_1[0] <= x <= index_1[-1] and index_2[0] <= y <= index_2[-1]):
-        raise ValueError(f"({x}, {y}) lies outside the table")
-    i = min(bisect.bisect_right(list(index_1), x) - 1, len(index_1) - 2)
-    j = min(bisect.bisect_right(list(index_2), y) - 1, len(index_2) - 2)
-    u = (x - index_1[i]) / (index_1[i + 1] - index_1[i])
-    w = (y - index_2[j]) / (index_2[j + 1] - index_2[j])
-    return float((1 - u) * (1 - w) * values[i, j] + u * (1 - w) * values[i + 1, j]
-                 + (1 - u) * w * values[i, j + 1] + u * w * values[i + 1, j + 1])
-
-
 def test_bilinear_reads_a_plane_exactly_and_stays_inside():
     xs, ys = [0.01, 0.05, 0.2], [0.001, 0.004, 0.01]
     plane = [[1 + 2 * x + 3 * y + 5 * x * y for y in ys] for x in xs]
@@ -330,9 +232,9 @@ def test_duty_hand_calculation(tmp_path):
     rise_ns, fall_ns = clk_to_q_ns(liberty.read(lib_path), div2_duty.SLEW_NS, div2_duty.LIGHT_LOAD_FF / 1000)
     hand = 50.0 + (fall_ns - rise_ns) / (2 * div2_duty.CLK_PERIOD_NS) * 100.0
 
-    (tmp_path / "header.spice").write_text(div2_duty.kit_header(corner))
+    (tmp_path / "header.spice").write_text(common.kit_header(corner, "div2_duty"))
     duties = div2_duty.simulate(tmp_path / "header.spice", netlist, corner.vdd,
-                                div2_duty.max_capacitance_ff(lib_path), tmp_path)
+                                common.max_capacitance_ff(lib_path, div2_duty.CELL, div2_duty.OUTPUT), tmp_path)
     assert duties["2ff"] == pytest.approx(hand, abs=0.1), (
         f"bench {duties['2ff']:.4f}%, Liberty clk-to-Q rise {rise_ns * 1000:.1f} ps, "
         f"fall {fall_ns * 1000:.1f} ps, hand {hand:.4f}%")
