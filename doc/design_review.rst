@@ -22,7 +22,7 @@ taken into the plan and what covers the case in this repository.
 
 The last column names a test, a run or a row of ``signoff/pending``. The signoff run is
 ``make test``, which runs ``signoff run signoff/pt_ck12.toml`` whole, and a check such as drc
-or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a row of
+or lef is that check within it. A key such as ``plan:flare:checker`` is a row of
 ``signoff/pending``, which stands for the case until its part is built and the case runs.
 
 .. list-table::
@@ -115,8 +115,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - Locked rows mux_no_runt and mux_distortion at -40 and 125 C and div2_duty at -40, 27
        and 125 C, at each corner.
      - The spec check of the signoff run runs benches/div2_duty.py at -40, 27 and 125 C at each
-       corner against the row div2_duty. The mux rows stand as ``pt_ck12:spec:mux_no_runt`` and
-       ``pt_ck12:spec:mux_distortion``.
+       corner against the row div2_duty, and benches/clkmux_switch.py at -40 and 125 C at each
+       corner against mux_no_runt and mux_distortion (doc/clkmux2.md, "Switching test").
    * - DR-9
      - RESET_B clearing the mux's enables directly, 1 ns after a CLK0 rise, cuts GCLK to a
        1.2 ns pulse. A bench that moves only SEL passes this.
@@ -124,7 +124,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - RESET_B acts through D at each side's falling edge. clkmux_switch also asserts and
        releases RESET_B at swept phases.
      - The clear acts through each master's forward NAND and the open slave (doc/clkmux2.md,
-       "Circuit"); the swept RESET_B phases stand with ``plan:bench:clkmux_switch``.
+       "Circuit"). benches/clkmux_switch.py asserts and releases RESET_B at 8 phases in its sweep
+       part and counts every GCLK interval in mux_no_runt.
    * - DR-10
      - A four-flop mux is about 38 um wide, so its middle diffusion lies about 19 um from a tap,
        beyond the 15 um latch-up limit. No tap spacing can fix this in a tapless cell.
@@ -154,8 +155,10 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - runt_margin_ps counts against 98% of the half-period, and mux_distortion bounds the
        steady-state change at 2%.
-     - The locked rows, which stand as ``pt_ck12:spec:mux_no_runt`` and
-       ``pt_ck12:spec:mux_distortion``.
+     - The locked rows mux_no_runt and mux_distortion, judged in the spec check on
+       benches/clkmux_switch.py. ``test_runt_one_ps_inside_and_outside_the_limit`` and
+       ``test_distortion_hand_calculation`` in tests/test_clkmux_switch.py hold the 98% and the
+       share of the half-period on model waveforms.
    * - DR-14
      - The plan cited poly.7 for the 0.13 um end-cap. In the kit's decks that rule is poly.8,
        and poly.7 is diffusion past poly (0.25 um).
@@ -171,14 +174,20 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - Each flop's D also takes the other flop's master-latch output, which holds the sampled
        value from the edge. clkmux_switch runs this sequence and SEL returning during a
        handover.
-     - ``plan:case:mux_sel_after_enable``.
+     - The race part of benches/clkmux_switch.py runs the sequence at CLK0 200 MHz and CLK1
+       100 MHz (``test_race_sequences`` in tests/test_clkmux_switch.py holds its
+       timing). The fault mux_cut_feedback, the cross terms tied off in a copy, fails
+       mux_no_runt in the faults check.
    * - SR-2
      - A mux that never enables the new side, or ignores RESET_B, gives only whole pulses of the
        old clock, so both mux rows pass. These rows are the only CI check of the mux at -40 C.
      - high
      - A missing clock counts as a pulse of zero length. GCLK must run at the selected period
        after a SEL change or a reset release and stay low in reset.
-     - ``plan:case:mux_dead_clock``.
+     - ``test_clock_that_never_starts_after_a_sel_change``,
+       ``test_gclk_that_does_not_stop_in_reset``, ``test_gclk_held_high_in_reset_is_a_miss`` and
+       ``test_dead_gclk_gives_zero_pulses_not_an_error`` in tests/test_clkmux_switch.py, on
+       waveforms of the flops' model with one flop stuck or RESET_B ignored.
    * - SR-3
      - The benches named no load or input slew. At ss a 1 kohm mismatch of pull-up and pull-down
        adds 69 ps to a pulse at 100 fF, more than the mux row's 62 ps, and an unloaded bench
@@ -188,8 +197,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
        instances in one session, and the worse figure counts.
      - benches/div2_duty.py drives CLK through 50 ps ramps and loads Q with 2 fF and with its
        max_capacitance from the corner's Liberty. tests/test_div2_duty.py holds the deck's loads
-       and takes the worse load in both orders. ``plan:case:bench_loads`` stands for
-       clkmux_switch.
+       and takes the worse load in both orders. benches/clkmux_switch.py does the same for GCLK
+       (``test_deck_sources_loads_state_and_step`` and
+       ``test_worse_takes_each_figure_from_its_worse_load`` in tests/test_clkmux_switch.py).
    * - SR-4
      - One load of the combined sky130 models takes 7.5 to 11.5 s here. The 150 processes a
        corner of the first plan would spend 19 to 29 min of one core on model loads alone.
@@ -202,7 +212,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - The first selected edge is due within T_old + 2 T_new after a SEL change and within
        2 T_sel after a RESET_B rise. Every later period equals the selected one.
-     - ``plan:bench:clkmux_switch``.
+     - ``judge()`` in benches/clkmux_switch.py, whose race part returns SEL during a handover;
+       ``test_deadlines_follow_the_rules`` and ``test_correct_model_passes_with_the_margin_of_the_fastest_part``
+       in tests/test_clkmux_switch.py.
    * - SR-6
      - An 8-step bisection to 0.2 ps spans 51.2 ps, but the kit's dfrtp_1 ss setup moves 0.37
        to 0.58 ns between slew points. A point then needs about 16 steps, and in one process
@@ -224,7 +236,8 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - medium
      - GCLK must be low from 1.25 periods of the slower clock after RESET_B falls. One reset
        fall is placed 0.1 ns before a fall of the selected slower clock.
-     - ``plan:bench:clkmux_switch``.
+     - The sweep part of benches/clkmux_switch.py; ``test_resets_at_8_phases_one_just_before_a_slow_fall``
+       in tests/test_clkmux_switch.py.
    * - SR-8
      - With the feedback cut, each enable still changes only while its clock is low, so every
        high interval is a whole input pulse. The fault shows only as a 0.35 ns low gap, which a
@@ -232,7 +245,9 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - high
      - Every interval between 50% crossings counts, high and low. The bench prints the shortest
        high and the shortest low apart.
-     - ``plan:bench:clkmux_switch`` and ``plan:fault:mux_cut_feedback``.
+     - ``test_short_high_and_short_low_in_both_orders`` and ``test_cut_feedback_model_fails`` in
+       tests/test_clkmux_switch.py, and the fault mux_cut_feedback, which the faults check of
+       the signoff run finds caught by mux_no_runt.
    * - SR-9
      - The mux bench simulates about 2 us of about 120 transistors at a 5 ps step, 5 to 16 min
        a run by estimate. The runs for the locked rows and the fault would take 20 to 128
@@ -241,7 +256,7 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - One ss run is timed first and the phases are split over parallel processes. A 20 ps
        maximum step is used only where it agrees with 5 ps within 2 ps. The split is superseded
        by TR-1.
-     - ``plan:bench:clkmux_switch``.
+     - The timed runs and the step check in doc/clkmux2.md, "Switching test".
    * - TR-1
      - The mux bench was allowed to split its phases over parallel processes, but the
        acceptance test of the specification is one ngspice session on the extracted netlists
@@ -252,8 +267,10 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - One session per corner and temperature, with the phases in sequence and both loads as
        instances in one deck. The 20 ps maximum step is held once against 5 ps at ss 125 C, and
        a run at ss has a budget of 5 min.
-     - ``plan:case:mux_one_session`` and ``plan:bench:clkmux_switch``. benches/div2_duty.py
-       already runs both loads in one session at a named maximum step, which
+     - benches/clkmux_switch.py runs its whole schedule as one transient of one ngspice
+       process with both loads, at a 20 ps maximum step (``test_deck_sources_loads_state_and_step``
+       in tests/test_clkmux_switch.py); doc/clkmux2.md, "Switching test", gives the run at 5 ps.
+       benches/div2_duty.py runs both loads in one session at a named maximum step, which
        ``test_deck_stimulus_loads_and_step`` in tests/test_div2_duty.py holds. pulsetread/ngspice.py
        refuses every ``tran`` that names no maximum step before ngspice starts
        (``test_every_tran_names_its_maximum_step`` and
@@ -298,7 +315,10 @@ or lef is that check within it. A key such as ``plan:bench:clkmux_switch`` is a 
      - Each flop is cleared while RESET_B is low and its own clock is low, which cannot cut a
        pulse. The bench adds a segment from that power-up state, set by ``.ic``. The datasheet
        states that a clock stopped high holds GCLK high and that RESET_B leaves a stopped clock.
-     - ``plan:case:mux_power_up_clk1_low``.
+     - The power-up part of benches/clkmux_switch.py (``test_power_up_holds_clk1_low_until_the_sweep``
+       in tests/test_clkmux_switch.py). ``test_power_up_part_against_the_liberty`` runs that part
+       at tt 27 C and finds CLK0 on GCLK after RESET_B. The datasheet is
+       ``plan:views:datasheets``.
    * - TR-6
      - SEL rises while both enables are 0 and CLK0 is high. Master 0 is open, so SEL reaches
        flop 1's D through about six stages against two with CLK0 low. A setup measured with

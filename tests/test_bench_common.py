@@ -93,3 +93,38 @@ def test_missing_or_garbled_liberty_fails(tmp_path):
     (tmp_path / "cut.lib").write_text(text[:text.index("pin (Q)") + 12])
     with pytest.raises(CharError, match="not readable"):
         common.max_capacitance_ff(tmp_path / "cut.lib", CELL, "Q")
+
+
+# what signoff gives a command bench
+
+KEYS = ("DIR", "HEADER", "NETLIST", "CORNER", "VDD")
+
+
+def _environ(tmp_path, **changed):
+    (tmp_path / "h.spice").write_text("* header\n")
+    (tmp_path / "n.spice").write_text("* netlist\n")
+    env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "h.spice"),
+           "SIGNOFF_NETLIST": str(tmp_path / "n.spice"), "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.8"}
+    env.update({f"SIGNOFF_{key}": value for key, value in changed.items()})
+    return {key: value for key, value in env.items() if value is not None}
+
+
+def test_given_reads_what_signoff_sets(tmp_path):
+    given = common.Given(_environ(tmp_path))
+    assert (given.folder, given.corner, given.vdd) == (tmp_path, "tt", 1.8)
+    assert given.header == tmp_path / "h.spice" and given.netlist == tmp_path / "n.spice"
+
+
+@pytest.mark.parametrize("missing", KEYS)
+def test_given_refuses_a_missing_key(tmp_path, missing):
+    with pytest.raises(BenchError, match=f"SIGNOFF_{missing} is not set"):
+        common.Given(_environ(tmp_path, **{missing: None}))
+    with pytest.raises(BenchError, match=f"SIGNOFF_{missing} is not set"):
+        common.Given(_environ(tmp_path, **{missing: ""}))
+
+
+@pytest.mark.parametrize("changed, match", [({"VDD": "tt"}, "not a voltage"), ({"HEADER": "/nonexistent/h.spice"}, "no file"),
+                                            ({"NETLIST": "/nonexistent/n.spice"}, "no file")])
+def test_given_refuses_a_garbled_value(tmp_path, changed, match):
+    with pytest.raises(BenchError, match=match):
+        common.Given(_environ(tmp_path, **changed))

@@ -14,7 +14,7 @@ from pulsetread import ngspice
 from pulsetread.char import liberty, statetable
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
-from tables import bilinear
+from tables import arc_delays_ns
 
 CASES = ROOT / "tests" / "cases" / "clkmux_switch"
 VDD = 1.8
@@ -106,7 +106,7 @@ def test_resets_at_8_phases_one_just_before_a_slow_fall():
     assert sel[-1] == 0             # CLK0, the slower clock, is selected
 
 
-def test_race_sequences_of_part_2():
+def test_race_sequences():
     race = SCHEDULE.parts[2]
     assert race.periods == {"CLK0": 5.0, "CLK1": 10.0}
     selects = [e for e in SCHEDULE.events if e.kind == "select" and e.time >= race.start]
@@ -120,7 +120,7 @@ def test_race_sequences_of_part_2():
     assert selects[2].time - selects[1].time == pytest.approx(10.4)
 
 
-def test_power_up_holds_clk1_low_until_part_1():
+def test_power_up_holds_clk1_low_until_the_sweep():
     assert SCHEDULE.edges["CLK1"][0][0] > SCHEDULE.parts[1].start
     first = SCHEDULE.events[0]
     assert first.kind == "stop" and first.time < SCHEDULE.edges["CLK1"][0][0]
@@ -397,14 +397,11 @@ def test_command_fails_on_a_missing_waves_file(monkeypatch, tmp_path, capsys):
     assert code == 1 and "runt_margin" not in out and "cannot read" in err
 
 
-@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"])
-def test_command_outside_signoff_fails(monkeypatch, capsys, tmp_path, missing):
-    for key in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD"):
-        monkeypatch.setenv(f"SIGNOFF_{key}", str(tmp_path) if key in ("DIR", "HEADER", "NETLIST") else "tt")
-    monkeypatch.delenv(missing)
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main([]) == 1
     out, err = capsys.readouterr()
-    assert "runt_margin" not in out and missing in err
+    assert "runt_margin" not in out and "SIGNOFF_DIR" in err
 
 
 def test_command_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
@@ -428,20 +425,6 @@ def power_up_part(sched=SCHEDULE):
     return replace(sched, edges=edges, events=events, parts=sched.parts[:1], stop=stop)
 
 
-def clk0_to_gclk_ns(lib, slew_ns: float, load_pf: float) -> tuple[float, float]:
-    cells = lib.get_groups("cell", bench.CELL)
-    assert len(cells) == 1, f"{len(cells)} groups of cell {bench.CELL}"
-    pins = [p for p in cells[0].get_groups("pin") if p.args[0] == bench.OUTPUT]
-    arcs = [t for t in pins[0].get_groups("timing") if str(t["related_pin"]).strip('"') == "CLK0"]
-    assert len(arcs) == 1, f"{len(arcs)} arcs from CLK0 to GCLK"
-    delays = []
-    for kind in ("cell_rise", "cell_fall"):
-        (table,) = arcs[0].get_groups(kind)
-        delays.append(bilinear(table.get_array("index_1")[0], table.get_array("index_2")[0],
-                               table.get_array("values"), slew_ns, load_pf))
-    return delays[0], delays[1]
-
-
 def test_power_up_part_against_the_liberty(tmp_path):
     corner = next(c for c in ngspice.corners() if c.name == "tt")
     lib_path = ROOT / "build" / "lib" / corner.liberty
@@ -456,7 +439,7 @@ def test_power_up_part_against_the_liberty(tmp_path):
     figures, run = bench.simulate(tmp_path / "header.spice", netlist, corner.vdd, load_ff, tmp_path, sched=part)
     lib = liberty.read(lib_path)
     for name, load in (("2ff", bench.LIGHT_LOAD_FF), ("max", load_ff)):
-        rise_ns, fall_ns = clk0_to_gclk_ns(lib, bench.SLEW_NS, load / 1000)
+        rise_ns, fall_ns = arc_delays_ns(lib, bench.CELL, bench.OUTPUT, "CLK0", bench.SLEW_NS, load / 1000)
         skew_ns = fall_ns - rise_ns
         got = figures[name]
         message = (f"load {name}: Liberty CLK0 to GCLK rise {rise_ns * 1000:.1f} ps, fall {fall_ns * 1000:.1f} ps; "

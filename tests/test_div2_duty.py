@@ -10,7 +10,7 @@ from pulsetread import ngspice
 from pulsetread.char import liberty
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
-from tables import bilinear
+from tables import arc_delays_ns, bilinear
 
 CASES = ROOT / "tests" / "cases" / "div2_duty"
 VDD = 1.8
@@ -174,14 +174,11 @@ def test_command_fails_on_an_ngspice_error(monkeypatch, tmp_path, capsys):
     assert "ngspice" in err
 
 
-@pytest.mark.parametrize("missing", ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"])
-def test_command_outside_signoff_fails(monkeypatch, capsys, tmp_path, missing):
-    for key in ("DIR", "HEADER", "NETLIST", "CORNER", "VDD"):
-        monkeypatch.setenv(f"SIGNOFF_{key}", str(tmp_path) if key in ("DIR", "HEADER", "NETLIST") else "tt")
-    monkeypatch.delenv(missing)
+def test_command_outside_signoff_fails(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert div2_duty.main([]) == 1
     out, err = capsys.readouterr()
-    assert "duty" not in out and missing in err
+    assert "duty" not in out and "SIGNOFF_DIR" in err
 
 
 def test_command_with_a_missing_netlist_fails(monkeypatch, tmp_path, capsys):
@@ -202,25 +199,6 @@ def test_bilinear_reads_a_plane_exactly_and_stays_inside():
         bilinear(xs, ys, plane, 0.05, 0.0101)
 
 
-def clk_to_q_ns(lib, slew_ns: float, load_pf: float) -> tuple[float, float]:
-    cells = lib.get_groups("cell", div2_duty.CELL)
-    assert len(cells) == 1, f"{len(cells)} groups of cell {div2_duty.CELL}"
-    pins = [p for p in cells[0].get_groups("pin") if p.args[0] == "Q"]
-    assert len(pins) == 1, "no pin Q"
-    arcs = [t for t in pins[0].get_groups("timing")
-            if str(t["related_pin"]).strip('"') == "CLK" and str(t["timing_type"]).strip('"') == "rising_edge"]
-    assert len(arcs) == 1, f"{len(arcs)} rising_edge arcs from CLK to Q"
-    delays = []
-    for kind in ("cell_rise", "cell_fall"):
-        table = arcs[0].get_groups(kind)
-        assert len(table) == 1, f"no {kind} table"
-        values = table[0].get_array("values")
-        assert values.shape == (7, 7), f"{kind} is {values.shape}"
-        delays.append(bilinear(table[0].get_array("index_1")[0], table[0].get_array("index_2")[0],
-                               values, slew_ns, load_pf))
-    return delays[0], delays[1]
-
-
 def test_duty_hand_calculation(tmp_path):
     corner = next(c for c in ngspice.corners() if c.name == "tt")
     lib_path = ROOT / "build" / "lib" / corner.liberty
@@ -229,7 +207,8 @@ def test_duty_hand_calculation(tmp_path):
     assert netlist.is_file(), f"no extracted netlist {netlist} (make extract)"
     assert (corner.process, corner.temp, corner.vdd) == ("tt", 27.0, 1.8)
 
-    rise_ns, fall_ns = clk_to_q_ns(liberty.read(lib_path), div2_duty.SLEW_NS, div2_duty.LIGHT_LOAD_FF / 1000)
+    rise_ns, fall_ns = arc_delays_ns(liberty.read(lib_path), div2_duty.CELL, "Q", "CLK", div2_duty.SLEW_NS,
+                                     div2_duty.LIGHT_LOAD_FF / 1000, "rising_edge")
     hand = 50.0 + (fall_ns - rise_ns) / (2 * div2_duty.CLK_PERIOD_NS) * 100.0
 
     (tmp_path / "header.spice").write_text(common.kit_header(corner, "div2_duty"))

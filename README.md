@@ -42,10 +42,11 @@ are in `doc/design_review.rst`.
 - Proof block `clock_fabric`: both clock chains, clock A's divide-by-2/4/8 chain and the tie
   cells, placed and routed by ORFS on the project's platform `platform/pt_ck12/` (see "The proof
   block" below and `doc/block.md`).
-- The duty bench of the divider, `benches/div2_duty.py` (see "Bench div2_duty" below).
-- The remaining parts (dly2_1, dly4_1 and their part of the block, datasheets, the mux's
-  switching bench, the flaring checker and the studies) are not built yet. Each has a row in
-  `signoff/pending`.
+- The duty bench of the divider, `benches/div2_duty.py` (see "Bench div2_duty" below), and the
+  switching bench of the clock mux, `benches/clkmux_switch.py` (see "Bench clkmux_switch"
+  below), with the fault `mux_cut_feedback` that it must catch.
+- The remaining parts (dly2_1, dly4_1 and their part of the block, datasheets, the flaring
+  checker and the studies) are not built yet. Each has a row in `signoff/pending`.
 
 ## Timing at the middle of the tables
 
@@ -99,8 +100,9 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   and the whole run took 1,821 s.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
-  __clkbuf_4, and pt_ck12__clkdiv2_1 beside sky130_fd_sc_hd__dfrtp_1 dividing through a
-  __clkinv_1, and writes `doc/reports/compare.md`. It is a comparison, not a pass mark.
+  __clkbuf_4, the clock mux's CLK0 to GCLK beside __clkbuf_2, and pt_ck12__clkdiv2_1 beside
+  sky130_fd_sc_hd__dfrtp_1 dividing through a __clkinv_1, and writes `doc/reports/compare.md`.
+  It is a comparison, not a pass mark.
 - `make venv` makes `.venv` from `requirements.txt` (Python 3.11). Every Python target depends
   on it, so it need not be run by hand.
 - `.venv/bin/python -m pulsetread.models` simulates every (device, W, L) of the CDLs at seven
@@ -347,6 +349,26 @@ In the `signoff run` of `.ci/run` at commit 2cbd731 duty_pct is 50.10% at tt 27 
 ss 125 C, and lies from 49.60% (ss -40 C) to 50.57% over all six runs; every run meets the row's
 49 to 51%. `doc/clkdiv2.md` gives each load's duty and the transition rating of Q.
 
+## Bench clkmux_switch
+
+signoff runs `benches/clkmux_switch.py` as a command bench on pt_ck12__clkmux2_1 at each corner
+and at -40 and 125 C, against the rows mux_no_runt and mux_distortion. One ngspice process holds
+two instances of the cell, GCLK at 2 fF and at its max_capacitance in the corner's Liberty, and
+runs the whole schedule as one transient at a 20 ps maximum step: a power-up with CLK1 held low
+and flop 1 set by `.ic`, SEL changes at 32 phases of CLK1 both ways with CLK0 at 100 MHz and
+CLK1 at 161.8 MHz, RESET_B at 8 phases, and two race sequences with CLK0 at 200 MHz and CLK1 at
+100 MHz. Every interval between GCLK's 50% crossings counts, high and low, and a clock that
+misses its deadline or a GCLK that does not stop in reset counts as a pulse of zero length.
+`doc/clkmux2.md`, "Switching test", gives the schedule, the rules and the figures.
+
+In `signoff run signoff/pt_ck12.toml --only spec,faults` at commit de948a2 every run met both
+rows. runt_margin_ps ranged from 18.47 ps (tt -40 C) to 22.91 ps (tt 125 C), both at
+max_capacitance, and distortion_pct from 1.09% (tt 125 C) to 1.53% (ss -40 C). The fault
+`mux_cut_feedback` (`tests/faults/mux_cut_feedback.patch`) ties the cross terms of both flops'
+D gates to VGND in a copy of the schematic and the layout source. In the same run it gave
+runt_margin_ps from -2,833.5 to -2,725.8 ps, a low gap of 195 to 303 ps where two gated clocks
+overlap, and the faults check found it caught by mux_no_runt.
+
 ## References
 
 Cited by title and section: "Transistor Flaring in Deep Submicron - Design Considerations",
@@ -362,14 +384,16 @@ cells/NAME/             NAME.py NAME.cdl NAME.v
 pulsetread/             ngspice.py (the one simulation layer), rules.py, models.py (device bins), layout/,
                         char/ (characteriser), views/ (Verilog), platform.py (platform Tcl),
                         blockcount.py (master count of the block)
-benches/                compare.py (clock cells and the divider beside the kit's), div2_duty.py (divider duty)
+benches/                compare.py (clock cells, the mux and the divider beside the kit's), div2_duty.py
+                        (divider duty), clkmux_switch.py (the mux's switching test), common.py
+                        (waveform, Liberty and environment readers of the command benches)
 block/clock_fabric/     the proof block: RTL, SDC, ORFS design configuration, dont_touch hook
 platform/pt_ck12/       the ORFS platform
 signoff/                pt_ck12.toml, pt_ck12.limits.toml (locked copy), pending
 lef/ lib/ verilog/      committed views, each generated (see its header)
 doc/                    design_review.rst (review table), block.md (block and platform), parts.md
                         (rules of parts not built yet), reports/
-tests/                  pytest; tests/cases/ own inputs
+tests/                  pytest; tests/cases/ own inputs; tests/faults/ deliberate test bugs (patches)
 ```
 
 `signoff/pt_ck12.limits.toml` is a locked copy of the specification, and `signoff run` compares

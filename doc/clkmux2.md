@@ -207,8 +207,129 @@ From `make lib` at commit be104b6 (`lib/*.lib`, `build/lib/characterise.log`), a
 
 GCLK's fall less its rise is +7.3 ps (CLK0) and +1.7 ps (CLK1) at tt, and -4.2 ps and
 -11.9 ps at ss: a low pulse of CLK1 at ss loses about 12 ps through the cell, against the 62 ps
-that 98% of a 3.09 ns half-period leaves. The switching test of use case 1 is the next issue's
-bench (clkmux_switch), and stands in `signoff/pending`.
+that 98% of a 3.09 ns half-period leaves. The switching test below measures what that costs
+on GCLK.
+
+## Switching test
+
+`benches/clkmux_switch.py` is the cell's switching test. signoff runs it as a command bench on
+the extracted netlist at each corner and at -40 and 125 C, and judges the rows mux_no_runt and
+mux_distortion on its figures. It is a command rather than a deck because GCLK's second load is
+read from the corner's Liberty in `build/lib`.
+
+One ngspice process holds two instances of the cell, fed by the same four sources. GCLK drives
+2 fF in one and its max_capacitance in the other. Every input edge is a straight ramp of 50 ps
+(20 to 80%). Both instances start from the power-up state below, set by `.ic`, and the whole
+schedule runs as one transient with a largest step of 20 ps. The schedule is fixed in the source
+(`schedule()`), and the bench stops with an error when a source of the deck does not cross 50%
+within 2 ps of the time the schedule gives it.
+
+| part | clocks | sequence |
+|---|---|---|
+| power-up | CLK0 100 MHz, CLK1 held low | M1 = EN1 = 1 and flop 0 clear by `.ic`, SEL low, so flop 1 blocks CLK0. RESET_B falls at 12 ns and rises at 28.5 ns, in a low phase of CLK0. |
+| sweep | CLK0 100 MHz, CLK1 161.8 MHz | SEL rises and falls at 32 phases, k/32 of a CLK1 period after a CLK1 fall (k = 0 to 31), 64 changes in all. Then RESET_B falls and rises at 8 phases, k/8 of the selected clock's period after its fall, and the other side is selected while RESET_B is low. The first fall lies 0.1 ns before a fall of CLK0, the slower clock, while CLK0 is selected. |
+| race | CLK0 200 MHz, CLK1 100 MHz, CLK1 falling 0.35 ns after every other CLK0 fall | RESET_B rises 1.5 ns before such a CLK0 fall with SEL low, and SEL rises 0.1 ns after that fall. After a reset the same start runs again, and SEL returns 10.5 ns after the CLK0 fall, while flop 1 is enabled. |
+
+Between the parts the clocks change while RESET_B holds GCLK low. A change that the schedule is
+free to place (SEL while RESET_B is low, and the RESET_B falls that end a part) lies at least
+0.25 ns from every clock edge. A run at a 5 ps step at ss 125 C stopped with "timestep too
+small" at such a SEL change that fell on a CLK0 edge, and ran through once the change was
+moved clear of it.
+
+Each SEL change and each RESET_B edge opens a window that lasts until the next one. The post
+script (`judge()`) reads GCLK's 50% crossings and applies these rules at each load.
+
+| rule | judged as |
+|---|---|
+| every interval between two crossings, high or low, anywhere in the run | its length less 98% of the part's shorter half-period (5 ns in the power-up part, where only CLK0 runs, 3.09 ns in the sweep, 2.5 ns in the race); the least is runt_margin_ps |
+| after a SEL change | the selected clock's first rise on GCLK within T_old + 2 T_new |
+| after a RESET_B rise | the selected clock's first rise on GCLK within 2 T_sel |
+| from that first rise to the window's end | every edge of the selected clock on GCLK, in the same sense and 0 to 1 ns later, and no other crossing |
+| from 1.25 periods of the slower clock after a RESET_B fall until its rise | GCLK low, with no crossing |
+| steady pulses | each interval between two GCLK edges of a window's steady part less the interval between the clock edges they follow, as a share of the part's shorter half-period; the largest is distortion_pct |
+
+A window that breaks a rule counts as a pulse of zero length, so runt_margin_ps is then -98% of
+the half-period. A window that the next event cuts before its deadline is not judged on its own,
+and the next window's deadline holds. Three are cut by design: both race releases, with SEL
+rising 1.6 ns later, and the second race's SEL rise, with SEL returning 10.4 ns later.
+
+| printed | meaning |
+|---|---|
+| load_max_ff | GCLK's max_capacitance in the corner's Liberty, in fF |
+| runt_margin_2ff_ps, runt_margin_max_ps | runt_margin_ps at each load |
+| distortion_2ff_pct, distortion_max_pct | distortion_pct at each load |
+| shortest_high_ps, shortest_low_ps | the shortest high and low interval of GCLK at either load |
+| misses | windows that broke a rule, at either load (each is also printed on stderr) |
+| time_points | the transient's time points (`rusage tranpoints`) |
+| runt_margin_ps | the lesser of the two loads, judged by mux_no_runt (at least 0) |
+| distortion_pct | the larger of the two loads, judged by mux_distortion (at most 2%) |
+
+The figures below are from `signoff run signoff/pt_ck12.toml --only spec,faults` at commit
+de948a2, on the netlists that signoff extracted from that commit's layout. Each run met both
+rows, with no miss at either load.
+
+| corner, temperature | load_max_ff | runt_margin 2 fF, max | shortest high, low | distortion 2 fF, max |
+|---|---|---|---|---|
+| tt 1.80 V, -40 C | 85.375 | 40.64, 18.47 ps | 2,468.47, 2,490.64 ps | 0.38, 1.46% |
+| tt 1.80 V, 125 C | 85.375 | 47.49, 22.91 ps | 2,497.49, 2,472.91 ps | 0.34, 1.09% |
+| ss 1.60 V, -40 C | 57.29 | 31.72, 18.93 ps | 2,469.14, 2,481.72 ps | 0.74, 1.53% |
+| ss 1.60 V, 125 C | 57.29 | 43.82, 22.10 ps | 2,493.82, 2,472.10 ps | 0.53, 1.13% |
+
+The shortest intervals are the race's 2.5 ns pulses of CLK0, and the least margin is always at
+max_capacitance. At -40 C GCLK's rise is the slower edge at max_capacitance, and the high
+pulses lose up to 31.5 ps. At 125 C the fall is the slower edge, and the low pulses lose up to
+27.9 ps. The 2% of mux_distortion is 50 ps of a 2.5 ns half-period, so 12 ps of it are left at
+ss -40 C.
+
+The fault `mux_cut_feedback` (`tests/faults/mux_cut_feedback.patch`) ties the cross terms of
+both flops' D gates to VGND, in the schematic and in the layout source of a copy, so that
+D0 = !SEL and D1 = SEL. The copy's layout passed signoff's drc and lvs checks against the copy's
+schematic in a run made while the patch was written. In the faults check of the run above the
+bench gave these figures on the copy, and mux_no_runt failed at every corner and temperature.
+
+| corner, temperature | runt_margin_ps | shortest low |
+|---|---|---|
+| tt 1.80 V, -40 C | -2,725.77 ps | 302.66 ps |
+| tt 1.80 V, 125 C | -2,830.10 ps | 198.33 ps |
+| ss 1.60 V, -40 C | -2,764.30 ps | 264.13 ps |
+| ss 1.60 V, 125 C | -2,833.51 ps | 194.92 ps |
+
+The short low is the gap where both gated clocks overlap after a SEL change. Each enable still
+changes only while its own clock is low, so every high interval stays a whole input pulse and
+the bench finds no deadline missed.
+
+The 20 ps step was held against 5 ps at ss 125 C. The bench was run outside signoff on the
+header and netlist of that signoff run (`build/signoff/pt_ck12/spec/clkmux_switch/ss_temp_125`),
+as `SIGNOFF_DIR=build/steps/STEP SIGNOFF_HEADER=.../header.spice SIGNOFF_NETLIST=.../cells.spice
+SIGNOFF_CORNER=ss SIGNOFF_VDD=1.6 .venv/bin/python benches/clkmux_switch.py --lib-dir build/lib
+--max-step-ps STEP` at commit de948a2, the two runs side by side on an 8-core machine.
+
+| figure | 20 ps | 5 ps | change |
+|---|---|---|---|
+| runt_margin_2ff_ps | 43.82 ps | 43.61 ps | 0.21 ps |
+| runt_margin_max_ps | 22.10 ps | 22.09 ps | 0.01 ps |
+| shortest_high_ps | 2,493.82 ps | 2,493.61 ps | 0.21 ps |
+| shortest_low_ps | 2,472.10 ps | 2,472.09 ps | 0.01 ps |
+| distortion_2ff_pct | 0.5317% | 0.5686% | 0.92 ps of 2.5 ns |
+| distortion_max_pct | 1.1294% | 1.1295% | under 0.01 ps |
+| time_points | 158,726 | 606,630 | |
+| elapsed (`/usr/bin/time`) | 90.6 s | 341.6 s | |
+
+Every figure moved by less than 1 ps, within the 2 ps the step is allowed. One run at ss 125 C
+takes 90.6 s of one core at the 20 ps step, inside the budget of 5 min for one run at ss.
+
+In the sweep the 64 SEL changes lie at 32 phases of CLK1 by construction. Against CLK0's fall
+they fall at phases no more than 0.51 ns apart over its 10 ns period, in both directions.
+
+`tests/test_clkmux_switch.py` holds the schedule (phases, deadlines, window lengths, the race
+timing) and the post script. The post script's cases run on waveforms of the flops' model
+(`statetable.step`) over the whole schedule, with GCLK's rise and fall delays set: a skew 1 ps
+inside and 1 ps outside the runt limit, short highs and lows in both orders, a flop that never
+enables, a mux that ignores RESET_B, a GCLK held high in reset, a dead GCLK, and empty or
+garbled output files, which stop the command with no figure. One case runs the power-up part
+alone at tt 27 C on the extracted netlist and holds the shortest high and low pulses and the
+distortion to the Liberty's CLK0 to GCLK rise and fall delays at the same slew and load, within
+2 ps, at both loads.
 
 ## Status
 
@@ -219,4 +340,4 @@ bench (clkmux_switch), and stands in `signoff/pending`.
 | Liberty | tt and ss in lib/, statetable form; signoff's logic, liberty and arcs checks (see the README) |
 | Verilog model | the two flops, the clear and the gating, specify from the typical Liberty; tested against the statetable |
 | block | clock_fabric's mux between the two buffered clocks; routed, its LVS and DRC pass |
-| switching bench clkmux_switch, its fault and cases | not built (next issue), rows in `signoff/pending` |
+| switching bench clkmux_switch | mux_no_runt and mux_distortion met at tt and ss, -40 and 125 C; the fault mux_cut_feedback caught (see "Switching test") |
