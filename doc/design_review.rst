@@ -227,8 +227,10 @@ or lef is that check within it. A key such as ``plan:flare:checker`` is a row of
        brackets. pt_ck12__clkdiv2_1 runs as four ngspice sessions a corner from ``.ic`` starts
        (pulsetread/char/flop.py), and ``test_budget_of_this_run`` counts its model loads. The
        mux runs as four sessions a corner (pulsetread/char/clockmux.py); its timed transient
-       is in doc/clkmux2.md, "Characterisation". The 15 min budget is not met and stands as
-       ``plan:budget:char_minutes``.
+       is in doc/clkmux2.md, "Characterisation". In the clone of the ``.ci/run`` at af56ff2,
+       ``taskset -c 0,1 .venv/bin/python -m pulsetread.char`` characterised every cell at tt and
+       ss in 377.7 s on 2 cores, inside the 15 min budget (752 s of session time, against
+       2,886 s on the host of ``make lib`` at be104b6).
    * - SR-7
      - RESET_B falling 0.1 ns before a CLK0 fall lets one whole pulse pass, which is correct,
        but GCLK then falls after the one-period mark. About 5% of reset phases fail a correct
@@ -344,4 +346,4 @@ or lef is that check within it. A key such as ``plan:flare:checker`` is a row of
        just made, and the budget's own tests hold the limit and one point past it. In
        ``make lib`` at be104b6 a corner took 1.20 million time points at tt and 1.27 million at
        ss (the mux 0.67 and 0.72 million), with the three clock cells' tables at a 5 ps step.
-       The minutes of the budget are not met: ``plan:budget:char_minutes``.
+       The minutes of the budget are met at af56ff2 (377.7 s on 2 cores, see SR-6).

@@ -84,7 +84,10 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   of session time at tt and ss (`build/lib/characterise.log` of `make lib` at be104b6, the mux
   2,223 s), and the Liberty, Verilog and LEF that `.ci/run` built at db7e3d0 were byte-equal to
   the committed views (the mux there took 1,537 and 1,581 transients at tt and ss, the arcs'
-  middle point now being the chosen side state's transient).
+  middle point now being the chosen side state's transient). In the clone of the `.ci/run` at
+  af56ff2, `taskset -c 0,1 .venv/bin/python -m pulsetread.char --out /tmp/char2` took 377.7 s
+  on 2 cores and 752 s of session time, so the host of that run meets the characterisation
+  budget of 15 min.
 - `make block` depends on `make lib`, so on a clean tree it extracts and characterises the
   library before ORFS starts. It then runs ORFS on `block/clock_fabric/config.mk` with the
   platform `platform/pt_ck12/`, copies `6_final.odb` and `6_final.gds` to `build/block/`, and
@@ -93,11 +96,12 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   on 2 cores, measured in the review of commit 72ce84d.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
-  SIGNOFF FAIL or a failed test. In `.ci/run` at commit db7e3d0 (a clean clone, an empty HOME,
-  2 cores) signoff's last line was
-  `SIGNOFF OPEN pt_ck12 (not signed off): 12 passed; open: spec; not applicable: goals, faults`,
-  the open spec items being the mux bench's rows of `signoff/pending`, pytest passed 524 tests,
-  and the whole run took 1,821 s.
+  SIGNOFF FAIL or a failed test. In `.ci/run` at commit af56ff2 (a clean clone, an empty HOME,
+  `CI=true`, a read-only copy of shared/ beside it, `taskset -c 0,1`) signoff's last line was
+  `SIGNOFF PASS pt_ck12: 14 passed; not applicable: goals`, pytest passed 592 tests, and the
+  whole run took 1,031 s. signoff judges what is built. The project's own rows of
+  `signoff/pending` (`plan:...`) still stand for the parts of the plan not built yet, so the
+  library is not released.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
 - `make compare` simulates the clock cells beside sky130_fd_sc_hd__clkinv_1, __clkbuf_2 and
   __clkbuf_4, the clock mux's CLK0 to GCLK beside __clkbuf_2, and pt_ck12__clkdiv2_1 beside
