@@ -11,9 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
-from benches.common import BenchError, Given, corner_liberty, crossings, max_capacitance_ff, read_waves  # noqa: E402
+from benches.common import (BenchError, Given, corner_liberty, crossings, loaded_instances,  # noqa: E402
+                            max_capacitance_ff, read_waves)
 from pulsetread import ngspice  # noqa: E402
-from pulsetread.char.netlist import subckt_ports  # noqa: E402
+from pulsetread.char import settings  # noqa: E402
 from pulsetread.char.settings import CharError  # noqa: E402
 from pulsetread.ngspice import SimError  # noqa: E402
 
@@ -50,9 +51,9 @@ RACE_RETURN_NS = 10.5           # race: SEL returns this long after it, while fl
 # ngspice stopped (timestep too small) at ss 125 C where SEL changed in reset on a CLK0 fall.
 EDGE_CLEAR_NS = 0.25
 
-# power-up with CLK1 low and flop 1 set (M1 = EN1 = 1), flop 0 clear with CLK0 low
-POWER_UP = {"ma0": 0, "mb0": 1, "mf0": 0, "sa0": 1, "en0": 0, "sf0": 1,
-            "ma1": 1, "mb1": 0, "mf1": 1, "sa1": 0, "en1": 1, "sf1": 0}
+# the characteriser's start state with flop 1 set (M1 = EN1 = 1) and flop 0 clear; with SEL
+# low and CLK1 held low it is the power-up in which flop 1 blocks CLK0
+POWER_UP_STATE = "sel1"
 
 # instance -> (output node, load name)
 LOADS = {"x0": ("g0", "2ff"), "x1": ("g1", "max")}
@@ -243,6 +244,20 @@ def schedule() -> Schedule:
     return Schedule(edges, start, events, parts, end)
 
 
+def power_up(path: Path = settings.SETTINGS) -> dict[str, int]:
+    """Net -> level of the power-up state, read from rules/char.toml; CharError unless flop 1's
+    enable and master start set and flop 0's enable clear."""
+    setup = settings.load(path).cells.get(CELL)
+    if setup is None or setup.mux is None or POWER_UP_STATE not in (setup.states or {}):
+        raise CharError(f"{path}: no state {POWER_UP_STATE} of a mux {CELL}")
+    nets = setup.states[POWER_UP_STATE]
+    en0, en1 = setup.mux["enables"]
+    if (nets.get(en0), nets.get(en1), nets.get("mf1")) != (0, 1, 1):
+        raise CharError(f"{path}: state {POWER_UP_STATE} of {CELL} does not start with {en1} and mf1 set "
+                        f"and {en0} clear")
+    return dict(nets)
+
+
 def pwl(start: int, edges: list[tuple[float, int]], vdd: float, name: str) -> str:
     """A PWL source through each edge's 50% time with a straight ramp of RAMP_NS."""
     points = [(0.0, start * vdd)]
@@ -261,22 +276,15 @@ def pwl(start: int, edges: list[tuple[float, int]], vdd: float, name: str) -> st
 
 def deck(header: Path, netlist: Path, vdd: float, max_load_ff: float, sched: Schedule,
          max_step_ps: float = MAX_STEP_PS) -> str:
-    ports = subckt_ports(netlist, CELL)
+    start = power_up()
     lines = [f"* clkmux_switch: {CELL}, SEL and RESET_B swept against two clocks",
              f'.include "{Path(header).resolve()}"',
              f'.include "{Path(netlist).resolve()}"',
              f"vpwr vpwr 0 {vdd:g}"]
     for pin in PINS:
         lines.append(f"v{NODES[pin]} {NODES[pin]} 0 {pwl(sched.start[pin], sched.edges[pin], vdd, pin)}")
-    for instance, (node, _) in LOADS.items():
-        nodes = {**NODES, OUTPUT: node, "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
-        if sorted(ports) != sorted(nodes):
-            raise CharError(f"{netlist}: {CELL} has ports {' '.join(ports)}, want {' '.join(sorted(nodes))}")
-        lines.append(f"{instance} {' '.join(nodes[port] for port in ports)} {CELL}")
-    lines += [f"cl0 g0 0 {LIGHT_LOAD_FF:g}f",
-              f"cl1 g1 0 {max_load_ff:.6g}f",
-              ".ic " + " ".join(f"v({instance}.{net})={level * vdd:g}"
-                                for instance in LOADS for net, level in POWER_UP.items()),
+    lines += loaded_instances(netlist, CELL, OUTPUT, NODES, LOADS, (LIGHT_LOAD_FF, max_load_ff))
+    lines += [*(ngspice.initial(start, vdd, instance) for instance in LOADS),
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -319,11 +327,12 @@ def _steady(gclk, i: int, clock: list[tuple[float, int]], event: Event) -> list[
     """From GCLK's rise gclk[i] on, every edge of the selected clock before the window's end is
     on GCLK in order, each within DELAY_MAX_NS, and nothing else is: [(clock edge, GCLK edge)]."""
     g = gclk[i][0]
-    rises = [t for t, level in clock if level == 1 and 0 < g - t <= DELAY_MAX_NS]
-    if not rises:
+    first = bisect.bisect_left(clock, (g, 0)) - 1
+    while first >= 0 and clock[first][1] != 1:
+        first -= 1
+    if first < 0 or not 0 < g - clock[first][0] <= DELAY_MAX_NS:
         return None
-    first = bisect.bisect_left(clock, (rises[-1], 1))
-    expected = [edge for edge in clock[first:] if edge[0] < event.end]
+    expected = clock[first:bisect.bisect_left(clock, (event.end, 0))]
     if len(expected) < 3:
         raise BenchError(f"{event.label} at {event.time:.3f} ns: the window to {event.end:.3f} ns holds "
                          f"{len(expected)} edges of the selected clock from GCLK's rise at {g:.3f} ns, "
@@ -411,6 +420,8 @@ def simulate(header: Path, netlist: Path, vdd: float, max_load_ff: float, workdi
     (workdir / WAVES).unlink(missing_ok=True)
     sched = sched or schedule()
     run = ngspice.run(deck(header, netlist, vdd, max_load_ff, sched, max_step_ps), workdir, "clkmux_switch")
+    if run.time_points is None:
+        raise BenchError(f"clkmux_switch: ngspice printed no time-point count; see {workdir / 'clkmux_switch.out'}")
     times, waves = read_waves(workdir / WAVES, wave_nodes())
     check_sources(times, waves, vdd, sched)
     return {load: judge(times, waves[node], vdd, sched, load) for node, load in LOADS.values()}, run

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
 from pulsetread import ngspice  # noqa: E402
 from pulsetread.char import liberty  # noqa: E402
+from pulsetread.char.netlist import subckt_ports  # noqa: E402
 from pulsetread.char.settings import CharError  # noqa: E402
 from pulsetread.ngspice import Corner, SimError  # noqa: E402
 
@@ -78,6 +79,22 @@ def max_capacitance_ff(path: Path, cell: str, pin: str) -> float:
     if not math.isfinite(value) or value <= 0:
         raise CharError(f"{path}: {cell} pin {pin} max_capacitance {pins[0]['max_capacitance']}, not a load")
     return value * 1000.0
+
+
+def loaded_instances(netlist: Path, cell: str, output: str, inputs: dict[str, str],
+                     loads: dict[str, tuple[str, str]], loads_ff: tuple[float, ...]) -> list[str]:
+    """An instance of cell for each of loads (instance -> output node, load name), its inputs on
+    the shared nodes of inputs (pin -> node), supplies on vpwr and 0, and the output's
+    capacitor of loads_ff, in order."""
+    ports = subckt_ports(netlist, cell)
+    lines, caps = [], []
+    for n, ((instance, (node, _)), load_ff) in enumerate(zip(loads.items(), loads_ff, strict=True)):
+        nodes = {**inputs, output: node, "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
+        if sorted(ports) != sorted(nodes):
+            raise CharError(f"{netlist}: {cell} has ports {' '.join(ports)}, want {' '.join(sorted(nodes))}")
+        lines.append(f"{instance} {' '.join(nodes[port] for port in ports)} {cell}")
+        caps.append(f"cl{n} {node} 0 {load_ff:.6g}f")
+    return lines + caps
 
 
 def corner_liberty(corner: str, lib_dir: Path) -> Path:

@@ -271,8 +271,7 @@ def deck(cells: list[Cell], corner: ngspice.Corner) -> str:
             lines.append(f"va{i} a{i} 0 {ramp}")
             lines += [f"v{nets[pin]} {nets[pin]} 0 {level * vdd:g}" for pin, level in MUX_HELD.items()]
             lines += [f"x{i} {_connect(cell.ports, nets)} {cell.name}",
-                      ".ic " + " ".join(f"v(x{i}.{net})={level * vdd:g}"
-                                        for net, level in cell.start_nets.items())]
+                      ngspice.initial(cell.start_nets, vdd, f"x{i}")]
         elif not cell.divider:
             lines += [f"va{i} a{i} 0 {ramp}",
                       f"x{i} a{i} 0 0 vpb{i} vpwr{i} y{i} {cell.name}"]

@@ -9,10 +9,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))  # run as a script from benches/
 
-from benches.common import BenchError, Given, corner_liberty, crossings, max_capacitance_ff, read_waves  # noqa: E402
+from benches.common import (BenchError, Given, corner_liberty, crossings, loaded_instances,  # noqa: E402
+                            max_capacitance_ff, read_waves)
 from pulsetread import ngspice  # noqa: E402
-from pulsetread.char.netlist import subckt_ports  # noqa: E402
-from pulsetread.char.settings import CharError  # noqa: E402
 from pulsetread.ngspice import SimError  # noqa: E402
 
 CELL = "pt_ck12__clkdiv2_1"
@@ -81,7 +80,6 @@ def worse(duties: dict[str, float]) -> tuple[str, float]:
 
 
 def deck(header: Path, netlist: Path, vdd: float, max_load_ff: float) -> str:
-    ports = subckt_ports(netlist, CELL)
     pw = CLK_PERIOD_NS / 2 - RAMP_NS
     release_start = release_ns() - RAMP_NS / 2
     lines = [f"* div2_duty: {CELL} at a {1000 / CLK_PERIOD_NS:g} MHz clock",
@@ -90,14 +88,9 @@ def deck(header: Path, netlist: Path, vdd: float, max_load_ff: float) -> str:
              f"vpwr vpwr 0 {vdd:g}",
              f"vclk clk 0 pulse(0 {vdd:g} {LEAD_NS:g}n {RAMP_NS:.6g}n {RAMP_NS:.6g}n {pw:.6g}n {CLK_PERIOD_NS:g}n)",
              f"vrb rb 0 pwl(0 0 {release_start:.6g}n 0 {release_start + RAMP_NS:.6g}n {vdd:g})"]
-    for instance, (node, _) in LOADS.items():
-        nodes = {"CLK": "clk", "RESET_B": "rb", OUTPUT: node, "VGND": "0", "VNB": "0", "VPB": "vpwr", "VPWR": "vpwr"}
-        if sorted(ports) != sorted(nodes):
-            raise CharError(f"{netlist}: {CELL} has ports {' '.join(ports)}, want {' '.join(sorted(nodes))}")
-        lines.append(f"{instance} {' '.join(nodes[port] for port in ports)} {CELL}")
-    lines += [f"cl0 q0 0 {LIGHT_LOAD_FF:g}f",
-              f"cl1 q1 0 {max_load_ff:.6g}f",
-              ".control",
+    lines += loaded_instances(netlist, CELL, OUTPUT, {"CLK": "clk", "RESET_B": "rb"}, LOADS,
+                              (LIGHT_LOAD_FF, max_load_ff))
+    lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",

@@ -130,6 +130,12 @@ def preamble(title: str, corner: Corner, includes=(), lib: Path | None = None) -
             ".option seed=1"]
 
 
+def initial(levels: dict[str, int], vdd: float, instance: str = "") -> str:
+    """The .ic card that starts each net at its level (0 or 1) of vdd, inside instance if named."""
+    prefix = f"{instance}." if instance else ""
+    return ".ic " + " ".join(f"v({prefix}{net})={level * vdd:g}" for net, level in levels.items())
+
+
 def tran(step_ns: float, stop_ns: float, max_step_ns: float) -> str:
     return f"tran {step_ns:.6g}n {stop_ns:.6g}n 0 {max_step_ns:.6g}n"
 

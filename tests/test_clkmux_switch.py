@@ -14,6 +14,7 @@ from pulsetread import ngspice
 from pulsetread.char import liberty, statetable
 from pulsetread.char.settings import CharError
 from pulsetread.rules import ROOT
+from char_toml import edited
 from tables import arc_delays_ns
 
 CASES = ROOT / "tests" / "cases" / "clkmux_switch"
@@ -124,7 +125,26 @@ def test_power_up_holds_clk1_low_until_the_sweep():
     assert SCHEDULE.edges["CLK1"][0][0] > SCHEDULE.parts[1].start
     first = SCHEDULE.events[0]
     assert first.kind == "stop" and first.time < SCHEDULE.edges["CLK1"][0][0]
-    assert bench.POWER_UP["en1"] == bench.POWER_UP["mf1"] == 1
+    start = bench.power_up()
+    assert (start["en1"], start["mf1"], start["en0"]) == (1, 1, 0)
+
+
+SEL1_NETS = "nets = {ma0 = 0, mb0 = 1, mf0 = 0, sa0 = 1, en0 = 0, sf0 = 1, ma1 = 1, mb1 = 0, mf1 = 1, sa1 = 0, en1 = 1, sf1 = 0}"
+
+
+@pytest.mark.parametrize("old, new, match", [
+    ("mf1 = 1, sa1 = 0, en1 = 1", "mf1 = 0, sa1 = 1, en1 = 0", "does not start with en1 and mf1 set"),
+    ("en0 = 0, sf0 = 1, ma1 = 1", "en0 = 1, sf0 = 0, ma1 = 1", "en0 clear"),
+])
+def test_power_up_refuses_a_state_without_flop_1_set(tmp_path, old, new, match):
+    with pytest.raises(CharError, match=match):
+        bench.power_up(edited(tmp_path, SEL1_NETS, SEL1_NETS.replace(old, new)))
+
+
+def test_power_up_refuses_a_missing_state(tmp_path):
+    path = edited(tmp_path, "[cell.pt_ck12__clkmux2_1.states.sel1]", "[cell.pt_ck12__clkmux2_1.states.other]")
+    with pytest.raises(CharError):
+        bench.power_up(path)
 
 
 def test_free_changes_keep_clear_of_clock_edges():
@@ -296,8 +316,10 @@ def test_deck_sources_loads_state_and_step(tmp_path):
     assert re.search(r"(?m)^cl0 g0 0 2f$", text) and re.search(r"(?m)^cl1 g1 0 57\.3f$", text)
     assert re.search(r"(?m)^x0 vpwr g0 sel ck1 0 rb ck0 0 vpwr pt_ck12__clkmux2_1$", text)
     assert re.search(r"(?m)^x1 vpwr g1 sel ck1 0 rb ck0 0 vpwr pt_ck12__clkmux2_1$", text)
-    ic = re.search(r"(?m)^\.ic (.*)$", text)[1].split()
-    assert "v(x0.en1)=1.6" in ic and "v(x1.mf1)=1.6" in ic and "v(x1.en0)=0" in ic and len(ic) == 24
+    cards = re.findall(r"(?m)^\.ic (.*)$", text)
+    ic = [word for card in cards for word in card.split()]
+    assert len(cards) == 2 and len(ic) == 24
+    assert "v(x0.en1)=1.6" in ic and "v(x1.mf1)=1.6" in ic and "v(x1.en0)=0" in ic
 
 
 def test_deck_refuses_other_ports(tmp_path):
@@ -357,7 +379,7 @@ def _waves_file(path, sched=SCHEDULE, gclk=None):
     path.write_text("\n".join(lines) + "\n")
 
 
-def _run_main(monkeypatch, tmp_path, capsys, write):
+def _run_main(monkeypatch, tmp_path, capsys, write, time_points=1234):
     (tmp_path / "h.spice").write_text("* header\n")
     netlist = _cell(tmp_path)
     for key, value in {"DIR": tmp_path / "run", "HEADER": tmp_path / "h.spice", "NETLIST": netlist,
@@ -366,7 +388,7 @@ def _run_main(monkeypatch, tmp_path, capsys, write):
 
     def fake_run(deck, workdir, name):
         write(workdir / bench.WAVES)
-        return ngspice.Run({}, 1, 0.0, "", 1234)
+        return ngspice.Run({}, 1, 0.0, "", time_points)
 
     monkeypatch.setattr(bench.ngspice, "run", fake_run)
     code = bench.main(["--lib-dir", str(CASES)])
@@ -390,6 +412,11 @@ def test_command_fails_on_an_empty_or_garbled_waves_file(monkeypatch, tmp_path, 
     assert code == 1
     assert "runt_margin" not in out and "distortion" not in out
     assert "clkmux_switch:" in err
+
+
+def test_command_fails_when_ngspice_counts_no_time_points(monkeypatch, tmp_path, capsys):
+    code, out, err = _run_main(monkeypatch, tmp_path, capsys, _waves_file, time_points=None)
+    assert code == 1 and "runt_margin" not in out and "no time-point count" in err
 
 
 def test_command_fails_on_a_missing_waves_file(monkeypatch, tmp_path, capsys):

@@ -106,7 +106,7 @@ def second():
             lines.append(f"v{pin.lower()}_{k} {nodes[pin]} 0 pwl(" + " ".join(f"{t:.6g}n {v:.6g}" for t, v in points) + ")")
         lines += [f"x{k} {' '.join(nodes[p] for p in ('CLK0', 'CLK1', 'GCLK', 'RESET_B', 'SEL', 'VGND', 'VNB', 'VPB', 'VPWR'))} {CELL}",
                   f"c_{k} g_{k} 0 2f",
-                  ".ic " + " ".join(f"v(x{k}.{n})={v * vdd:g}" for n, v in start.items())]
+                  ngspice.initial(start, vdd, f"x{k}")]
         measures.append(f"meas tran e_{k} find v(x{k}.{enable}) at={END_NS - 0.05}n")
     measures += [f"meas tran q_edge integ i(vpwr_energy) from=1.5n to=3.5n",
                  f"meas tran q_rest integ i(vpwr_energy) from=4.0n to=6.0n",

@@ -325,3 +325,8 @@ def test_no_other_file_starts_ngspice():
     found = [str(path.relative_to(ROOT)) for folder in ("pulsetread", "benches", "tests")
              for path in sorted((ROOT / folder).rglob("*.py")) if starts.search(path.read_text())]
     assert found == ["pulsetread/ngspice.py"]
+
+
+def test_initial_card_of_levels_inside_an_instance_or_not():
+    assert ngspice.initial({"ma0": 1, "en0": 0}, 1.6, "x3") == ".ic v(x3.ma0)=1.6 v(x3.en0)=0"
+    assert ngspice.initial({"q_a": 1}, 1.8) == ".ic v(q_a)=1.8"

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from ..ngspice import Corner, Session, tran
+from ..ngspice import Corner, Session, initial, tran
 from . import search
 from .combinational import LEAD_NS, cell_preamble
 from .constraints import FIRST_WINDOW_NS, NEXT_WINDOW_NS
@@ -110,7 +110,7 @@ def deck(cell: str, netlist: Path, ports: list[str], setup, corner: Corner, k: s
         level = setup.pins[state][pin] * vdd
         lines.append(f"v{role}_{k} {role}_{k} 0 pwl(0 {level:g} 1n {level:g})")
     lines += [f"x{k} {' '.join(nodes[p] for p in ports)} {cell}", f"cl_{k} g_{k} 0 1f",
-              ".ic " + " ".join(f"v(x{k}.{net})={v * vdd:g}" for net, v in setup.states[state].items())]
+              initial(setup.states[state], vdd, f"x{k}")]
     return "\n".join(lines + [".end", ""])
 
 

@@ -3,7 +3,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..ngspice import Corner, Session
+from ..ngspice import Corner, Session, initial
 from . import constraints
 from .combinational import LEAD_NS, cell_preamble
 from .netlist import EXTRACTED, extracted
@@ -70,7 +70,7 @@ def deck(cell: str, netlist: Path, ports: list[str], pins: tuple[str, str, str],
                   f"x{k} {' '.join(nodes[p] for p in ports)} {cell}", f"cl_{k} q_{k} 0 1f"]
         levels = {f"x{k}.{net}": v for net, v in states[state].items()}
         levels[f"q_{k}"] = 1 if state.startswith("q1") else 0
-        lines.append(".ic " + " ".join(f"v({n})={v * vdd:g}" for n, v in levels.items()))
+        lines.append(initial(levels, vdd))
     return "\n".join(lines + [".end", ""])
 
 

@@ -390,7 +390,8 @@ pulsetread/             ngspice.py (the one simulation layer), rules.py, models.
                         blockcount.py (master count of the block)
 benches/                compare.py (clock cells, the mux and the divider beside the kit's), div2_duty.py
                         (divider duty), clkmux_switch.py (the mux's switching test), common.py
-                        (waveform, Liberty and environment readers of the command benches)
+                        (what the command benches share: waveform, Liberty and environment readers,
+                        the loaded instances)
 block/clock_fabric/     the proof block: RTL, SDC, ORFS design configuration, dont_touch hook
 platform/pt_ck12/       the ORFS platform
 signoff/                pt_ck12.toml, pt_ck12.limits.toml (locked copy), pending

@@ -226,7 +226,7 @@ within 2 ps of the time the schedule gives it.
 
 | part | clocks | sequence |
 |---|---|---|
-| power-up | CLK0 100 MHz, CLK1 held low | M1 = EN1 = 1 and flop 0 clear by `.ic`, SEL low, so flop 1 blocks CLK0. RESET_B falls at 12 ns and rises at 28.5 ns, in a low phase of CLK0. |
+| power-up | CLK0 100 MHz, CLK1 held low | M1 = EN1 = 1 and flop 0 clear by `.ic` (the nets of the start state sel1 in `rules/char.toml`, which the bench checks), SEL low, so flop 1 blocks CLK0. RESET_B falls at 12 ns and rises at 28.5 ns, in a low phase of CLK0. |
 | sweep | CLK0 100 MHz, CLK1 161.8 MHz | SEL rises and falls at 32 phases, k/32 of a CLK1 period after a CLK1 fall (k = 0 to 31), 64 changes in all. Then RESET_B falls and rises at 8 phases, k/8 of the selected clock's period after its fall, and the other side is selected while RESET_B is low. The first fall lies 0.1 ns before a fall of CLK0, the slower clock, while CLK0 is selected. |
 | race | CLK0 200 MHz, CLK1 100 MHz, CLK1 falling 0.35 ns after every other CLK0 fall | RESET_B rises 1.5 ns before such a CLK0 fall with SEL low, and SEL rises 0.1 ns after that fall. After a reset the same start runs again, and SEL returns 10.5 ns after the CLK0 fall, while flop 1 is enabled. |
 
