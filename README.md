@@ -96,10 +96,10 @@ items in `signoff run signoff/pt_ck12.toml` on the build of commit be104b6).
   on 2 cores, measured in the review of commit 72ce84d.
 - `make test` runs what CI runs: build, extract, characterise, the platform's Tcl, the block,
   `signoff run signoff/pt_ck12.toml` (whole), prints `signoff/pending`, runs pytest. It fails on
-  SIGNOFF FAIL or a failed test. In `.ci/run` at commit af56ff2 (a clean clone, an empty HOME,
+  SIGNOFF FAIL or a failed test. In `.ci/run` at commit 63667a9 (a clean clone, an empty HOME,
   `CI=true`, a read-only copy of shared/ beside it, `taskset -c 0,1`) signoff's last line was
-  `SIGNOFF PASS pt_ck12: 14 passed; not applicable: goals`, pytest passed 592 tests, and the
-  whole run took 1,031 s. signoff judges what is built. The project's own rows of
+  `SIGNOFF PASS pt_ck12: 14 passed; not applicable: goals`, pytest passed 597 tests, and the
+  whole run took 1,078 s. signoff judges what is built. The project's own rows of
   `signoff/pending` (`plan:...`) still stand for the parts of the plan not built yet, so the
   library is not released.
 - `make views` copies the built LEF, Liberty, Verilog and platform Tcl over the committed ones.
