@@ -316,7 +316,8 @@ or lef is that check within it. A key such as ``plan:flare:checker`` is a row of
      - high
      - Each flop is cleared while RESET_B is low and its own clock is low, which cannot cut a
        pulse. The bench adds a segment from that power-up state, set by ``.ic``. The datasheet
-       states that a clock stopped high holds GCLK high and that RESET_B leaves a stopped clock.
+       states that a clock stopped high holds GCLK high, that RESET_B does not release it, and
+       that RESET_B leaves a clock that has stopped low.
      - The power-up part of benches/clkmux_switch.py (``test_power_up_holds_clk1_low_until_the_sweep``
        in tests/test_clkmux_switch.py). ``test_power_up_part_against_the_liberty`` runs that part
        at tt 27 C and finds CLK0 on GCLK after RESET_B. The datasheet is

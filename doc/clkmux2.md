@@ -3,8 +3,8 @@
 The mux passes CLK0 to GCLK while SEL is low and CLK1 while SEL is high, for two clocks that
 need not be related. A change of SEL never shortens a pulse: the old clock is stopped at its
 own falling edge, and only then is the new one let through at its own falling edge. RESET_B
-low stops GCLK low within one period of each clock, and after RESET_B rises the selected clock
-starts at its first falling edge.
+low stops GCLK low within one period of each running clock. After RESET_B rises the selected
+clock starts at its first falling edge.
 
 ## Pins
 
@@ -19,8 +19,9 @@ starts at its first falling edge.
 | VPB, VNB | bias | n-well and substrate |
 
 The power-up state is unknown until each clock has fallen once with RESET_B low. A clock that
-stops high while it is selected holds GCLK high, and RESET_B is the way to leave a stopped
-clock. A SEL change that meets a falling edge may leave that side's flop metastable for a
+stops high while it is selected holds GCLK high, and RESET_B does not release it, because the
+slave holds while its clock is high. The other clock reaches GCLK only after that clock falls.
+RESET_B leaves a clock that has stopped low. A SEL change that meets a falling edge may leave that side's flop metastable for a
 while, and the gating holds the result off GCLK for the clock's low phase.
 
 ## Circuit
