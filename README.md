@@ -366,12 +366,15 @@ misses its deadline or a GCLK that does not stop in reset counts as a pulse of z
 `doc/clkmux2.md`, "Switching test", gives the schedule, the rules and the figures.
 
 In `signoff run signoff/pt_ck12.toml --only spec,faults` at commit de948a2 every run met both
-rows. runt_margin_ps ranged from 18.47 ps (tt -40 C) to 22.91 ps (tt 125 C), both at
-max_capacitance, and distortion_pct from 1.09% (tt 125 C) to 1.53% (ss -40 C). The fault
-`mux_cut_feedback` (`tests/faults/mux_cut_feedback.patch`) ties the cross terms of both flops'
-D gates to VGND in a copy of the schematic and the layout source. In the same run it gave
+rows with 50 ps ramps at the pins. runt_margin_ps ranged from 18.47 ps (tt -40 C) to 22.91 ps (tt
+125 C), both at max_capacitance, and distortion_pct from 1.09% (tt 125 C) to 1.53% (ss -40 C).
+The fault `mux_cut_feedback` (`tests/faults/mux_cut_feedback.patch`) ties the cross terms of both
+flops' D gates to VGND in a copy of the schematic and the layout source. In the same run it gave
 runt_margin_ps from -2,833.5 to -2,725.8 ps, a low gap of 195 to 303 ps where two gated clocks
-overlap, and the faults check found it caught by mux_no_runt.
+overlap, and the faults check found it caught by mux_no_runt. At ss -40 C with GCLK at
+max_capacitance, both rows fail when the clocks reach the mux through pt_ck12__clkinv_1 and
+pt_ck12__clkbuf_2 as in clock_fabric (the row plan:char:max_capacitance_cold in
+`signoff/pending`).
 
 ## References
 

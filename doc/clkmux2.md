@@ -266,8 +266,8 @@ rising 1.6 ns later, and the second race's SEL rise, with SEL returning 10.4 ns 
 | distortion_pct | the larger of the two loads, judged by mux_distortion (at most 2%) |
 
 The figures below are from `signoff run signoff/pt_ck12.toml --only spec,faults` at commit
-de948a2, on the netlists that signoff extracted from that commit's layout. Each run met both
-rows, with no miss at either load.
+de948a2, on the netlists that signoff extracted from that commit's layout. With 50 ps ramps at
+the pins, each run met both rows, with no miss at either load.
 
 | corner, temperature | load_max_ff | runt_margin 2 fF, max | shortest high, low | distortion 2 fF, max |
 |---|---|---|---|---|
@@ -280,7 +280,9 @@ The shortest intervals are the race's 2.5 ns pulses of CLK0, and the least margi
 max_capacitance. At -40 C GCLK's rise is the slower edge at max_capacitance, and the high
 pulses lose up to 31.5 ps. At 125 C the fall is the slower edge, and the low pulses lose up to
 27.9 ps. The 2% of mux_distortion is 50 ps of a 2.5 ns half-period, so 12 ps of it are left at
-ss -40 C.
+ss -40 C. At ss -40 C with GCLK at max_capacitance, both rows fail when the clocks reach CLK0 and
+CLK1 through pt_ck12__clkinv_1 and pt_ck12__clkbuf_2 as in clock_fabric (the row
+plan:char:max_capacitance_cold in `signoff/pending`).
 
 The fault `mux_cut_feedback` (`tests/faults/mux_cut_feedback.patch`) ties the cross terms of
 both flops' D gates to VGND, in the schematic and in the layout source of a copy, so that
@@ -341,4 +343,4 @@ distortion to the Liberty's CLK0 to GCLK rise and fall delays at the same slew a
 | Liberty | tt and ss in lib/, statetable form; signoff's logic, liberty and arcs checks (see the README) |
 | Verilog model | the two flops, the clear and the gating, specify from the typical Liberty; tested against the statetable |
 | block | clock_fabric's mux between the two buffered clocks; routed, its LVS and DRC pass |
-| switching bench clkmux_switch | mux_no_runt and mux_distortion met at tt and ss, -40 and 125 C; the fault mux_cut_feedback caught (see "Switching test") |
+| switching bench clkmux_switch | mux_no_runt and mux_distortion met at tt and ss, -40 and 125 C, with 50 ps ramps at the pins. Both fail at ss -40 C with GCLK at max_capacitance and the clocks through pt_ck12__clkbuf_2 (plan:char:max_capacitance_cold). The fault mux_cut_feedback is caught (see "Switching test"). |
