@@ -249,6 +249,10 @@ script (`judge()`) reads GCLK's 50% crossings and applies these rules at each lo
 | from 1.25 periods of the slower clock after a RESET_B fall until its rise | GCLK low, with no crossing |
 | steady pulses | each interval between two GCLK edges of a window's steady part less the interval between the clock edges they follow, as a share of the part's shorter half-period; the largest is distortion_pct |
 
+The half-period is that of the clocks at the cell's pins. A clock that arrives through other
+cells brings their duty distortion with it, and the rows charge only the cell's own change of a
+pulse to the mux.
+
 A window that breaks a rule counts as a pulse of zero length, so runt_margin_ps is then -98% of
 the half-period. A window that the next event cuts before its deadline is not judged on its own,
 and the next window's deadline holds. Three are cut by design: both race releases, with SEL
