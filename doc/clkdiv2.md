@@ -128,10 +128,11 @@ each constraint session before its searches (one transient a slew).
 
 The Verilog model's specify block holds the CLK to Q delays, the RESET_B to Q delay and one
 `$recrem`. Each value is the typical table's entry nearest its middle that lies inside every
-corner's table. The typical middle of CLK to Q lies below the whole ss table, so the model
-uses the typical entry at the first load of the middle row. The pulse widths stay in the Liberty
-and have no `$width`, since at 1.5 ns slew the CLK low width is 0.5714 ns at tt and 0.5705 ns at
-ss, one search step apart, and no typical entry lies inside the ss table.
+corner's table. The typical middle of CLK to Q lies below the whole ss table, so the model uses
+the nearest typical entry inside it, at 0.2823 ns and 17.1 fF (0.471 ns rise, 0.476 ns fall).
+The pulse widths stay in the Liberty and have no `$width`, since at 1.5 ns slew the CLK low
+width is 0.5714 ns at tt and 0.5705 ns at ss, one search step apart, and no typical entry lies
+inside the ss table.
 
 ## Figures
 
