@@ -21,8 +21,9 @@ clock starts at its first falling edge.
 The power-up state is unknown until each clock has fallen once with RESET_B low. A clock that
 stops high while it is selected holds GCLK high, and RESET_B does not release it, because the
 slave holds while its clock is high. The other clock reaches GCLK only after that clock falls.
-RESET_B leaves a clock that has stopped low. A SEL change that meets a falling edge may leave that side's flop metastable for a
-while, and the gating holds the result off GCLK for the clock's low phase.
+RESET_B leaves a clock that has stopped low. A SEL change that meets a falling edge may leave
+that side's flop metastable for a while, and the gating holds the result off GCLK for the
+clock's low phase.
 
 ## Circuit
 
@@ -347,4 +348,4 @@ distortion to the Liberty's CLK0 to GCLK rise and fall delays at the same slew a
 | Liberty | tt and ss in lib/, statetable form; signoff's logic, liberty and arcs checks (see the README) |
 | Verilog model | the two flops, the clear and the gating, specify from the typical Liberty; tested against the statetable |
 | block | clock_fabric's mux between the two buffered clocks; routed, its LVS and DRC pass |
-| switching bench clkmux_switch | mux_no_runt and mux_distortion met at tt and ss, -40 and 125 C, with 50 ps ramps at the pins. Both fail at ss -40 C with GCLK at max_capacitance and the clocks through pt_ck12__clkbuf_2 (plan:char:max_capacitance_cold). The fault mux_cut_feedback is caught (see "Switching test"). |
+| switching bench clkmux_switch | mux_no_runt and mux_distortion met at tt and ss, -40 and 125 C, with 50 ps ramps at the pins. Both fail at ss -40 C with GCLK at max_capacitance and the clocks through pt_ck12__clkinv_1 and pt_ck12__clkbuf_2 (plan:char:max_capacitance_cold). The fault mux_cut_feedback is caught (see "Switching test"). |
