@@ -25,18 +25,18 @@ While both clocks are high, the two masters form a bistable loop through the cro
 steady SEL breaks the loop, and the cell must be simulated with SEL moving in that phase.
 
 RESET_B acts only through D (DR-9), so asserting it never cuts a pulse. GCLK stops low within one
-period of each running clock plus the flop's setup time and the cell's delay. After RESET_B rises, the
-selected side enables at its first falling edge. Each flop is also cleared while RESET_B is low
-and its own clock is low, so RESET_B recovers a side whose clock has stopped low (TR-5). This
-cannot cut a pulse, since that side's gated clock is already 0.
+period of each running clock plus the flop's setup time and the cell's delay. After RESET_B
+rises, the selected side enables at its first falling edge. Each flop is also cleared while
+RESET_B is low and its own clock is low, so RESET_B recovers a side whose clock has stopped low
+(TR-5). This cannot cut a pulse, since that side's gated clock is already 0.
 
 The cell must fit 59 sites with no tap inside, a limit that a test derives from the platform's
 tap distance (DR-10, TR-3, TR-4). A select change that meets a falling edge may leave a flop
-metastable, and the AND holds it off GCLK for that clock's low phase. The datasheet states the resolution time, the
-exposure of the feedback path, and that the state at power-up is unknown until each clock has
-fallen once with RESET_B low. It also states that a clock stopped high holds GCLK high and that
-RESET_B does not release it, because the slave holds while its clock is high, and that RESET_B
-leaves a clock that has stopped low.
+metastable, and the AND holds it off GCLK for that clock's low phase. The datasheet states the
+resolution time, the exposure of the feedback path, and that the state at power-up is unknown
+until each clock has fallen once with RESET_B low. It also states that a clock stopped high holds
+GCLK high and that RESET_B does not release it, because the slave holds while its clock is high,
+and that RESET_B leaves a clock that has stopped low.
 
 The Liberty gives GCLK = (CLK0 & EN0) | (CLK1 & EN1) over the two flops' states, in a
 statetable or the nearest form that OpenSTA, Yosys and signoff read, never a function of SEL
